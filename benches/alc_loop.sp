@@ -1,0 +1,30 @@
+* berlux cancellation loop margin
+
+.include ../circuits/berlux.spice
+.include photodiode.spice
+.param vdd=1.2
+Vsupply vdd 0 {vdd}
+Iph 0 junction dc 100u
+
+* receiver with the cancellation loop cut at its sink, and its load
+Xpd junction pd photodiode
+Xdut pd outp outn vdd 0 tap tap rgate rgate sink berlux_open
+Rload outp outn 100
+Cloadp outp 0 0.2p
+Cloadn outn 0 0.2p
+
+* Tian probe: the sink returns, the photodiode node drives
+Vsink pd sink dc 0 ac 0
+Isink 0 sink dc 0 ac 0
+
+.control
+* Start far below the corner, where the signed return ratio is real
+alter @vsink[acmag]=1
+ac dec 20 1e-2 1e10
+wrdata alc_v.txt v(sink) v(pd) i(vsink)
+alter @vsink[acmag]=0
+alter @isink[acmag]=1
+ac dec 20 1e-2 1e10
+wrdata alc_i.txt v(sink) v(pd) i(vsink)
+.endc
+.end

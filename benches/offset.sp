@@ -1,0 +1,13 @@
+* berlux output offset under ambient light
+
+.include receiver.spice
+.param vdd=1.2
+Vsupply vdd 0 {vdd}
+Iph 0 junction dc 100u
+
+.control
+op
+let vos_mv = (v(outp) - v(outn)) * 1000
+print vos_mv
+.endc
+.end

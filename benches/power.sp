@@ -1,0 +1,15 @@
+* berlux supply power
+
+.include receiver.spice
+.param vdd=1.2
+Vsupply vdd 0 {vdd}
+Iph 0 junction dc 0
+
+.control
+tran 1n 2u
+let supply_power = -v(vdd) * i(vsupply)
+meas tran mean_power avg supply_power from=1.5u to=2u
+let p_mw = mean_power * 1000
+print p_mw
+.endc
+.end

@@ -1,0 +1,50 @@
+* berlux lidar returns from power-up
+
+.include ../circuits/berlux.spice
+.include photodiode.spice
+.param vdd=1.2
+Vsupply vdd 0 pwl(0 0 10u {vdd})
+
+* Step 100 uA of ambient light on at 12 us, then two 10 uA returns of 5 ns at 55 and 55.5 us
+Iph 0 junction pwl(0 0 12u 0 12.0002u 100u
++ 55u 100u 55.0002u 110u 55.005u 110u 55.0052u 100u
++ 55.5u 100u 55.5002u 110u 55.505u 110u 55.5052u 100u)
+
+* receiver with a sink ammeter, and its load
+Xpd junction pd photodiode
+Xdut pd outp outn vdd 0 tap tap rgate rgate sink berlux_open
+Vsink pd sink dc 0
+Rload outp outn 100
+Cloadp outp 0 0.2p
+Cloadn outn 0 0.2p
+
+.control
+* Start every node at 0 V, and keep steps at 1 ns until the returns
+tran 0.1n 55.6u 0 1n uic
+let vdiff = v(outp) - v(outn)
+
+* check the settled state before the first return
+meas tran settled_v avg vdiff from=54u to=55u
+meas tran sink_current avg i(vsink) from=54u to=55u
+echo "pulse: settled differential output $&settled_v V, sink current $&sink_current A"
+
+* step of each return, averaged over its last 2 ns
+meas tran before_first avg vdiff from=54.998u to=55u
+meas tran top_first avg vdiff from=55.003u to=55.005u
+meas tran before_second avg vdiff from=55.498u to=55.5u
+meas tran top_second avg vdiff from=55.503u to=55.505u
+let step_first = top_first - before_first
+let step_second = top_second - before_second
+
+* A loop that never settled, or a return of the wrong sign, fails the figure
+if abs(settled_v) < 0.02 & abs(sink_current / 100u - 1) < 0.05 & step_first > 0 & step_second > 0
+  let zt_dbohm = 20 * log10(step_first / 10u)
+  print zt_dbohm
+  let zt_dbohm = 20 * log10(step_second / 10u)
+  print zt_dbohm
+else
+  echo "pulse: the receiver did not settle with its sink at 100 uA and its output at zero, or a return stepped the wrong way"
+  echo "zt_dbohm = failed"
+end
+.endc
+.end

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Bias line settling after start-up"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LINES = ("ib_tia", "ib_rep", "ib_pa", "ib_buf", "ib_alc")
+COLUMNS = LINES + ("reference", "startup")
+OPERATING_FILE = "startup_op.txt"
+
+# Start name, waveform file and the time from which settling counts
+STARTS = (
+    ("ramp", "startup_ramp.txt", 10e-6),
+    ("powered", "startup_powered.txt", 0.0),
+)
+
+BAND = 0.02
+STARTUP_SHARE = 0.01
+OPERATING_SHARE = 0.10
+AGREEMENT = 0.02
+MISS_US = 1000
+
+
+class InputError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"settle: {message}", file=sys.stderr)
+
+
+def read_columns(path, needed):
+    """Read a wrdata file with a header row into named columns."""
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines()
+            if line.strip() and not line.lstrip().startswith("#")]
+    if len(rows) < 2:
+        raise InputError(f"{path} holds no data rows")
+    header, body = rows[0], rows[1:]
+    if any(len(row) != len(header) for row in body):
+        raise InputError(f"{path} has rows of unequal length")
+    try:
+        values = np.array(body, dtype=float)
+    except ValueError:
+        raise InputError(f"{path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise InputError(f"{path} holds a value that is not finite")
+    columns = dict(zip(header, values.T))
+    missing = [name for name in needed if name not in columns]
+    if missing:
+        raise InputError(f"{path} lacks the columns {' '.join(missing)}")
+    return columns
+
+
+def read_waveforms(path, origin):
+    columns = read_columns(path, ("time",) + COLUMNS)
+    time = columns["time"]
+    if np.any(np.diff(time) < 0):
+        raise InputError(f"{path} has time running backwards")
+    if time[-1] <= origin:
+        raise InputError(f"{path} ends at {time[-1] * 1e6:.3g} us, before settling starts at {origin * 1e6:.3g} us")
+    return columns
+
+
+def settle_time(time, current, origin):
+    """Return the time after origin from which current stays within the band of its final value."""
+    final = current[-1]
+    error = np.abs(current - final)
+    limit = BAND * abs(final)
+    outside = np.nonzero(error > limit)[0]
+    if outside.size == 0:
+        return 0.0
+
+    # Interpolate the last exit from the band between two samples
+    k = outside[-1]
+    fraction = (error[k] - limit) / (error[k] - error[k + 1])
+    crossing = time[k] + fraction * (time[k + 1] - time[k])
+    return max(0.0, crossing - origin)
+
+
+def check_start(name, waves, operating):
+    """Return the reasons why one start fails its end-state conditions."""
+    reasons = []
+
+    # Check that the start-up branch has let go
+    reference = waves["reference"][-1]
+    startup = waves["startup"][-1]
+    if reference <= 0:
+        reasons.append(f"{name} start: the reference carries no current at the end")
+    elif abs(startup) > STARTUP_SHARE * reference:
+        reasons.append(f"{name} start: the start-up branch still carries {100 * abs(startup) / reference:.2f}% "
+                       f"of the reference current at the end (limit {100 * STARTUP_SHARE:.0f}%)")
+
+    # Check every line against the working point
+    for line in LINES:
+        final = waves[line][-1]
+        expected = operating[line][0]
+        if abs(expected) < 1e-9:
+            reasons.append(f"{name} start: {line} carries no current in the operating point")
+        elif abs(final - expected) > OPERATING_SHARE * abs(expected):
+            reasons.append(f"{name} start: {line} ends at {final * 1e6:.2f} uA against {expected * 1e6:.2f} uA "
+                           f"in the operating point (limit {100 * OPERATING_SHARE:.0f}%)")
+    return reasons
+
+
+def check_agreement(ramp, powered):
+    """Return the reasons why the two starts end in different states."""
+    reasons = []
+    for line in LINES + ("reference",):
+        first, second = ramp[line][-1], powered[line][-1]
+        if abs(first - second) > AGREEMENT * max(abs(first), abs(second)):
+            reasons.append(f"both starts: {line} ends at {first * 1e6:.2f} uA after the ramp and "
+                           f"{second * 1e6:.2f} uA on a powered supply (limit {100 * AGREEMENT:.0f}%)")
+    return reasons
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    # Read every file before judging anything
+    try:
+        operating = read_columns(folder / OPERATING_FILE, COLUMNS)
+        waves = {}
+        for name, file_name, origin in STARTS:
+            waves[name] = read_waveforms(folder / file_name, origin)
+            progress(f"read {file_name} with {len(waves[name]['time'])} samples")
+    except InputError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 2
+
+    # Judge each start and report its worst line
+    agreement = check_agreement(waves["ramp"], waves["powered"])
+    for name, file_name, origin in STARTS:
+        reasons = check_start(name, waves[name], operating) + agreement
+        times = {line: settle_time(waves[name]["time"], waves[name][line], origin) for line in LINES}
+        slowest = max(LINES, key=lambda line: times[line])
+        progress(f"{name} start settles last on {slowest}")
+        for reason in reasons:
+            print(reason)
+        value = MISS_US if reasons else times[slowest] * 1e6
+        print(f"settle_us = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,62 @@
+* ambient-light cancellation loop
+
+.subckt alc senp senn sink vdd vss ib
+
+* bias input
+XMB0 ib ib vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 50 uA diode, VGS 0.39 V at tt
+
+* unit current sinks
+XMB1 tail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.14 to 1.18 uA over corners from 50 uA
+XMB2 psrc ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same unit as the tail
+XMB3 pcas ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same unit as the tail
+XMB4 pcas ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same unit as the tail
+
+* current-source gate
+XMP0 psrc psrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ one source unit, so sources carry the tail current
+
+* cascode gate
+XRC vdd ctop vss rppd w=0.5u l=140.4u b=0 $ 72 kohm x 2.3 uA sets 0.17 V across each current source
+XMP1 pcas pcas ctop vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four cascode units at the cascode density
+XMP2 pcas pcas ctop vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode unit
+XMP3 pcas pcas ctop vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode unit
+XMP4 pcas pcas ctop vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode unit
+
+* sense low-pass
+XRSP senp inp vss rhigh w=1u l=14u b=0 $ 20 kohm with 0.5 pF, pole near 14 MHz
+XRSN senn inn vss rhigh w=1u l=14u b=0 $ 20 kohm with 0.5 pF, pole near 14 MHz
+XCSP inp vss cap_cmim w=18.26u l=18.26u $ 0.5 pF
+XCSN inn vss cap_cmim w=18.26u l=18.26u $ 0.5 pF
+
+* input pair
+XM1 folda inp tail vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion, gm 17 uS at 0.57 uA, 20 um2 for 1.2 mV pair sigma
+XM2 foldb inn tail vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches XM1
+
+* folding current sources
+XM3 folda psrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ gm/ID 15 saturates in 0.17 V, 40 um2 for 0.5 mV
+XM4 foldb psrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches XM3
+
+* folded cascodes
+XM5 mirror pcas folda vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion at 0.57 uA, 0.1 V saturation
+XM6 gate pcas foldb vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XM5
+
+* output mirror
+XM7 mirror mirror vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gm a quarter of the pair's, long L for a gain near 300
+XM8 gate mirror vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XM7
+
+* integrator
+XCI gate vss cap_cmim w=81.65u l=81.65u $ 10 pF
+
+* degenerated sink
+XMS sink gate source vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ VGS 0.46 V at 100 uA (tt), shortest L has the highest threshold
+XRS source vss vss rppd w=2u l=22.9u b=0 $ 3 kohm, 0.3 V at 100 uA, holds the sink noise near 80 nA
+
+* wire loads, estimated
+Csenp senp vss 10f
+Csenn senn vss 10f
+Csink sink vss 10f
+Cfolda folda vss 2f
+Cfoldb foldb vss 2f
+Cmirror mirror vss 2f
+Cgate gate vss 5f
+
+.ends alc

@@ -1,0 +1,51 @@
+# Design failures
+
+Each entry is a failure met while designing berlux, with its cause and the fix that went in.
+
+## Parallel runs read a half-written start-up file
+Two hand runs in one folder could fail with "Unknown model type psp103va". The run helper copied the kit's .spiceinit on every call, so a second run could read the file while it was being written. sizing/kit.py now writes the file once, under a temporary name, and renames it.
+
+## Wide PMOS did not scale
+A PMOS reference of w=40u l=4u with ng=1 carried less current than one of w=20u, because the model's per-finger width limit breaks proportional scaling. Every mirror ratio in the cancellation loop is now built from repeated identical units, and the wide sink is split into four fingers.
+
+## Narrow NMOS mirrors missed their ratio
+A w=1u mirror from the w=10u ib diode gave 3.7 uA instead of 5 uA, and w=0.25u was as far off. All OTA currents in the cancellation loop now come from identical w=1u l=5u units, which stay at 1.14 to 1.18 uA over the corners.
+
+## Cascode bias squeezed the folding sources
+The cascode-bias diode of the cancellation OTA ran at a different current density from the cascodes, which left the folding current sources at 0.075 V, in triode. The diode is now four cascode units at the cascodes' density.
+
+## High-resistance poly in the cascode bias
+The first cascode-bias resistor was rhigh, which moves by 25% at its bcs corner and by -2300 ppm/K. The folding sources then had only 0.11 V at ss_hot_lowres. It is now rppd, which gives 0.15 to 0.18 V over the corners.
+
+## Reference current spread too wide
+The first bias resistor (l=16u) gave 49 uA at tt but 68 uA at ss_hot_lowres, because the beta-multiplier current rises with temperature and the bcs poly lowers R. The resistor was lengthened to 16.8u, which gives 46 uA at tt and 36 to 64 uA over the corners. The next entry raised the current again.
+
+## Transimpedance lost at ss_cold
+With 46 uA of bias at tt the whole receiver gave 68.3 dBohm at tt but 63.4 dBohm at ss_cold, 2.6 dB under the specification's 66 dBohm. The bias current is nearly proportional to absolute temperature, so it fell to 36 uA at -40 C, and each of the three resistively loaded stages after the TIA lost 1 to 1.6 dB, partly also from the bcs poly in their loads. The bias resistor was shortened to l=14.7u, which gives 55 uA at tt and 43 to 77 uA over the corners. ss_cold now reads 67.0 dBohm, at a cost of 22.6 mW at tt.
+
+## Post-amplifier tails lost current at low drain voltage
+The first post-amplifier tails (w=300u l=1u, mirrored from the w=10u l=1u diode) sat at 0.15 to 0.19 V while the diode sat at 0.38 V, and the first pair carried 8% (tt) to 17% (ss_cold) less than its ratio, while the second pair carried 16% more. The tails now run at 1 uA/um, in weak inversion, from a w=50u l=2u diode at the same density, which saturates near 0.1 V.
+
+## Post-amplifier input load on the TIA
+The T-coil was first tuned with 60 fF on the TIA output, an estimate of the post-amplifier's first pair. The pair (180 um, gain 1.8) loads the TIA with 205 fF once its Miller part is counted, and the TIA with its coil fell from 1567 to 1108 MHz at ss_hot in the whole receiver. The first pair was cut to 120 um (140 fF), and the T-coil was retuned with the real loads on the TIA output and on the photodiode node.
+
+## Bleed mirror loaded the TIA output
+With the bleed gate straight on its PMOS diode, the bleed's gate-drain capacitance, multiplied by its gain from the gate, put about 0.4 pF on the TIA output and pulled its open-loop pole to 3 GHz. A 46 kohm rhigh and a 1 pF cap_cmim filter the bleed gate to vdd, which moved the pole to 5.5 GHz.
+
+## Too little TIA gain for a flat coil
+With an open-loop gain near 4.6 and a 1.24 mA bleed, the termination Rf/(1+A) spread about 1.5 times over the corners, and no T-coil tuning kept the response flat at all of them (best worst corner 1.33 GHz). The bleed was raised to 2.4 mA with a 633 ohm load, for a gain of 6.3.
+
+## Sign error in the nodal T-coil model
+The first nodal model in sizing/tcoil.py stamped the mutual term with the wrong sign and gave 900 MHz where ngspice gave 1624 MHz. It was found by comparing the two and fixed. They now agree to the printed digit.
+
+## Starting coil values peaked
+The starting values (L1 23 nH, L2 11 nH, k 0.35, Cb 43 fF) peaked by 1.94 dB at tt and 3.52 dB at ff_cold with the real gate capacitance of about 120 fF, Miller part included. The coil was retuned by the search.
+
+## Overload stressed the input device
+Without a clamp, a 1 mA overload drove the TIA output to 0.03 V and the gate to 1.68 V at ss_hot, above the kit's 1.6 V limit for lv devices. A diode-connected NMOS across Rf now holds the gate near 0.9 V.
+
+## A powered start does not prove the start-up branch
+With the start-up injector's gate tied to vss, the reference still started from junction leakage and the zero initial state (0.14 us at tt, 8.1 us at ss_cold), and .op found the working point without a nodeset. The startup bench catches a branch that stays on, not one that is missing. This stays open in signoff/pending.
+
+## A measure lost between two sweeps
+The ambient bench first read the no-light transimpedance as a vector after the second .ac had made a new plot, and ngspice stopped with "vector zt_dark is not available". The value is now kept in a control variable between the two sweeps.
