@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-# A sweep must start where the return ratio is real to within this angle
+# A sweep must start where the return ratio is real to within this angle, or where it is this small
 START_ANGLE_DEG = 10.0
+START_MAGNITUDE = 0.5
 
 
 class LoopError(Exception):
@@ -86,9 +87,10 @@ def encirclements(ratio):
     """Net encirclements of -1 by the Nyquist contour: the sweep, its mirror image, and straight closures at both ends."""
     if abs(ratio[-1]) >= 1:
         raise LoopError(f"the sweep ends with |T| = {abs(ratio[-1]):.3g}, before the loop gain falls below unity")
+    # The closure below the sweep is straight, so T must start real, or too small to pass left of -1
     start = abs(wrapped_angle(ratio[0]))
-    if min(start, 180 - start) > START_ANGLE_DEG:
-        raise LoopError(f"the sweep starts where T has an angle of {wrapped_angle(ratio[0]):.1f} degrees, not yet real")
+    if min(start, 180 - start) > START_ANGLE_DEG and abs(ratio[0]) >= START_MAGNITUDE:
+        raise LoopError(f"the sweep starts where T is {abs(ratio[0]):.3g} at {wrapped_angle(ratio[0]):.1f} degrees, neither real nor small")
     contour = np.concatenate([np.conj(ratio[::-1]), ratio, [np.conj(ratio[-1])]])
     # Close the low end through the real axis: a return ratio that is negative there crosses left of -1
     shifted = contour + 1

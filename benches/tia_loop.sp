@@ -22,19 +22,19 @@ Ireplica 0 rfb dc 0 ac 0
 .control
 * inject voltage, then current, into each loop
 alter @vmain[acmag]=1
-ac dec 40 1e6 5e10
+ac dec 40 1 5e10
 wrdata main_v.txt v(fb) v(tap) i(vmain)
 alter @vmain[acmag]=0
 alter @imain[acmag]=1
-ac dec 40 1e6 5e10
+ac dec 40 1 5e10
 wrdata main_i.txt v(fb) v(tap) i(vmain)
 alter @imain[acmag]=0
 alter @vreplica[acmag]=1
-ac dec 40 1e6 5e10
+ac dec 40 1 5e10
 wrdata replica_v.txt v(rfb) v(rgate) i(vreplica)
 alter @vreplica[acmag]=0
 alter @ireplica[acmag]=1
-ac dec 40 1e6 5e10
+ac dec 40 1 5e10
 wrdata replica_i.txt v(rfb) v(rgate) i(vreplica)
 .endc
 .end

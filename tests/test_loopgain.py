@@ -175,6 +175,20 @@ def test_sweep_that_stops_too_early():
         loopgain.encirclements(ratio)
 
 
+def test_loop_that_vanishes_at_low_frequency():
+    print("check: a return ratio held to zero at DC by another loop starts small, and is accepted")
+    s = 2j * math.pi * FREQUENCY
+    ratio = 8 * (s / (2 * math.pi * 20e3)) / (1 + s / (2 * math.pi * 20e3)) / (1 + s / (2 * math.pi * 300e6)) / (1 + s / (2 * math.pi * 20e9))
+    assert abs(ratio[0]) < 0.5
+    assert loopgain.encirclements(ratio) == 0
+    crossings = loopgain.unity_crossings(FREQUENCY, ratio)
+    assert len(crossings) == 2
+    # The rising crossing near 2.5 kHz sits at about +83 degrees, a margin of about 97
+    assert abs(crossings[0][1] - (180 - math.degrees(math.atan2(20e3, crossings[0][0])) - 0.0)) < 1.5
+    with pytest.raises(loopgain.LoopError):
+        loopgain.encirclements(ratio[np.argmin(abs(FREQUENCY - 20e3)):])
+
+
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is missing")
 def test_probe_in_ngspice(tmp_path):
     print("check: the probe's signs in ngspice, on a loop with a known return ratio")
