@@ -1,17 +1,9 @@
 * berlux start-up
 
+.include receiver.spice
 .param vdd=1.2
 .param powered=0
-.include ../circuits/berlux.spice
-.include photodiode.spice
-
-* receiver and loads
-Xdut pd outp outn vdd 0 berlux
-Xpd junction pd photodiode
 Iph 0 junction dc 0
-Rload outp outn 100
-Coutp outp 0 0.2p
-Coutn outn 0 0.2p
 
 * supply
 * The dc value serves the .op, while each uic transient starts from the pwl value at t = 0.
@@ -32,40 +24,31 @@ Vsupply vdd 0 dc {vdd} pwl(0 {powered*vdd} 10u {vdd})
 set wr_singlescale
 set wr_vecnames
 
-* working point from the nodeset
-op
-let ib_tia = @n.xdut.xopen.xbias.xm5.nsg13_lv_pmos[ids]
-let ib_rep = @n.xdut.xopen.xbias.xm6.nsg13_lv_pmos[ids]
-let ib_pa = @n.xdut.xopen.xbias.xm7.nsg13_lv_pmos[ids]
-let ib_buf = @n.xdut.xopen.xbias.xm8.nsg13_lv_pmos[ids]
-let ib_alc = @n.xdut.xopen.xbias.xm9.nsg13_lv_pmos[ids]
-let reference = @n.xdut.xopen.xbias.xm1.nsg13_lv_nmos[ids]
-let startup = @n.xdut.xopen.xbias.xm10.nsg13_lv_nmos[ids]
-wrdata startup_op.txt ib_tia ib_rep ib_pa ib_buf ib_alc reference startup
+* Take the working point from the nodeset, then start from a supply ramp, then on a powered supply
+foreach start op ramp powered
+  strcmp working $start op
+  if $working = 0
+    op
+  else
+    strcmp powered_start $start powered
+    if $powered_start = 0
+      alterparam powered=1
+      reset
+    end
+    tran 10n 30u 0 10n uic
+  end
 
-* start from a supply ramp
-tran 10n 30u 0 10n uic
-let ib_tia = @n.xdut.xopen.xbias.xm5.nsg13_lv_pmos[ids]
-let ib_rep = @n.xdut.xopen.xbias.xm6.nsg13_lv_pmos[ids]
-let ib_pa = @n.xdut.xopen.xbias.xm7.nsg13_lv_pmos[ids]
-let ib_buf = @n.xdut.xopen.xbias.xm8.nsg13_lv_pmos[ids]
-let ib_alc = @n.xdut.xopen.xbias.xm9.nsg13_lv_pmos[ids]
-let reference = @n.xdut.xopen.xbias.xm1.nsg13_lv_nmos[ids]
-let startup = @n.xdut.xopen.xbias.xm10.nsg13_lv_nmos[ids]
-wrdata startup_ramp.txt ib_tia ib_rep ib_pa ib_buf ib_alc reference startup
-
-* start on a powered supply
-alterparam powered=1
-reset
-tran 10n 30u 0 10n uic
-let ib_tia = @n.xdut.xopen.xbias.xm5.nsg13_lv_pmos[ids]
-let ib_rep = @n.xdut.xopen.xbias.xm6.nsg13_lv_pmos[ids]
-let ib_pa = @n.xdut.xopen.xbias.xm7.nsg13_lv_pmos[ids]
-let ib_buf = @n.xdut.xopen.xbias.xm8.nsg13_lv_pmos[ids]
-let ib_alc = @n.xdut.xopen.xbias.xm9.nsg13_lv_pmos[ids]
-let reference = @n.xdut.xopen.xbias.xm1.nsg13_lv_nmos[ids]
-let startup = @n.xdut.xopen.xbias.xm10.nsg13_lv_nmos[ids]
-wrdata startup_powered.txt ib_tia ib_rep ib_pa ib_buf ib_alc reference startup
+  * collect the ib lines, the reference and the start-up branch
+  let ib_tia = @n.xdut.xopen.xbias.xm5.nsg13_lv_pmos[ids]
+  let ib_rep = @n.xdut.xopen.xbias.xm6.nsg13_lv_pmos[ids]
+  let ib_pa = @n.xdut.xopen.xbias.xm7.nsg13_lv_pmos[ids]
+  let ib_buf = @n.xdut.xopen.xbias.xm8.nsg13_lv_pmos[ids]
+  let ib_alc = @n.xdut.xopen.xbias.xm9.nsg13_lv_pmos[ids]
+  let reference = @n.xdut.xopen.xbias.xm1.nsg13_lv_nmos[ids]
+  let startup = @n.xdut.xopen.xbias.xm10.nsg13_lv_nmos[ids]
+  set file = startup_{$start}.txt
+  wrdata $file ib_tia ib_rep ib_pa ib_buf ib_alc reference startup
+end
 .endc
 
 .end

@@ -40,7 +40,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
    * - R5
      - A T-coil tuned at typical dips near 1 GHz and falls to 0.84 GHz with high-resistance poly and 0.67 GHz at ss_hot.
      - high
-     - The T-coil is tuned at ss_hot, ss_hot_lowres and ff_cold as well as tt, for the widest worst-corner bandwidth with no dip below -1 dB and under 1 dB of peaking, with the real loads of the post-amplifier and the sink. The derivation is in doc/tcoil.md.
+     - The T-coil is tuned at ss_hot, ss_hot_lowres and ff_cold as well as tt, for the widest worst-corner bandwidth with no dip below -1 dB and under 1 dB of peaking, with the real loads of the post-amplifier and the sink. The derivation is in the T-coil input network note, section Derivation.
      - bandwidth row at every corner. sizing/tcoil.py prints the corner responses. The corner plot in the datasheet is pending.
      - Bandwidth met at every corner (1004 MHz at ss_hot). The TIA with its coil reaches 1385 MHz at ss_hot with the post-amplifier's real load, below its 1.5 GHz budget, and this is listed.
    * - R6

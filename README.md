@@ -17,14 +17,14 @@ A positive photocurrent flows into pd, pulls the main TIA output down and makes 
 
 ## Results
 
-Every figure below was measured on the transistor-level schematic (no layout is extracted yet) by `signoff sim signoff/berlux.toml BENCH --corner CORNER`, one call per bench and corner, which you can repeat with `make bench BENCH=... CORNER=...`. The offset is the worst of mean minus and plus 3 sigma over 30 fixed-seed mismatch samples. Limits are the specification's, and power is judged at tt only.
+Every figure below was measured on the transistor-level schematic (no layout is extracted yet) by `signoff sim signoff/berlux.toml BENCH --corner CORNER`, one call per bench and corner, which you can repeat with `make bench BENCH=... CORNER=...`. The offset is the worst of mean minus and plus 3 sigma over 30 fixed-seed mismatch samples. Limits are the specification's, and power is judged at tt only. A whole `signoff run signoff/berlux.toml` in CI gave the same figures at every corner where it judges a row.
 
 | Row | Bench | Limit | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
 | transimpedance (dBohm) | ac | at least 66 | 71.87 | 72.19 | 70.49 | 67.03 | 71.36 |
 | bandwidth (MHz) | ac | at least 900 | 1497 | 1004 | 1431 | 1513 | 1637 |
 | noise, 1 MHz to 1 GHz (nA) | noise | at most 250 | 149.4 | 169.8 | 180.3 | 145.4 | 134.3 |
-| TIA loop phase margin (deg) | tia_loop | at least 50 | 93.8 | 95.1 | 96.9 | 93.6 | 93.6 |
+| TIA loop phase margin (deg) | tia_loop | at least 50 | 93.8 | 95.1 | 96.9 | 93.5 | 93.6 |
 | cancellation loop phase margin (deg) | alc_loop | at least 50 | 85.1 | 87.3 | 86.5 | 87.3 | 83.6 |
 | cancellation corner at 100 uA (kHz) | ambient | at most 1000 | 236 | 164 | 196 | 155 | 363 |
 | gain loss at 100 uA (dB) | ambient | at most 1 | -0.025 | 0.019 | 0.001 | -0.009 | -0.087 |
@@ -38,7 +38,7 @@ Every figure below was measured on the transistor-level schematic (no layout is 
 
 The overload stress row belongs to this project's own configuration. It holds the highest voltage at the TIA gate, across its gate and drain and at the photodiode node during a 1 mA, 10 ns overload to the kit's 1.6 V limit for lv devices. Overload recovery counts from the end of the overload until the output stays within 10% of its peak excursion from the settled level.
 
-With 100 uA of ambient light the input-referred noise rises to 149 to 196 nA over the corners (`make noise-ambient`, recorded in doc/records/noise_ambient.txt). The conventional TIA of benches/conventional.sp, the same TIA with the photodiode on its gate, reaches 872 MHz at tt, where the TIA with its T-coil reaches 1666 MHz with the same load (doc/tcoil.md).
+With 100 uA of ambient light the input-referred noise rises to 149 to 196 nA over the corners (`make noise-ambient`, recorded in doc/records/noise_ambient.txt). The conventional TIA of benches/conventional.sp, the same TIA with the photodiode on its gate, reaches 872 MHz at tt (ngspice run by hand on that deck), where the TIA with its T-coil reaches 1666 MHz with the same load (`python3 sizing/tcoil.py --check`, T-coil input network, section Results).
 
 Items that are not built or not met yet are listed in signoff/pending, which CI prints.
 
