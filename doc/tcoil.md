@@ -16,7 +16,7 @@ The tap is terminated by the closed-loop input resistance of the TIA,
 
     R_T = Rf / (1 + A) = 1.48 kohm / 7.3 = 203 ohm   (tt)
 
-where A is the open-loop gain of the TIA with fb open (6.3 at tt). Because the transimpedance is close to Rf, R_T is about Zt / A, so it moves with the poly corner and with the gain of the input stage while the coils and the photodiode do not.
+where A is the open-loop gain of the TIA with fb open (6.32 at tt with 55 uA into ib, as `python3 sizing/tcoil.py` prints it). Because the transimpedance is close to Rf, R_T is about Zt / A, so it moves with the poly corner and with the gain of the input stage while the coils and the photodiode do not.
 
 In T form, coupled coils with mutual inductance `M = k sqrt(L1 L2)` become an arm `L1 + M` from `a`, an arm `L2 + M` to `b`, and `-M` in series with the tap. The photodiode side then behaves as a second-order section into R_T,
 
@@ -30,9 +30,9 @@ The tuning that meets all four corners lies well away from this estimate. The se
 
 ## Sign of k
 
-In `tcoil.spice` the dots of L1 and L2 sit at `a` and `tap`. A current flowing from `a` through the tap to `b` enters both dots, so a positive SPICE k is series-aiding. The simulated inductance from `a` to `b` with the tap open confirms it (`python3 sizing/tcoil.py --sign`, run on the values L1 = 17.5 nH, L2 = 7.5 nH, k = 0.2875): 31.57 nH with k = +0.2875 and 18.39 nH with k = -0.2875, against 25.00 nH uncoupled.
+In `tcoil.spice` the dots of L1 and L2 sit at `a` and `tap`. A current flowing from `a` through the tap to `b` enters both dots, so a positive SPICE k is series-aiding. The simulated inductance from `a` to `b` with the tap open confirms it (`python3 sizing/tcoil.py --sign` on the chosen values): 31.24 nH with k = +0.3125 and 17.72 nH with k = -0.3125, against 24.48 nH uncoupled.
 
-The positive sign is the one that gives the wider response. In the same run, that tuning reaches 1715 MHz at tt with k = +0.2875 and falls to 1268 MHz with k = -0.2875 (1703 MHz uncoupled).
+The positive sign is the one that gives the wider response. In the same run, the tuning reaches 1666 MHz at tt with k = +0.3125 and falls to 1234 MHz with k = -0.3125 (1639 MHz uncoupled).
 
 The distributed-amplifier paper by Kang, Na and Seo (section II.C) writes the cutoff of the m-derived section with mutually coupled, centre-tapped coils as `f_c = 1 / (pi sqrt(L C (1 + k)))` (equation 6), against `1 / (pi sqrt(L C))` for the constant-k section (equation 5). It counts k as negative for the series-aiding connection, which is what raises the cutoff. The series-aiding pair is the one that puts `-M` in the centre branch of the T form, so the SPICE value k = +0.3125 used here is k = -0.3125 in the paper's convention. Note that the sign is tied to the tuning. At the starting values (L1 = 23 nH, L2 = 11 nH, Cb = 43 fF), k = +0.35 peaks by 1.94 dB at tt and by 3.52 dB at ff_cold (the starting point that `python3 sizing/tcoil.py` prints), so you must retune L1, L2 and Cb whenever you change the sign or the magnitude of k.
 
