@@ -20,8 +20,6 @@ Cw_outn outn vss 30f
 
 .include tcoil.spice
 .include core.spice
-.include tia.spice
-.include postamp.spice
 .include buffer.spice
 .include alc.spice
 .include bias.spice

@@ -19,3 +19,6 @@ Cw_gate gate vss 10f
 Cw_tia_out tia_out vss 10f
 Cw_replica_out replica_out vss 5f
 .ends core
+
+.include tia.spice
+.include postamp.spice
