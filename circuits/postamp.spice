@@ -8,20 +8,20 @@ XMtail1 tail1 ib vss vss sg13_lv_nmos w=1500u l=2u ng=150 as=288p ad=285p ps=157
 XMtail2 tail2 ib vss vss sg13_lv_nmos w=1500u l=2u ng=150 as=288p ad=285p ps=1578u pd=1557u   $ 30x: 1.65 mA at 55 uA
 
 * first pair
-XM1p midn inp tail1 vss sg13_lv_nmos w=120u l=0.13u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u   $ gm/ID 15 at L 0.13 (tt): 6.3 uA/um at 0.75 mA, 140 fF with its Miller part on the TIA output
+XM1p midn inp tail1 vss sg13_lv_nmos w=120u l=0.13u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u   $ gm/ID 15 at L 0.13 (tt): 6.3 uA/um at 0.75 mA, 150 fF with its Miller part on the TIA output
 XM1n midp inn tail1 vss sg13_lv_nmos w=120u l=0.13u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u   $ same
 XR1p vdd midn vss rppd w=4u l=2.81u b=0   $ 200 ohm: gain 1.8 at 11 mS, 0.15 V drop
 XR1n vdd midp vss rppd w=4u l=2.81u b=0   $ same
 
 * second pair
-XM2p outn midp tail2 vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u   $ gm/ID 12 at L 0.13 (tt): 12.5 uA/um, half the first pair's width to load midp lightly
+XM2p outn midp tail2 vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u   $ gm/ID 12 at L 0.13 (tt): 13.7 uA/um at 0.82 mA, half the first pair's width to load midp lightly
 XM2n outp midn tail2 vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u   $ same
 XR2p vdd outn vss rppd w=4u l=2.96u b=0   $ 210 ohm: gain 1.8, 0.16 V drop
 XR2n vdd outp vss rppd w=4u l=2.96u b=0   $ same
 
 * wire loads, estimated
-Cw_midp midp vss 10f
-Cw_midn midn vss 10f
-Cw_outp outp vss 15f
-Cw_outn outn vss 15f
+Cw_midp midp vss 15f
+Cw_midn midn vss 15f
+Cw_outp outp vss 20f
+Cw_outn outn vss 20f
 .ends postamp

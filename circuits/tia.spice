@@ -3,7 +3,7 @@
 .subckt tia gate fb out vdd vss ib
 
 * input device
-* gm/ID 9 at L 0.13 (tt): 33 uA/um, 3.3 mA in 96 um
+* gm/ID 9 at L 0.13 (tt): 33 uA/um, 3.2 mA in 96 um
 XM1 out gate vss vss sg13_lv_nmos w=96u l=0.13u ng=16 as=20.04p ad=18.24p ps=114.7u pd=102.1u
 
 * load and bleed

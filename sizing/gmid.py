@@ -18,7 +18,9 @@ LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0)
 TABLE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 WIDTH_UM = 10.0
 VDS = 0.6
-COLUMNS = ("corner", "device", "l_um", "vgs", "id_per_um", "gm_id", "ft_ghz", "gm_gds", "cgg_ff_per_um")
+COLUMNS = ("corner", "device", "l_um", "vgs", "id_per_um", "gm_id", "ft_ghz", "gm_gds", "cgg_ff_per_um", "cgd_ff_per_um")
+# ngspice's cgg of the PSP model leaves out the overlap capacitances, so they are saved and added
+CAPACITANCES = ("cgg", "cgdol", "cgsol")
 OUT = Path(__file__).resolve().parent.parent / "build" / "sizing"
 
 
@@ -26,7 +28,7 @@ def deck(device, corner, length):
     sign = -1 if "pmos" in device else 1
     area, perimeter = WIDTH_UM * 0.34, 2 * (WIDTH_UM + 0.34)
     probe = f"@n.xm1.n{device}"
-    saved = " ".join(f"{probe}[{name}]" for name in ("ids", "gm", "gds", "cgg"))
+    saved = " ".join(f"{probe}[{name}]" for name in ("ids", "gm", "gds") + CAPACITANCES)
     return f"""* gm/ID sweep {device} {corner} L={length}u
 {kit.model_lines(corner)}
 vd d 0 {sign * VDS}
@@ -45,12 +47,13 @@ def sweep(device, corner, length):
     folder = OUT / "runs" / f"{device}_{corner}_{length}"
     kit.run(deck(device, corner, length), folder)
     data = np.loadtxt(folder / "sweep.txt")
-    vgs, ids, gm, gds, cgg = np.abs(data[:, 0]), np.abs(data[:, 1]), np.abs(data[:, 3]), np.abs(data[:, 5]), np.abs(data[:, 7])
+    vgs, ids, gm, gds, intrinsic, overlap_drain, overlap_source = (np.abs(data[:, n]) for n in (0, 1, 3, 5, 7, 9, 11))
+    cgg = intrinsic + overlap_drain + overlap_source
     keep = ids > 1e-9 * WIDTH_UM
-    vgs, ids, gm, gds, cgg = vgs[keep], ids[keep], gm[keep], gds[keep], cgg[keep]
+    vgs, ids, gm, gds, cgg, cgd = vgs[keep], ids[keep], gm[keep], gds[keep], cgg[keep], overlap_drain[keep]
     return [dict(corner=corner, device=device, l_um=length, vgs=round(v, 4), id_per_um=i / WIDTH_UM, gm_id=g / i,
-                 ft_ghz=g / (2 * np.pi * c) / 1e9, gm_gds=g / d, cgg_ff_per_um=c / WIDTH_UM * 1e15)
-            for v, i, g, d, c in zip(vgs, ids, gm, gds, cgg)]
+                 ft_ghz=g / (2 * np.pi * c) / 1e9, gm_gds=g / d, cgg_ff_per_um=c / WIDTH_UM * 1e15, cgd_ff_per_um=o / WIDTH_UM * 1e15)
+            for v, i, g, d, c, o in zip(vgs, ids, gm, gds, cgg, cgd)]
 
 
 def load(device):
@@ -101,7 +104,10 @@ def main():
             for length, target in ((0.13, 9), (0.13, 17), (0.5, 17)):
                 density = lookup(device, corner, length, target, "id_per_um")
                 ft = lookup(device, corner, length, target, "ft_ghz")
-                print(f"gmid: {device} {corner} L={length} gm/ID={target}: {density * 1e6:.2f} uA/um, fT {ft:.1f} GHz")
+                cgg = lookup(device, corner, length, target, "cgg_ff_per_um")
+                cgd = lookup(device, corner, length, target, "cgd_ff_per_um")
+                print(f"gmid: {device} {corner} L={length} gm/ID={target}: {density * 1e6:.2f} uA/um, fT {ft:.1f} GHz, "
+                      f"Cgg {cgg:.2f} fF/um, Cgd {cgd:.2f} fF/um")
 
 
 if __name__ == "__main__":

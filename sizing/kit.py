@@ -16,6 +16,8 @@ CORNERS = {
     "ss_hot_lowres": ("ss", 1.08, 105, "bcs", "wcs"),
     "ss_cold": ("ss", 1.08, -40, "bcs", "wcs"),
     "ff_cold": ("ff", 1.32, -40, "bcs", "bcs"),
+    # crossing corner of fast devices, low supply and high-resistance poly
+    "ff_hot_low_wcs": ("ff", 1.08, 105, "wcs", "bcs"),
 }
 
 

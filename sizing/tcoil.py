@@ -13,20 +13,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-TUNING_CORNERS = ("tt", "ss_hot", "ss_hot_lowres", "ff_cold")
+# The locked corners that bound the coil, and the crossing corner with the narrowest receiver
+TUNING_CORNERS = ("tt", "ss_hot", "ss_hot_lowres", "ff_cold", "ff_hot_low_wcs")
 START = {"l1": 23e-9, "l2": 11e-9, "k": 0.35, "cb": 43e-15}
 
 PHOTODIODE_C = 0.5e-12
 PHOTODIODE_R = 20.0
-GATE_WIRING = 10e-15
-# Post-amplifier input with its Miller part (140 fF) and 10 fF of wiring
-OUTPUT_LOAD = 150e-15
+GATE_WIRING = 15e-15
+# Post-amplifier input with its Miller part (152 fF at 1 GHz and tt, printed beside the receiver bandwidth) and 25 fF of wiring
+OUTPUT_LOAD = 177e-15
+# Receiver load on each output: 0.2 pF of the benches and 30 fF of wiring
+RECEIVER_LOAD = 230e-15
 # Cancellation sink drain (36 fF) and 20 fF of wiring on the photodiode node
 PHOTODIODE_NODE_LOAD = 56e-15
-BIAS_CURRENT = 55e-6
+# None takes every bias line from circuits/bias.spice at the corner, a current in A feeds each block's ib alone
+BIAS_CURRENT = None
+BIAS_LINES = ("ib", "ib_replica", "ib_pa", "ib_buffer", "ib_alc")
 COIL_LOSS = 2 * np.pi * 1e9 / 8
 
 BANDWIDTH_TARGET = 1.5e9
+TRANSFERS = {}
 PEAKING_LIMIT_DB = 1.0
 DIP_LIMIT_DB = -1.0
 SEARCH_MARGIN_DB = 0.3
@@ -52,8 +58,21 @@ def header(corner):
         f".include {ROOT / 'benches/photodiode.spice'}",
         kit.model_lines(corner),
         f"Vdd vdd 0 {kit.CORNERS[corner][1]}",
-        f"Ibias vdd ib {BIAS_CURRENT}",
+        bias_lines(("ib",)),
     ])
+
+
+def bias_lines(used):
+    """Feed the used ib lines from the bias block, or from fixed currents with --bias."""
+    if BIAS_CURRENT is not None:
+        return "\n".join(f"I{line} vdd {line} {BIAS_CURRENT}" for line in used)
+    lines = [f".include {ROOT / 'circuits/bias.spice'}", "Xbias vdd 0 " + " ".join(BIAS_LINES) + " bias"]
+
+    # Load every other line with the diode that each block puts on its own
+    for line in BIAS_LINES:
+        if line not in used:
+            lines.append(f"XM{line} {line} {line} 0 0 sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u")
+    return "\n".join(lines)
 
 
 def sweep_line():
@@ -78,6 +97,40 @@ wrdata response.txt v(out)
 .endc
 .end
 """
+
+
+def downstream_deck(corner, level):
+    """Post-amplifier and buffer from the TIA output to the 100 ohm load."""
+    return f"""* Post-amplifier and buffer transfer {corner}
+.include {ROOT / 'circuits/postamp.spice'}
+.include {ROOT / 'circuits/buffer.spice'}
+{kit.model_lines(corner)}
+Vdd vdd 0 {kit.CORNERS[corner][1]}
+{bias_lines(("ib_pa", "ib_buffer"))}
+Vreference reference 0 dc {level}
+Vin in 0 dc {level} ac 1
+Xpostamp reference in post_p post_n vdd 0 ib_pa postamp
+Xbuffer post_p post_n outp outn vdd 0 ib_buffer buffer
+Rload outp outn 100
+Cloadp outp 0 {RECEIVER_LOAD}
+Cloadn outn 0 {RECEIVER_LOAD}
+.control
+{sweep_line()}
+wrdata downstream.txt v(outp, outn) i(vin)
+.endc
+.end
+"""
+
+
+def downstream(corner, level, folder):
+    """Return the transfer from the TIA output to the receiver output, and print the post-amplifier's input capacitance."""
+    kit.run(downstream_deck(corner, level), folder, name="downstream")
+    frequency, data = read_complex(folder / "downstream.txt", 2)
+    high = np.argmin(np.abs(frequency - 1e9))
+    capacitance = np.imag(-data[high, 1]) / (2 * np.pi * frequency[high])
+    gain = 20 * np.log10(abs(data[np.argmin(np.abs(frequency - 1e7)), 0]))
+    print(f"tcoil: {corner}: post-amplifier input {capacitance * 1e15:.0f} fF at 1 GHz, post-amplifier and buffer {gain:.2f} dB", flush=True)
+    return data[:, 0]
 
 
 def operating_deck(corner):
@@ -157,8 +210,9 @@ def figures(frequency, response):
 class PortModel:
     """Nodal model of photodiode, coil and Cb around the TIA admittances that ngspice gives at one corner."""
 
-    def __init__(self, frequency, admittance, cap_scale):
+    def __init__(self, frequency, admittance, cap_scale, transfer):
         self.frequency = frequency
+        self.transfer = transfer
         omega = 2j * np.pi * frequency
         self.omega = omega
         base = np.zeros((len(frequency), 4, 4), complex)
@@ -219,23 +273,28 @@ def port_model(corner, folder):
     gate_capacitance = np.imag(admittance[high][0, 0]) / (2 * np.pi * frequency[high])
     print(f"tcoil: {corner}: gate {gate_level:.3f} V, out {output_level:.3f} V, open-loop gain {gain:.2f}, "
           f"gate {gate_capacitance * 1e15:.0f} fF, cap_cmim x{cap_scale:.3f}", flush=True)
-    return PortModel(frequency, admittance, cap_scale)
+    TRANSFERS[corner] = downstream(corner, output_level, folder)
+    return PortModel(frequency, admittance, cap_scale, TRANSFERS[corner])
 
 
 def score(results):
-    """Worst bandwidth over corners, or a penalty when any corner breaks the flatness limits."""
-    _, bandwidth, peaking, dip = results
+    """Worst receiver bandwidth over corners, or a penalty when the TIA with its coil breaks the flatness limits anywhere."""
+    _, _, peaking, dip, receiver = results
     margin = SEARCH_MARGIN_DB
     flat = (peaking < PEAKING_LIMIT_DB - margin).all(axis=0) & (dip > DIP_LIMIT_DB + margin).all(axis=0)
-    return np.where(flat, bandwidth.min(axis=0), 0.0)
+    return np.where(flat, receiver.min(axis=0), 0.0)
 
 
 def evaluate(models, candidates, chunk=400):
+    """Zt, bandwidth, peaking and dip of the TIA with its coil, and the receiver bandwidth, as corner by candidate arrays."""
     stacked = []
     for model in models:
-        parts = [figures(model.frequency, model.responses(candidates[n:n + chunk])) for n in range(0, len(candidates), chunk)]
-        stacked.append([np.concatenate([part[m] for part in parts]) for m in range(4)])
-    return [np.stack([corner[m] for corner in stacked]) for m in range(4)]
+        parts = []
+        for n in range(0, len(candidates), chunk):
+            response = model.responses(candidates[n:n + chunk])
+            parts.append(figures(model.frequency, response) + (figures(model.frequency, response * model.transfer)[1],))
+        stacked.append([np.concatenate([part[m] for part in parts]) for m in range(5)])
+    return [np.stack([corner[m] for corner in stacked]) for m in range(5)]
 
 
 def grid(axes):
@@ -247,7 +306,7 @@ def search(models):
     coarse = grid(COARSE_GRID)
     coarse_score = score(evaluate(models, coarse))
     best = coarse[np.argmax(coarse_score)]
-    print(f"tcoil: coarse grid, {len(coarse)} points, best worst-corner bandwidth {coarse_score.max() / 1e9:.2f} GHz", flush=True)
+    print(f"tcoil: coarse grid, {len(coarse)} points, best worst-corner receiver bandwidth {coarse_score.max() / 1e9:.3f} GHz", flush=True)
 
     # Refine around the best coarse point
     offsets = np.arange(FINE_POINTS) - FINE_POINTS // 2
@@ -257,16 +316,27 @@ def search(models):
     highest = np.array([COARSE_GRID[name].max() for name in ("l1", "l2", "k", "cb")])
     fine = fine[((fine >= lowest - 1e-18) & (fine <= highest + 1e-18)).all(axis=1)]
     fine_score = score(evaluate(models, fine))
-    print(f"tcoil: fine grid, {len(fine)} points, best worst-corner bandwidth {fine_score.max() / 1e9:.2f} GHz", flush=True)
+    print(f"tcoil: fine grid, {len(fine)} points, best worst-corner receiver bandwidth {fine_score.max() / 1e9:.3f} GHz", flush=True)
     ranked = fine[np.argsort(-fine_score)]
     return [dict(zip(("l1", "l2", "k", "cb"), row)) for row in ranked[:VERIFIED_CANDIDATES]]
 
 
+def transfer(corner, folder):
+    """Post-amplifier and buffer transfer at one corner, measured once."""
+    if corner not in TRANSFERS:
+        log = kit.run(operating_deck(corner), folder, name="operating")
+        output_level = float(log.split("levels")[1].split()[1])
+        TRANSFERS[corner] = downstream(corner, output_level, folder)
+    return TRANSFERS[corner]
+
+
 def simulate(corner, values, folder):
+    """Zt, bandwidth, peaking and dip of the TIA with its coil in ngspice, and the receiver bandwidth."""
     kit.run(chain_deck(corner, values), folder, name="response")
     frequency, response = read_complex(folder / "response.txt", 1)
     zt, bandwidth, peaking, dip = figures(frequency, response[:, 0])
-    return zt[0], bandwidth[0], peaking[0], dip[0]
+    receiver = figures(frequency, response[:, 0] * transfer(corner, folder))[1]
+    return zt[0], bandwidth[0], peaking[0], dip[0], receiver[0]
 
 
 def simulate_corners(values, out, label, jobs):
@@ -276,8 +346,19 @@ def simulate_corners(values, out, label, jobs):
         return dict(zip(TUNING_CORNERS, pool.map(one, TUNING_CORNERS)))
 
 
+def flat(table):
+    return all(peak < PEAKING_LIMIT_DB and dip > DIP_LIMIT_DB for _, _, peak, dip, _ in table.values())
+
+
 def passes(table):
-    return all(bw >= BANDWIDTH_TARGET and peak < PEAKING_LIMIT_DB and dip > DIP_LIMIT_DB for _, bw, peak, dip in table.values())
+    return flat(table) and all(row[1] >= BANDWIDTH_TARGET for row in table.values())
+
+
+def report(table):
+    """Print the flatness verdict and the corners that miss the 1.5 GHz budget of the TIA with its coil."""
+    print(f"tcoil: flatness {'pass' if flat(table) else 'FAIL'} (peak < 1 dB, dip > -1 dB at every corner)")
+    short = [corner for corner, row in table.items() if row[1] < BANDWIDTH_TARGET]
+    print(f"tcoil: 1.5 GHz budget {'FAIL at ' + ', '.join(short) if short else 'pass'}")
 
 
 def describe(values):
@@ -285,9 +366,9 @@ def describe(values):
 
 
 def print_table(table):
-    print(f"tcoil: {'corner':<14} {'Zt dBohm':>9} {'BW MHz':>8} {'peak dB':>8} {'dip dB':>7}")
-    for corner, (zt, bandwidth, peaking, dip) in table.items():
-        print(f"tcoil: {corner:<14} {zt:9.2f} {bandwidth / 1e6:8.0f} {peaking:8.2f} {dip:7.2f}")
+    print(f"tcoil: {'corner':<14} {'Zt dBohm':>9} {'BW MHz':>8} {'peak dB':>8} {'dip dB':>7} {'receiver BW MHz':>16}")
+    for corner, (zt, bandwidth, peaking, dip, receiver) in table.items():
+        print(f"tcoil: {corner:<14} {zt:9.2f} {bandwidth / 1e6:8.0f} {peaking:8.2f} {dip:7.2f} {receiver / 1e6:16.0f}")
 
 
 def series_deck(values):
@@ -319,10 +400,12 @@ def sign_check(out, jobs):
         print(f"tcoil: K {case['k']:+.3f}: L from a to b {series * 1e9:.2f} nH (L1 + L2 = {(case['l1'] + case['l2']) * 1e9:.2f} nH)", flush=True)
 
     # Compare the responses
+    transfer("tt", out / "sign" / "transfer")
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(lambda case: simulate("tt", case[1], out / "sign" / case[0]), cases))
-    for (label, case), (zt, bandwidth, peaking, dip) in zip(cases, results):
-        print(f"tcoil: tt, K {case['k']:+.3f} ({label}): Zt {zt:.2f} dBohm, BW {bandwidth / 1e6:.0f} MHz, peak {peaking:.2f} dB, dip {dip:.2f} dB")
+    for (label, case), (zt, bandwidth, peaking, dip, receiver) in zip(cases, results):
+        print(f"tcoil: tt, K {case['k']:+.3f} ({label}): Zt {zt:.2f} dBohm, BW {bandwidth / 1e6:.0f} MHz, peak {peaking:.2f} dB, "
+              f"dip {dip:.2f} dB, receiver {receiver / 1e6:.0f} MHz")
 
 
 def read_defaults():
@@ -340,7 +423,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--sign", action="store_true", help="only compare the signs of K at tt")
     parser.add_argument("--check", action="store_true", help="only simulate the values in circuits/tcoil.spice")
-    parser.add_argument("--bias", type=float, default=BIAS_CURRENT, help="current into ib, in A")
+    parser.add_argument("--bias", type=float, default=None, help="a fixed current into every ib, in A, instead of the bias block")
     args = parser.parse_args()
     BIAS_CURRENT = args.bias
 
@@ -352,7 +435,7 @@ def main():
         print(f"tcoil: tcoil.spice holds {describe(values)}", flush=True)
         table = simulate_corners(None, args.out, "check", args.jobs)
         print_table(table)
-        print(f"tcoil: {'pass' if passes(table) else 'FAIL'} (BW >= 1.5 GHz, peak < 1 dB, dip > -1 dB at every corner)")
+        report(table)
         sys.exit(0 if passes(table) else 1)
 
     # Read the TIA admittances at each corner
@@ -364,23 +447,25 @@ def main():
     print(f"tcoil: start {describe(START)}")
     modelled = evaluate(models, grid({name: [value] for name, value in START.items()}))
     for n, corner in enumerate(TUNING_CORNERS):
-        print(f"tcoil: {corner}: ngspice BW {start[corner][1] / 1e6:.0f} MHz peak {start[corner][2]:.2f} dB dip {start[corner][3]:.2f} dB, "
-              f"nodal BW {modelled[1][n, 0] / 1e6:.0f} MHz peak {modelled[2][n, 0]:.2f} dB dip {modelled[3][n, 0]:.2f} dB")
+        print(f"tcoil: {corner}: ngspice BW {start[corner][1] / 1e6:.0f} MHz peak {start[corner][2]:.2f} dB dip {start[corner][3]:.2f} dB "
+              f"receiver {start[corner][4] / 1e6:.0f} MHz, nodal BW {modelled[1][n, 0] / 1e6:.0f} MHz peak {modelled[2][n, 0]:.2f} dB "
+              f"dip {modelled[3][n, 0]:.2f} dB receiver {modelled[4][n, 0] / 1e6:.0f} MHz")
 
-    # Search on the nodal model and verify the leaders in ngspice
+    # Search on the nodal model and keep the flat leader with the widest receiver in ngspice
     candidates = search(models)
     chosen, chosen_table = None, None
     for n, values in enumerate(candidates):
         table = simulate_corners(values, args.out, f"candidate{n}", args.jobs)
-        worst = min(row[1] for row in table.values())
-        print(f"tcoil: candidate {n}: {describe(values)}: worst BW {worst / 1e6:.0f} MHz, {'pass' if passes(table) else 'fail'}", flush=True)
-        if passes(table) and (chosen is None or worst > min(row[1] for row in chosen_table.values())):
+        worst = min(row[4] for row in table.values())
+        print(f"tcoil: candidate {n}: {describe(values)}: worst receiver BW {worst / 1e6:.0f} MHz, {'flat' if flat(table) else 'not flat'}", flush=True)
+        if flat(table) and (chosen is None or worst > min(row[4] for row in chosen_table.values())):
             chosen, chosen_table = values, table
     if chosen is None:
-        print("tcoil: FAIL, no candidate met the limits in ngspice")
+        print("tcoil: FAIL, no candidate kept the TIA with its coil flat in ngspice")
         sys.exit(1)
     print(f"tcoil: chosen {describe(chosen)}")
     print_table(chosen_table)
+    report(chosen_table)
 
 
 if __name__ == "__main__":

@@ -49,3 +49,9 @@ With the start-up injector's gate tied to vss, the reference still started from 
 
 ## A measure lost between two sweeps
 The ambient bench first read the no-light transimpedance as a vector after the second .ac had made a new plot, and ngspice stopped with "vector zt_dark is not available". The value is now kept in a control variable between the two sweeps.
+
+## Coil tuned for the TIA alone left the receiver narrow
+The coil (L1 18 nH, L2 6.5 nH, k 0.3125, Cb 60 fF) was tuned for the widest -3 dB point of the TIA with its coil. At the high-resistance corners that response already fell by 2.3 dB at 1 GHz, and the post-amplifier and buffer added 0.8 dB, so with the estimated wire loads the receiver reached 988 MHz at ss_hot and 969 MHz at ff_hot_low_wcs. The search now maximises the receiver's bandwidth from the measured post-amplifier and buffer transfer, with ff_hot_low_wcs among its corners. The new coil (L1 25.5 nH, L2 5 nH, k 0.225, Cb 57.5 fF) gives 1051 and 1070 MHz there, at the same gain.
+
+## Fixed bias current misread the stages after the TIA
+With 55 uA into every ib line the post-amplifier and buffer gave 5.3 dB at ss_hot_lowres, against 9.6 dB in the receiver, where the bias block gives about 77 uA. The T-coil search now takes every ib line from the bias block at each corner, and keeps a fixed current only for the `--bias` check.
