@@ -14,10 +14,6 @@ XClowpass reference vss cap_cmim w=81.65u l=81.65u   $ 10 pF: kT/C of 20 uV, 16 
 * post-amplifier, inverting the main TIA
 Xpostamp reference tia_out outp outn vdd vss ib_pa postamp
 
-* wire loads, estimated
-Cw_gate gate vss 10f
-Cw_tia_out tia_out vss 10f
-Cw_replica_out replica_out vss 5f
 .ends core
 
 .include tia.spice

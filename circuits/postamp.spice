@@ -19,9 +19,4 @@ XM2n outp midn tail2 vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82
 XR2p vdd outn vss rppd w=4u l=2.96u b=0   $ 210 ohm: gain 1.8, 0.16 V drop
 XR2n vdd outp vss rppd w=4u l=2.96u b=0   $ same
 
-* wire loads, estimated
-Cw_midp midp vss 10f
-Cw_midn midn vss 10f
-Cw_outp outp vss 15f
-Cw_outn outn vss 15f
 .ends postamp

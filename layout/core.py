@@ -1,0 +1,818 @@
+# Receiver core layout
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+# Device sizes in um, as in circuits/tia.spice, circuits/postamp.spice and circuits/core.spice
+SIZES = {
+    "input": {"w": 96, "l": 0.13, "ng": 16},           # XM1 of each TIA
+    "load": {"w": 4, "l": 9.5},                        # XRL, rppd
+    "feedback": {"w": 2, "l": 11.2},                   # XRF, rppd
+    "bleed": {"w": 168, "l": 0.18, "ng": 24},          # XM2, same finger as XM3
+    "bleed_diode": {"w": 7, "l": 0.18, "ng": 1},       # XM3
+    "ib_diode": {"w": 10, "l": 1, "ng": 1},            # XM4, same finger as XM5
+    "mirror": {"w": 20, "l": 1, "ng": 2},              # XM5
+    "gate_filter": {"w": 0.5, "l": 14},                # XRG, rhigh
+    "gate_cap": {"w": 26, "l": 26},                    # XCG
+    "clamp": {"w": 10, "l": 0.13, "ng": 2},            # XM6
+    "dummy_cap": {"w": 18.26, "l": 18.26},             # XCdummy
+    "lowpass_res": {"w": 1, "l": 4.9},                 # XRlowpass, rhigh
+    "lowpass_cap": {"w": 81.65, "l": 81.65},           # XClowpass
+    "pa_bias": {"w": 50, "l": 2, "ng": 5},             # XMbias, same finger as the tails
+    "pa_tail": {"w": 1500, "l": 2, "ng": 150},         # XMtail1, XMtail2
+    "pa_pair1": {"w": 120, "l": 0.13, "ng": 12},       # XM1p, XM1n
+    "pa_pair2": {"w": 60, "l": 0.13, "ng": 6},         # XM2p, XM2n
+    "pa_load1": {"w": 4, "l": 2.81},                   # XR1p, XR1n, rppd
+    "pa_load2": {"w": 4, "l": 2.96},                   # XR2p, XR2n, rppd
+}
+
+# Rows of the tail array, and the largest MIM plate that the rules allow
+TAIL_ROWS = 10
+MIM_MAX_AREA = 5625
+
+GRID = 0.005
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
+    "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
+    "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0), "mim": (36, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+CUT, CUT_SPACE, ENCLOSE = 0.19, 0.29, 0.05
+CONT, CONT_SPACE = 0.16, 0.20
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def units(value):
+    """A size in the form the PCells take, in um."""
+    return f"{snap(value):.3f}u"
+
+
+# PCells
+
+def fingers(size, split=1):
+    """Finger width and count, with the count multiplied by split."""
+    return size["w"] / size["ng"] / split, size["ng"] * split
+
+
+def even_units(size):
+    """Fingers for a device laid out in pairs of fingers, with an even count of pairs so that two can share one centroid."""
+    split = 1 if size["ng"] % 4 == 0 else 2
+    return fingers(size, split)
+
+
+def capacitor_units(size):
+    """Equal square plates in parallel, each under the rules' largest MIM area."""
+    area = size["w"] * size["l"]
+    count = math.ceil(area / MIM_MAX_AREA)
+    return count, snap(math.sqrt(area / count))
+
+
+def pcells():
+    """{name: (PCell, parameters)} for every device that the layout places."""
+    input_finger, input_count = even_units(SIZES["input"])
+    pair1_finger, pair1_count = even_units(SIZES["pa_pair1"])
+    pair2_finger, pair2_count = even_units(SIZES["pa_pair2"])
+    bleed_finger, bleed_count = fingers(SIZES["bleed"])
+    mirror_finger, mirror_count = fingers(SIZES["mirror"])
+    clamp_finger, clamp_count = fingers(SIZES["clamp"])
+    tail_finger, tail_count = fingers(SIZES["pa_tail"])
+    bias_finger, bias_count = fingers(SIZES["pa_bias"])
+    assert math.isclose(bleed_finger, SIZES["bleed_diode"]["w"] / SIZES["bleed_diode"]["ng"]), "XM3 must have XM2's finger"
+    assert math.isclose(mirror_finger, SIZES["ib_diode"]["w"] / SIZES["ib_diode"]["ng"]), "XM4 must have XM5's finger"
+    assert math.isclose(tail_finger, bias_finger), "the tails must have the bias diode's finger"
+    tail_row = tail_count * 2 // TAIL_ROWS
+    cap_count, cap_side = capacitor_units(SIZES["lowpass_cap"])
+
+    def mos(kind, finger, count, length):
+        return kind, {"w": units(finger * count), "l": units(length), "ng": count}
+
+    def res(kind, size):
+        return kind, {"w": units(size["w"]), "l": units(size["l"]), "b": 0}
+
+    def cap(side):
+        return "cmim", {"w": units(side), "l": units(side)}
+
+    return {
+        "input": mos("nmos", input_finger, 2 * input_count + 4, SIZES["input"]["l"]),
+        "bleed": mos("pmos", bleed_finger, bleed_count + SIZES["bleed_diode"]["ng"], SIZES["bleed"]["l"]),
+        "mirror": mos("nmos", mirror_finger, mirror_count + SIZES["ib_diode"]["ng"], SIZES["mirror"]["l"]),
+        "clamp": mos("nmos", clamp_finger, clamp_count, SIZES["clamp"]["l"]),
+        "pair1": mos("nmos", pair1_finger, 2 * pair1_count, SIZES["pa_pair1"]["l"]),
+        "pair2": mos("nmos", pair2_finger, 2 * pair2_count, SIZES["pa_pair2"]["l"]),
+        "tail": mos("nmos", tail_finger, tail_row, SIZES["pa_tail"]["l"]),
+        "bias": mos("nmos", bias_finger, bias_count, SIZES["pa_bias"]["l"]),
+        "load": res("rppd", SIZES["load"]),
+        "feedback": res("rppd", SIZES["feedback"]),
+        "gate_filter": res("rhigh", SIZES["gate_filter"]),
+        "lowpass_res": res("rhigh", SIZES["lowpass_res"]),
+        "pa_load1": res("rppd", SIZES["pa_load1"]),
+        "pa_load2": res("rppd", SIZES["pa_load2"]),
+        "gate_cap": cap(SIZES["gate_cap"]["w"]),
+        "dummy_cap": cap(SIZES["dummy_cap"]["w"]),
+        "lowpass_cap": cap(cap_side),
+    }
+
+
+def make_pcells(folder):
+    """Write each device, made by the kit's PCells through KLayout, to its own GDS file."""
+    root = os.environ.get("PDK_ROOT") or "/opt/pdk"
+    library = os.path.join(root, "ihp-sg13g2/libs.tech/klayout/python")
+    sys.path[:0] = [library, os.path.join(library, "pycell4klayout-api/source/python")]
+    import klayout.db
+    sys.modules["pya"] = klayout.db
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, (kind, parameters) in pcells().items():
+        layout = klayout.db.Layout()
+        cell = layout.create_cell(kind, "SG13_dev", parameters)
+        if cell is None:
+            sys.exit(f"core: the PCell {kind} refused {parameters}")
+        cell.name = f"pcell_{name}"
+        options = klayout.db.SaveLayoutOptions()
+        options.write_context_info = False
+        layout.write(str(folder / f"{name}.gds"), options)
+        print(f"core: PCell {name}: {kind} {parameters}")
+
+
+# Geometry read back from the PCells
+
+class Device:
+    """A PCell's cell and the shapes that wiring needs, in its own coordinates."""
+
+    def __init__(self, gdstk, path):
+        library = gdstk.read_gds(str(path), unit=1e-6)
+        self.cell = next(cell for cell in library.cells if cell.name.startswith("pcell_"))
+        boxes = {}
+        for polygon in self.cell.polygons:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            boxes.setdefault((polygon.layer, polygon.datatype), []).append(tuple(snap(v) for v in (x0, y0, x1, y1)))
+        self.boxes = boxes
+        metal = sorted(set(boxes.get(LAYERS["m1"], [])))
+        active = boxes.get(LAYERS["activ"], [])
+        if active:
+            self.active = max(active, key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+            self.strips = sorted({box for box in metal if box[3] - box[1] > 0.5}, key=lambda box: box[0])
+            self.gates = sorted({box for box in boxes.get(LAYERS["poly"], [])}, key=lambda box: box[0])
+        else:
+            self.ends = sorted(metal, key=lambda box: box[1])
+        self.mim = boxes.get(LAYERS["mim"], [None])[0]
+        self.plate = boxes.get(LAYERS["m5"], [None])[0]
+        self.top = boxes.get(LAYERS["tm1"], [None])[0]
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        self.box = (x0, y0, x1, y1)
+
+
+# Drawing
+
+class Block:
+    """Shapes in one cell, drawn in that cell's coordinates."""
+
+    def __init__(self, gdstk, name):
+        self.gdstk = gdstk
+        self.cell = gdstk.Cell(name)
+
+    mirror = None
+    shift = 0
+
+    def rect(self, layer, x0, y0, x1, y1):
+        """Draw a box given in this block's own frame, which may be mirrored and shifted; returns it in that frame."""
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        left, right = (x0, x1) if self.mirror is None else (snap(2 * self.mirror - x1), snap(2 * self.mirror - x0))
+        number, datatype = LAYERS[layer]
+        self.cell.add(self.gdstk.rectangle((left, y0 + self.shift), (right, y1 + self.shift), layer=number, datatype=datatype))
+        return (x0, y0, x1, y1)
+
+    def cuts(self, layer, x0, y0, x1, y1, size=CUT, space=CUT_SPACE):
+        """An array of square cuts, centred in a box."""
+        pitch = size + space
+        nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        left = snap((x0 + x1) / 2 - (nx - 1) * pitch / 2 - size / 2)
+        bottom = snap((y0 + y1) / 2 - (ny - 1) * pitch / 2 - size / 2)
+        for i in range(nx):
+            for j in range(ny):
+                self.rect(layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+
+    def via(self, lower, upper, x0, y0, x1, y1):
+        """Vias from metal lower up to metal upper over a box, with a pad on every metal between."""
+        side = CUT + 2 * ENCLOSE
+        if x1 - x0 < side:
+            x0, x1 = (x0 + x1) / 2 - side / 2, (x0 + x1) / 2 + side / 2
+        if y1 - y0 < side:
+            y0, y1 = (y0 + y1) / 2 - side / 2, (y0 + y1) / 2 + side / 2
+        low, high = METALS.index(lower), METALS.index(upper)
+        for level in range(low, high + 1):
+            self.rect(METALS[level], x0, y0, x1, y1)
+        for level in range(low, high):
+            self.cuts(f"via{level + 1}", x0 + ENCLOSE, y0 + ENCLOSE, x1 - ENCLOSE, y1 - ENCLOSE)
+
+    def via_at(self, lower, upper, x, y, width=CUT + 2 * ENCLOSE, height=CUT + 2 * ENCLOSE):
+        self.via(lower, upper, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def place(self, device, x, y):
+        if self.mirror is None:
+            self.cell.add(self.gdstk.Reference(device.cell, (snap(x), snap(y + self.shift))))
+        else:
+            self.cell.add(self.gdstk.Reference(device.cell, (snap(2 * self.mirror - x), snap(y + self.shift)), rotation=math.pi, x_reflection=True))
+
+    def label(self, layer, text, x, y):
+        if self.mirror is not None:
+            x = 2 * self.mirror - x
+        self.cell.add(self.gdstk.Label(text, (snap(x), snap(y + self.shift)), layer=LAYERS[layer][0], texttype=25))
+
+    def ring(self, x0, y0, x1, y1, kind, width=0.6):
+        """A substrate (p) or well (n) tie ring of contacted diffusion under Metal1, inside the box."""
+        for box in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
+            self.rect("activ", *box)
+            self.rect("m1", *box)
+        pitch = CONT + CONT_SPACE
+        inset = (width - CONT) / 2
+        for y in (y0 + inset, y1 - inset - CONT):
+            count = int((x1 - x0 - 2 * width - CONT) / pitch) + 1
+            start = (x0 + x1) / 2 - (count - 1) * pitch / 2 - CONT / 2
+            for i in range(count):
+                self.rect("cont", start + i * pitch, y, start + i * pitch + CONT, y + CONT)
+        for x in (x0 + inset, x1 - inset - CONT):
+            count = int((y1 - y0 - CONT - 2 * inset) / pitch) + 1
+            start = (y0 + y1) / 2 - (count - 1) * pitch / 2 - CONT / 2
+            for i in range(count):
+                self.rect("cont", x, start + i * pitch, x + CONT, start + i * pitch + CONT)
+        if kind == "p":
+            self.rect("psd", x0 - 0.2, y0 - 0.2, x1 + 0.2, y0 + width + 0.2)
+            self.rect("psd", x0 - 0.2, y1 - width - 0.2, x1 + 0.2, y1 + 0.2)
+            self.rect("psd", x0 - 0.2, y0 - 0.2, x0 + width + 0.2, y1 + 0.2)
+            self.rect("psd", x1 - width - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+        else:
+            self.rect("nwell", x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4)
+
+
+class Mos:
+    """A placed multi-finger transistor PCell and its wiring to Metal2.
+
+    strips: the net of each source or drain strip, left to right. gates: for each finger, (net, side),
+    side "top", "bottom", or "tie" for a gate joined to the strip on its left (a diode or a dummy) through
+    a bar on the bottom side. buses: (net, low, high), Metal2 over the diffusion, heights from its bottom.
+    """
+
+    LINE_PITCH = 0.8
+
+    def __init__(self, block, device, x, y, strips, gates, buses, lines=None):
+        self.block, self.device = block, device
+        self.x, self.y = x, y
+        block.place(device, x, y)
+        ax0, ay0, ax1, ay1 = device.active
+        self.bottom, self.top = y + ay0, y + ay1
+        self.left, self.right = x + ax0, x + ax1
+        self.strip_x = [x + (box[0] + box[2]) / 2 for box in device.strips]
+        assert len(self.strip_x) == len(strips), f"{len(self.strip_x)} strips, {len(strips)} nets"
+        fingers = [box for box in device.gates if box[1] < ay0 and box[3] > ay1]
+        assert len(fingers) == len(gates), f"{len(fingers)} fingers, {len(gates)} gates"
+        self.finger_x = [(x + box[0], x + box[2]) for box in fingers]
+        self.strips, self.gates = strips, gates
+        self.buses = {}
+        self.lines = {}
+        for net, low, high in buses:
+            self.bus(net, low, high)
+        self.gate_wiring(lines or {})
+
+    def bus(self, net, low, high):
+        chosen = [x for x, name in zip(self.strip_x, self.strips) if name == net]
+        y0, y1 = self.bottom + low, self.bottom + high
+        for x in chosen:
+            self.block.via("m1", "m2", x - 0.145, y0, x + 0.145, y1)
+        box = self.block.rect("m2", min(chosen) - 0.145, y0, max(chosen) + 0.145, y1)
+        self.buses.setdefault(net, []).append(box)
+        return box
+
+    def gate_wiring(self, lines):
+        runs = []
+        for index, (net, side) in enumerate(self.gates):
+            if runs and runs[-1][0] == net and runs[-1][1] == side:
+                runs[-1][3] = index
+            else:
+                runs.append([net, side, index, index])
+        order = {"top": [], "bottom": []}
+        for net, side, first, last in runs:
+            if side != "tie" and net not in order[side]:
+                order[side].append(net)
+        for side in order:
+            order[side] = lines.get(side, order[side])
+        stubs = {}
+        for net, side, first, last in runs:
+            up = side == "top"
+            edge = self.top if up else self.bottom
+            sign = 1 if up else -1
+            x0 = min(self.finger_x[first][0], (self.finger_x[first][0] + self.finger_x[first][1]) / 2 - 0.15)
+            x1 = max(self.finger_x[last][1], (self.finger_x[last][0] + self.finger_x[last][1]) / 2 + 0.15)
+            self.block.rect("poly", x0, edge + sign * 0.12, x1, edge + sign * 0.52)
+            centres = [(a + b) / 2 for a, b in self.finger_x[first:last + 1]]
+            for cx in centres:
+                self.block.rect("cont", cx - 0.08, edge + sign * 0.26, cx + 0.08, edge + sign * 0.42)
+            bar_x0, bar_x1 = centres[0] - 0.13, centres[-1] + 0.13
+            if side == "tie":
+                strip = next(self.strip_x[i] for i in range(first, last + 2) if self.strips[i] == net)
+                bar_x0, bar_x1 = min(bar_x0, strip - 0.08), max(bar_x1, strip + 0.08)
+                self.block.rect("m1", strip - 0.08, edge + 0.1, strip + 0.08, edge - 0.47)
+                self.block.rect("m1", bar_x0, edge - 0.21, bar_x1, edge - 0.47)
+                continue
+            self.block.rect("m1", bar_x0, edge + sign * 0.21, bar_x1, edge + sign * 0.47)
+            level = order[side].index(net)
+            centre = edge + sign * (1.0 + level * self.LINE_PITCH)
+            middle = len(centres) // 2
+            cx = centres[middle] if len(centres) % 2 else (centres[middle - 1] + centres[middle]) / 2
+            self.block.rect("m1", cx - 0.13, edge + sign * 0.3, cx + 0.13, centre)
+            self.block.via_at("m1", "m2", cx, centre)
+            stubs.setdefault((net, side), []).append(cx)
+        for (net, side), xs in stubs.items():
+            edge, sign = (self.top, 1) if side == "top" else (self.bottom, -1)
+            centre = edge + sign * (1.0 + order[side].index(net) * self.LINE_PITCH)
+            self.lines[net] = self.block.rect("m2", min(xs) - 0.3, centre - 0.2, max(xs) + 0.3, centre + 0.2)
+
+    def line_y(self, net):
+        box = self.lines[net]
+        return (box[1] + box[3]) / 2
+
+
+# Blocks
+
+def input_stage(block, devices):
+    """Both TIAs' input devices in one common-centroid row, and their load and feedback resistors in one row above."""
+    finger, count = even_units(SIZES["input"])
+    pattern = ["dummy"] + ["main", "replica", "replica", "main"] * (count // 4) + ["dummy"]
+    drains = {"dummy": "vss", "main": "tia_out", "replica": "replica_out"}
+    gates = {"dummy": ("vss", "tie"), "main": ("gate", "top"), "replica": ("rgate", "bottom")}
+    strips = ["vss"]
+    for kind in pattern:
+        strips += [drains[kind], "vss"]
+    band = (finger - 1.8) / 3
+    row = Mos(block, devices["input"], 0, 0, strips, [gates[kind] for kind in pattern for _ in range(2)],
+              [("replica_out", 0.3, 0.3 + band), ("vss", 0.9 + band, 0.9 + 2 * band), ("tia_out", 1.5 + 2 * band, 1.5 + 3 * band)])
+
+    # resistor row, interleaved so that each pair shares one centroid
+    order = [("feedback", "tia_out", "fb"), ("load", "replica_out", "vdd"), ("load", "tia_out", "vdd"), ("feedback", "replica_out", "rfb")]
+    gap = 1.2
+    widths = [SIZES[name]["w"] for name, _, _ in order]
+    total = sum(widths) + gap * (len(order) - 1)
+    x = (row.left + row.right) / 2 - total / 2
+    base = row.top + 3.2
+    ends = []
+    for (name, low, high), width in zip(order, widths):
+        device = devices[name]
+        block.place(device, x - device.ends[0][0] + 0.02, base)
+        shift = x - device.ends[0][0] + 0.02
+        bottom = tuple(v + (shift if i % 2 == 0 else base) for i, v in enumerate(device.ends[0]))
+        top = tuple(v + (shift if i % 2 == 0 else base) for i, v in enumerate(device.ends[1]))
+        ends.append((bottom, top, low, high))
+        x += width + gap
+
+    # bottom ends: tia_out on the upper line, replica_out on the lower one
+    upper = [bottom for bottom, top, low, high in ends if low == "tia_out"]
+    lower = [bottom for bottom, top, low, high in ends if low == "replica_out"]
+    for box in upper:
+        block.via("m1", "m2", box[0] + 0.05, box[1], box[2] - 0.05, box[3])
+    line_out = block.rect("m2", upper[0][0], upper[0][1] - 0.05, upper[-1][2], upper[0][3] + 0.05)
+    level = upper[0][1] - 1.1
+    for box in lower:
+        centre = (box[0] + box[2]) / 2
+        block.rect("m1", centre - 0.25, box[1] + 0.1, centre + 0.25, level - 0.2)
+        block.via_at("m1", "m2", centre, level, 0.5, 0.4)
+    line_replica = block.rect("m2", (lower[0][0] + lower[0][2]) / 2 - 0.25, level - 0.2, (lower[-1][0] + lower[-1][2]) / 2 + 0.25, level + 0.2)
+
+    # top ends: vdd to both loads, fb and rfb out to the sides
+    for bottom, top, low, high in ends:
+        block.via("m1", "m2", top[0] + 0.05, top[1], top[2] - 0.05, top[3])
+    loads = [top for bottom, top, low, high in ends if high == "vdd"]
+    supply = block.rect("m2", loads[0][0], loads[0][1] - 0.05, loads[-1][2], loads[0][3] + 0.05)
+
+    # drains down to the resistor lines
+    centre = (row.left + row.right) / 2
+    main_x, replica_x = centre - 2.0, centre + 2.0
+    main_bus, replica_bus = row.buses["tia_out"][0], row.buses["replica_out"][0]
+    block.via("m2", "m3", main_x - 0.4, main_bus[1], main_x + 0.4, main_bus[3])
+    block.via("m2", "m3", main_x - 0.4, line_out[1], main_x + 0.4, line_out[3])
+    block.rect("m3", main_x - 0.4, main_bus[1], main_x + 0.4, line_out[3])
+    block.via("m2", "m3", replica_x - 0.4, replica_bus[1], replica_x + 0.4, replica_bus[3])
+    block.via("m2", "m3", replica_x - 0.4, line_replica[1], replica_x + 0.4, line_replica[3])
+    block.rect("m3", replica_x - 0.4, replica_bus[1], replica_x + 0.4, line_replica[3])
+    return row, ends, supply, line_out, line_replica
+
+
+def cap_top(block, x, y):
+    """Bring a MIM's top plate down from TopMetal1 to a Metal5 island at (x, y), and on to Metal2."""
+    block.rect("tm1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+    block.rect("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    block.via("m2", "m5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+
+
+def tie(block, box, lower, upper):
+    """A via stack over a box, for joining a ring or a bus to a wire above."""
+    block.via(lower, upper, *box)
+
+
+def side(block, devices, row, out_bus, fb_y, names):
+    """One TIA's bleed and mirror devices, gate filter and its capacitor, to the left of the input row."""
+    centre = row.left
+
+    # bleed and its diode in one well
+    pmos = devices["bleed"]
+    width = pmos.active[2] - pmos.active[0]
+    right = centre - 5.8
+    bleed_count = fingers(SIZES["bleed"])[1]
+    strips = ["pbias"] + ["vdd" if i % 2 else "out" for i in range(1, bleed_count + 2)]
+    gates = [("pbias", "tie")] + [("pgate", "top")] * bleed_count
+    height = pmos.active[3] - pmos.active[1]
+    band = (height - 1.2) / 2
+    bleed = Mos(block, pmos, right - width - pmos.active[0], -pmos.active[1], strips, gates,
+                [("pbias", 0.3, 1.3), ("vdd", 0.3, 0.3 + band), ("out", 0.9 + band, 0.9 + 2 * band)])
+    nring = (bleed.left - 1.8, bleed.bottom - 1.8, centre - 4.0, bleed.lines["pgate"][3] + 1.4)
+    block.ring(*nring, "n")
+    vdd_bus = bleed.buses["vdd"][0]
+    block.rect("m2", vdd_bus[2], vdd_bus[1], nring[2], vdd_bus[3])
+    block.via("m1", "m2", nring[2] - 0.6, vdd_bus[1], nring[2], vdd_bus[3])
+
+    # out joins the input row's drain bus
+    out = bleed.buses["out"][0]
+    block.rect("m2", out[2] - 1.2, out_bus[1], out_bus[0] + 0.3, out_bus[3])
+
+    # ib diode and bias mirror, and the overload clamp, in one substrate ring
+    mirror, clamp = devices["mirror"], devices["clamp"]
+    pring_top = nring[1] - 1.6
+    clamp_right = centre - 5.8
+    clamp_width = clamp.active[2] - clamp.active[0]
+    top = pring_top - 2.0
+    mirror_count = fingers(SIZES["mirror"])[1] + SIZES["ib_diode"]["ng"]
+    clamp_count = fingers(SIZES["clamp"])[1]
+    finger = mirror.active[3] - mirror.active[1]
+    band = (finger - 1.2) / 3
+    mirror_strips = ["ib", "vss"] + ["vss" if i % 2 else "pbias" for i in range(mirror_count - 1)]
+    clamp_x = clamp_right - clamp_width - clamp.active[0]
+    mirror_right = clamp_right - clamp_width - 1.5
+    mirror_width = mirror.active[2] - mirror.active[0]
+    bias = Mos(block, mirror, mirror_right - mirror_width - mirror.active[0], top - mirror.active[3], mirror_strips,
+               [("ib", "tie")] * mirror_count, [("ib", 0.3, 0.3 + band), ("vss", 0.6 + band, 0.6 + 2 * band), ("pbias", 0.9 + 2 * band, 0.9 + 3 * band)])
+    clamp_strips = ["out" if i % 2 == 0 else "fb" for i in range(clamp_count + 1)]
+    clamp_height = clamp.active[3] - clamp.active[1]
+    band = (clamp_height - 0.9) / 2
+    overload = Mos(block, clamp, clamp_x, top - clamp.active[3], clamp_strips, [("fb", "tie")] * clamp_count,
+                   [("fb", 0.3, 0.3 + band), ("out", 0.6 + band, 0.6 + 2 * band)])
+    pring = (bias.left - 1.8, bias.bottom - 1.0 - 0.6, centre - 4.0, pring_top)
+    block.ring(*pring, "p")
+    vss_bus = bias.buses["vss"][0]
+    block.rect("m2", pring[0], vss_bus[1], vss_bus[2], vss_bus[3])
+    block.via("m1", "m2", pring[0], vss_bus[1], pring[0] + 0.6, vss_bus[3])
+
+    # ib out to its port
+    ib_bus = bias.buses["ib"][0]
+    block.rect("m2", pring[0] - 1.0, ib_bus[1], ib_bus[2], ib_bus[3])
+    block.label("m2", names["ib"], pring[0] - 0.6, (ib_bus[1] + ib_bus[3]) / 2)
+
+    # clamp source up to out
+    clamp_out = overload.buses["out"][0]
+    x = (clamp_out[0] + clamp_out[2]) / 2
+    block.via("m2", "m3", x - 0.4, clamp_out[1], x + 0.4, clamp_out[3])
+    block.via("m2", "m3", x - 0.4, out_bus[1], x + 0.4, out_bus[3])
+    block.rect("m3", x - 0.4, clamp_out[1], x + 0.4, out_bus[3])
+
+    # clamp drain and gate up to the feedback node
+    clamp_fb = overload.buses["fb"][0]
+    fb_x = centre - 3.0
+    block.rect("m2", clamp_fb[0], clamp_fb[1], fb_x + 0.4, clamp_fb[3])
+    block.via("m2", "m3", fb_x - 0.4, clamp_fb[1], fb_x + 0.4, clamp_fb[3])
+    block.rect("m3", fb_x - 0.4, clamp_fb[1], fb_x + 0.4, fb_y + 0.2)
+    block.via("m2", "m3", fb_x - 0.4, fb_y - 0.2, fb_x + 0.4, fb_y + 0.2)
+
+    # pbias: diode drain, mirror drain and the gate filter
+    filter_device = devices["gate_filter"]
+    pbias_bus = bias.buses["pbias"][0]
+    pbias_y = (pbias_bus[1] + pbias_bus[3]) / 2
+    filter_x = nring[0] - 2.1
+    body = filter_device.ends[0]
+    filter_y = pbias_y - (body[1] + body[3]) / 2
+    block.place(filter_device, filter_x - (filter_device.ends[0][0] + filter_device.ends[0][2]) / 2, filter_y)
+    low = [v + d for v, d in zip(filter_device.ends[0], (filter_x - (body[0] + body[2]) / 2, filter_y) * 2)]
+    high = [v + d for v, d in zip(filter_device.ends[1], (filter_x - (body[0] + body[2]) / 2, filter_y) * 2)]
+    block.via("m1", "m2", *low)
+    block.rect("m2", low[0], pbias_y - 0.2, pbias_bus[2], pbias_y + 0.2)
+    diode = bleed.buses["pbias"][0]
+    x = (diode[0] + diode[2]) / 2
+    block.via("m2", "m3", x - 0.145, diode[1], x + 0.145, diode[3])
+    block.via("m2", "m3", x - 0.145, pbias_y - 0.2, x + 0.145, pbias_y + 0.2)
+    block.rect("m3", x - 0.145, pbias_y - 0.2, x + 0.145, diode[3])
+
+    # pgate: bleed gates, the gate filter and the capacitor's top plate
+    pgate = bleed.lines["pgate"]
+    block.via("m1", "m2", *high)
+    block.rect("m2", high[0], high[1], high[2], pgate[3])
+    block.rect("m2", high[0], pgate[1], pgate[2], pgate[3])
+    capacitor = devices["gate_cap"]
+    plate_right = centre - 4.0
+    plate_bottom = nring[3] + 1.0
+    cap_x = plate_right - capacitor.plate[2]
+    cap_y = plate_bottom - capacitor.plate[1]
+    block.place(capacitor, cap_x, cap_y)
+    island_x = bleed.left + 0.8
+    island_y = plate_bottom - 1.5
+    mim_bottom = cap_y + capacitor.top[1]
+    block.rect("tm1", island_x - 0.82, island_y, island_x + 0.82, mim_bottom + 1.0)
+    cap_top(block, island_x, island_y)
+    block.via("m2", "m3", island_x - 0.31, pgate[1], island_x + 0.31, pgate[3])
+    block.rect("m3", island_x - 0.31, pgate[1], island_x + 0.31, island_y)
+    plate = tuple(v + d for v, d in zip(capacitor.plate, (cap_x, cap_y) * 2))
+
+    # nring up to the vdd rail
+    vdd_x = (nring[0] + nring[2]) / 2
+    block.via("m1", "m3", vdd_x - 0.4, nring[3] - 0.6, vdd_x + 0.4, nring[3])
+    return {"nring": nring, "pring": pring, "plate": plate, "vdd_x": vdd_x}
+
+
+def pair_row(block, devices, name, x, y, nets):
+    """One post-amplifier pair, A and B interleaved as ABBA, A's gates on top and B's below."""
+    finger, count = even_units(SIZES[f"pa_{name}"])
+    pattern = ["A", "B", "B", "A"] * (count // 4)
+    strips = [nets["tail"]]
+    for kind in pattern:
+        strips += [nets[f"drain_{kind}"], nets["tail"]]
+    gates = [(nets[f"gate_{kind}"], "top" if kind == "A" else "bottom") for kind in pattern for _ in range(2)]
+    band = (finger - 1.8) / 3
+    device = devices[name]
+    return Mos(block, device, x - device.active[0], y - device.active[1], strips, gates,
+               [(nets["drain_B"], 0.3, 0.3 + band), (nets["tail"], 0.9 + band, 0.9 + 2 * band), (nets["drain_A"], 1.5 + 2 * band, 1.5 + 3 * band)])
+
+
+def resistor(block, device, x, y):
+    """Place a resistor with its body's lower left corner at (x, y); returns its lower and upper ends."""
+    body_x, body_y = device.ends[0][0] - 0.02, device.ends[0][3] + 0.13
+    block.place(device, x - body_x, y - body_y)
+    return [tuple(v + d for v, d in zip(end, (x - body_x, y - body_y) * 2)) for end in device.ends]
+
+
+def join_down(block, end, bus, x=None):
+    """Metal3 from a resistor end down (or up) to a Metal2 bus."""
+    x = (end[0] + end[2]) / 2 if x is None else x
+    block.via("m1", "m3", x - 0.3, end[1], x + 0.3, end[3])
+    block.via("m2", "m3", x - 0.3, bus[1], x + 0.3, bus[3])
+    block.rect("m3", x - 0.3, min(bus[1], end[1]), x + 0.3, max(bus[3], end[3]))
+
+
+def postamp(block, devices, axis, floor):
+    """Both post-amplifier pairs and their loads, in one substrate ring."""
+    pair1, pair2 = devices["pair1"], devices["pair2"]
+    width1 = pair1.active[2] - pair1.active[0]
+    width2 = pair2.active[2] - pair2.active[0]
+    bottom = floor + 2.6
+    first = pair_row(block, devices, "pair1", axis - width1 / 2, bottom,
+                     {"tail": "tail1", "drain_A": "midn", "drain_B": "midp", "gate_A": "reference", "gate_B": "tia_out"})
+    midn_x, midp_x = first.right + 1.0, first.right + 2.0
+    second = pair_row(block, devices, "pair2", first.right + 3.4, bottom,
+                      {"tail": "tail2", "drain_A": "outn", "drain_B": "outp", "gate_A": "midp", "gate_B": "midn"})
+
+    # midn and midp across to the second pair's gates
+    midn, midp = first.buses["midn"][0], first.buses["midp"][0]
+    block.rect("m2", midn[2], midn[1], midn_x + 0.3, midn[3])
+    block.rect("m2", midp[2], midp[1], midp_x + 0.3, midp[3])
+    low, high = second.lines["midn"], second.lines["midp"]
+    block.rect("m2", midn_x - 0.3, low[1], low[0], low[3])
+    block.rect("m2", midp_x - 0.3, high[1], high[0], high[3])
+    for x, a, b in ((midn_x, low, midn), (midp_x, midp, high)):
+        block.via("m2", "m3", x - 0.3, a[1], x + 0.3, a[3])
+        block.via("m2", "m3", x - 0.3, b[1], x + 0.3, b[3])
+        block.rect("m3", x - 0.3, a[1], x + 0.3, b[3])
+
+    # loads above the pairs, each joined down to its drain bus
+    base = first.lines["reference"][3] + 1.4
+    tops = []
+    for row, load, drains in ((first, "pa_load1", ("midn", "midp")), (second, "pa_load2", ("outn", "outp"))):
+        span = row.right - row.left
+        for fraction, drain in zip((0.25, 0.75), drains):
+            device = devices[load]
+            ends = resistor(block, device, row.left + span * fraction - SIZES[load]["w"] / 2, base)
+            join_down(block, ends[0], row.buses[drain][0])
+            block.via("m1", "m2", *ends[1])
+            tops.append(ends[1])
+    supply = block.rect("m2", tops[0][0], min(t[1] for t in tops) - 0.05, tops[-1][2], max(t[3] for t in tops) + 0.05)
+    ring = (first.left - 2.0, floor, second.right + 2.0, supply[3] + 1.4)
+    block.ring(*ring, "p")
+
+    # outputs
+    for net in ("outp", "outn"):
+        bus = second.buses[net][0]
+        block.label("m2", net, (bus[0] + bus[2]) / 2, (bus[1] + bus[3]) / 2)
+    return {"first": first, "second": second, "supply": supply, "ring": ring}
+
+
+def tails(block, devices, axis, floor, pairs):
+    """The post-amplifier's tails and their bias diode, in rows under the low-pass capacitor."""
+    device, diode = devices["tail"], devices["bias"]
+    width = device.active[2] - device.active[0]
+    height = device.active[3] - device.active[1]
+    count = len(device.strips) - 1
+    band = (height - 1.8) / 3
+    left = axis - width / 2
+    ib_x = axis - 6.0
+    tail2_x = (pairs["second"].left + pairs["second"].right) / 2
+    rows = []
+    for r in range(TAIL_ROWS):
+        kinds = ["tail1", "tail2"] if r % 2 == 0 else ["tail2", "tail1"]
+        strips = ["vss"]
+        for unit in range(count // 2):
+            strips += [kinds[unit % 2], "vss"]
+        y = floor + 1.6 + r * (height + 2.0)
+        rows.append(Mos(block, device, left - device.active[0], y - device.active[1], strips, [("ib_pa", "top")] * count,
+                        [("tail1", 0.3, 0.3 + band), ("vss", 0.6 + band + 0.3, 0.6 + 2 * band + 0.3), ("tail2", 1.5 + 2 * band, 1.5 + 3 * band)]))
+
+    # bias diode above the last row
+    diode_count = len(diode.strips) - 1
+    diode_width = diode.active[2] - diode.active[0]
+    y = rows[-1].top + 2.0
+    bias = Mos(block, diode, ib_x - diode_width / 2 - diode.active[0], y - diode.active[1],
+               ["ib_pa" if i % 2 == 0 else "vss" for i in range(diode_count + 1)], [("ib_pa", "tie")] * diode_count,
+               [("ib_pa", 0.3, 0.3 + band), ("vss", 0.9 + band, 0.9 + 2 * band)])
+    ring = (left - 2.0, floor, left + width + 2.0, bias.top + 1.6)
+    block.ring(*ring, "p")
+
+    # vss buses to the ring, ib lines to one Metal3 line
+    for mos in rows + [bias]:
+        bus = mos.buses["vss"][0]
+        block.rect("m2", ring[0], bus[1], ring[2], bus[3])
+        for x in (ring[0], ring[2] - 0.6):
+            block.via("m1", "m2", x, bus[1], x + 0.6, bus[3])
+    for mos in rows:
+        line = mos.lines["ib_pa"]
+        block.rect("m2", ib_x - 0.3, line[1], line[2], line[3])
+        block.via("m2", "m3", ib_x - 0.3, line[1], ib_x + 0.3, line[3])
+    ib_bus = bias.buses["ib_pa"][0]
+    block.via("m2", "m3", ib_x - 0.3, ib_bus[1], ib_x + 0.3, ib_bus[3])
+    block.rect("m3", ib_x - 0.3, rows[0].lines["ib_pa"][1], ib_x + 0.3, ib_bus[3])
+    block.label("m3", "ib_pa", ib_x, ib_bus[1])
+
+    # tails down to their pairs
+    for net, x, pair in (("tail1", axis, pairs["first"]), ("tail2", tail2_x, pairs["second"])):
+        for mos in rows:
+            bus = mos.buses[net][0]
+            block.via("m2", "m3", x - 0.4, bus[1], x + 0.4, bus[3])
+        target = pair.buses[net][0]
+        block.via("m2", "m3", x - 0.4, target[1], x + 0.4, target[3])
+        block.rect("m3", x - 0.4, target[1], x + 0.4, rows[-1].buses[net][0][3])
+    return {"rows": rows, "ring": ring, "bias": bias}
+
+
+def draw(gdstk, devices):
+    block = Block(gdstk, "core")
+    row, ends, supply, line_out, line_replica = input_stage(block, devices)
+    axis = (row.left + row.right) / 2
+
+    # substrate ring of the input stage
+    top_end = max(end[1][3] for end in ends)
+    ring = (row.left - 2.0, row.lines["rgate"][1] - 1.4, row.right + 2.0, top_end + 0.61 + 1.2)
+    block.ring(*ring, "p")
+    block.label("m1", "vss", ring[0] + 0.3, (ring[1] + ring[3]) / 2)
+    sources = row.buses["vss"][0]
+    block.rect("m2", ring[0], sources[1], ring[2], sources[3])
+    for x in (ring[0], ring[2] - 0.6):
+        block.via("m1", "m2", x, sources[1], x + 0.6, sources[3])
+
+    # feedback lines out to both sides
+    fb_end, rfb_end = ends[0][1], ends[-1][1]
+    fb_x = row.left - 3.0
+    fb = block.rect("m2", fb_x - 0.4, fb_end[1] - 0.05, fb_end[2], fb_end[3] + 0.05)
+    rfb = block.rect("m2", rfb_end[0], rfb_end[1] - 0.05, 2 * axis - fb_x + 0.4, rfb_end[3] + 0.05)
+    block.label("m2", "fb", fb_end[0] + 0.3, (fb[1] + fb[3]) / 2)
+    block.label("m2", "rfb", rfb_end[2] - 0.3, (rfb[1] + rfb[3]) / 2)
+    block.label("m2", "gate", (row.lines["gate"][0] + row.lines["gate"][2]) / 2, (row.lines["gate"][1] + row.lines["gate"][3]) / 2)
+    block.label("m2", "rgate", row.lines["rgate"][0] + 0.3, (row.lines["rgate"][1] + row.lines["rgate"][3]) / 2)
+
+    # both sides, the replica's mirrored about the row's centre and moved to meet its drain bus
+    main_bus, replica_bus = row.buses["tia_out"][0], row.buses["replica_out"][0]
+    main = side(block, devices, row, main_bus, (fb[1] + fb[3]) / 2, {"ib": "ib_tia"})
+    shift = (replica_bus[1] + replica_bus[3]) / 2 - (main_bus[1] + main_bus[3]) / 2
+    block.mirror, block.shift = axis, shift
+    mirrored = (2 * axis - replica_bus[2], replica_bus[1] - shift, 2 * axis - replica_bus[0], replica_bus[3] - shift)
+    replica = side(block, devices, row, mirrored, (rfb[1] + rfb[3]) / 2 - shift, {"ib": "ib_rep"})
+    block.mirror, block.shift = None, 0
+
+    def outside(box, mirrored_side):
+        x0, y0, x1, y1 = box
+        if mirrored_side:
+            return (2 * axis - x1, y0 + shift, 2 * axis - x0, y1 + shift)
+        return box
+
+    # vss rail under the input ring, joining both side rings
+    main_corner = (main["pring"][2] - 0.6, main["pring"][3] - 0.6, main["pring"][2], main["pring"][3])
+    replica_corner = outside(main_corner, True)
+    rail = (main_corner[0], ring[1] - 1.4, replica_corner[2], ring[1] + 0.6)
+    block.rect("m4", *rail)
+    for corner in (main_corner, replica_corner):
+        block.rect("m4", corner[0], min(corner[1], rail[1]), corner[2], max(corner[3], rail[3]))
+        block.via("m1", "m4", *corner)
+    block.via("m1", "m4", ring[0], ring[1], ring[0] + 0.6, ring[1] + 0.6)
+
+    # replica's 0.5 pF on rgate, under the input stage
+    dummy = devices["dummy_cap"]
+    plate_top = ring[1] + 0.6
+    dummy_x = axis - (dummy.plate[0] + dummy.plate[2]) / 2
+    dummy_y = plate_top - dummy.plate[3]
+    block.place(dummy, dummy_x, dummy_y)
+    dummy_plate = tuple(v + d for v, d in zip(dummy.plate, (dummy_x, dummy_y) * 2))
+    block.cuts("via4", dummy_plate[0] + 1.0, rail[1] + 0.3, dummy_plate[2] - 1.0, rail[3] - 0.3)
+    rgate = row.lines["rgate"]
+    island_y = (rgate[1] + rgate[3]) / 2
+    block.rect("tm1", axis - 0.82, dummy_y + dummy.top[3] - 1.0, axis + 0.82, island_y)
+    cap_top(block, axis, island_y)
+
+    # vdd rail through the loads' supply line, under both gate capacitors
+    vdd_y = (supply[1] + supply[3]) / 2
+    vdd_rail = block.rect("m4", main["plate"][0] + 1.0, vdd_y - 0.75, outside(main["plate"], True)[2] - 1.0, vdd_y + 0.75)
+    block.label("m4", "vdd", axis, vdd_y)
+    load_x = (ends[2][1][0] + ends[2][1][2]) / 2
+    block.via("m2", "m4", load_x - 0.4, supply[1], load_x + 0.4, supply[3])
+    for plate in (main["plate"], outside(main["plate"], True)):
+        block.cuts("via4", plate[0] + 1.0, vdd_rail[1] + 0.3, plate[2] - 1.0, vdd_rail[3] - 0.3)
+    for x, nring in ((main["vdd_x"], main["nring"]), (2 * axis - main["vdd_x"], outside(main["nring"], True))):
+        block.rect("m3", x - 0.4, nring[3] - 0.6, x + 0.4, vdd_rail[3])
+        block.via("m3", "m4", x - 0.4, vdd_rail[1], x + 0.4, vdd_rail[3])
+
+    # post-amplifier above the input stage
+    floor = ring[3] + 1.0
+    pairs = postamp(block, devices, axis, floor)
+    for x in (ring[0] + 4.0, ring[2] - 4.0):
+        block.rect("m1", x, ring[3] - 0.6, x + 1.0, floor + 0.6)
+    pair_in = pairs["first"].lines["tia_out"]
+    main_x = axis - 2.0
+    block.via("m2", "m3", main_x - 0.4, pair_in[1], main_x + 0.4, pair_in[3])
+    block.rect("m3", main_x - 0.4, line_out[1], main_x + 0.4, pair_in[3])
+    supply_x = pairs["ring"][0] - 1.0
+    block.rect("m2", supply_x - 0.4, pairs["supply"][1], pairs["supply"][0], pairs["supply"][3])
+    block.via("m2", "m3", supply_x - 0.4, pairs["supply"][1], supply_x + 0.4, pairs["supply"][3])
+    block.via("m3", "m4", supply_x - 0.4, vdd_rail[1], supply_x + 0.4, vdd_rail[3])
+    block.rect("m3", supply_x - 0.4, vdd_rail[1], supply_x + 0.4, pairs["supply"][3])
+
+    # replica low-pass: rhigh beside the post-amplifier, capacitor over the tails
+    ref_x = pairs["ring"][2] + 1.0
+    lowpass = resistor(block, devices["lowpass_res"], ref_x - SIZES["lowpass_res"]["w"] / 2, line_replica[3] + 3.0)
+    block.rect("m2", line_replica[2], line_replica[1], ref_x + 0.3, line_replica[3])
+    join_down(block, lowpass[0], line_replica, ref_x)
+    floor = pairs["ring"][3] + 1.0
+    for x in (pairs["ring"][0] + 4.0, pairs["ring"][2] - 4.0):
+        block.rect("m1", x, pairs["ring"][3] - 0.6, x + 1.0, floor + 0.6)
+    array = tails(block, devices, axis, floor, pairs)
+    reference = pairs["first"].lines["reference"]
+    block.rect("m2", reference[2], reference[1], ref_x + 0.3, reference[3])
+    capacitor = devices["lowpass_cap"]
+    count = capacitor_units(SIZES["lowpass_cap"])[0]
+    plate_h = capacitor.plate[3] - capacitor.plate[1]
+    cap_x = axis - (capacitor.plate[0] + capacitor.plate[2]) / 2
+    tops = []
+    for k in range(count):
+        y = floor + 1.0 + k * plate_h - capacitor.plate[1]
+        block.place(capacitor, cap_x, y)
+        tops.append(tuple(v + d for v, d in zip(capacitor.top, (cap_x, y) * 2)))
+    for lower, upper in zip(tops, tops[1:]):
+        block.rect("tm1", axis - 1.5, lower[3] - 1.0, axis + 1.5, upper[1] + 1.0)
+    island_y = floor + 1.0 - 0.6 - 0.31 - 0.3
+    block.rect("tm1", ref_x - 0.82, island_y, ref_x + 0.82, tops[0][1] + 1.0)
+    cap_top(block, ref_x, island_y)
+    block.via("m1", "m3", ref_x - 0.3, lowpass[1][1], ref_x + 0.3, lowpass[1][3])
+    block.via("m2", "m3", ref_x - 0.3, reference[1], ref_x + 0.3, reference[3])
+    block.rect("m3", ref_x - 0.3, lowpass[1][1], ref_x + 0.3, island_y)
+    for r in (0, len(array["rows"]) // 2):
+        bus = array["rows"][r].buses["vss"][0]
+        block.via("m2", "m5", axis - 20.0, bus[1], axis - 19.0, bus[3])
+    return block
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the receiver core.")
+    parser.add_argument("--pcells", action="store_true", help="only write the kit's PCells, through KLayout")
+    parser.add_argument("--build", default="build/layout", help="folder of the PCells' GDS files")
+    parser.add_argument("--out", default="build/gds/core.gds")
+    arguments = parser.parse_args()
+    folder = Path(arguments.build)
+    if arguments.pcells:
+        make_pcells(folder)
+        return
+
+    # Read the PCells back and draw the core around them
+    import gdstk
+    devices = {name: Device(gdstk, folder / f"{name}.gds") for name in pcells()}
+    block = draw(gdstk, devices)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    for device in devices.values():
+        library.add(device.cell)
+    library.add(block.cell)
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    (x0, y0), (x1, y1) = block.cell.bounding_box()
+    print(f"core: wrote {out}, {x1 - x0:.1f} x {y1 - y0:.1f} um ({(x1 - x0) * (y1 - y0):.0f} um2)")
+
+
+if __name__ == "__main__":
+    main()
