@@ -1,11 +1,12 @@
 # berlux receiver
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/berlux.toml
 CORNER ?= tt
 CORNERS := tt ss_hot ss_hot_lowres ss_cold ff_cold
 
-.PHONY: all sim test unit signoff tables bench noise-ambient clean
+.PHONY: all sim test unit signoff signoff-receiver signoff-core tables layout layout-png bench noise-ambient clean
 
 all: tables sim
 
@@ -14,6 +15,14 @@ tables: build/sizing/sg13_lv_nmos.csv
 
 build/sizing/sg13_lv_nmos.csv: sizing/gmid.py sizing/kit.py
 	$(PYTHON) sizing/gmid.py --jobs 4
+
+# drawn core: the kit's PCells through KLayout, then the layout around them
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py --pcells
+	$(PYTHON) layout/core.py
+
+layout-png: layout
+	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
 
 # main job: the whole receiver from power-up, at one corner
 sim:
@@ -26,10 +35,15 @@ bench:
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: signoff-receiver signoff-core
+
+signoff-receiver:
 	signoff run $(CONFIG)
 
-test: tables unit signoff
+signoff-core: layout
+	signoff run signoff/core.toml -j 2
+
+test: tables layout unit signoff
 
 # Record .noise with 100 uA of ambient light at every corner, met or not
 noise-ambient:
