@@ -43,6 +43,10 @@ METALS = ["m1", "m2", "m3", "m4", "m5"]
 CUT, CUT_SPACE, ENCLOSE = 0.19, 0.29, 0.05
 CONT, CONT_SPACE = 0.16, 0.20
 
+# Height of a drain bus: two vias a strip, and little Metal2 over the fingers of the fast nets
+DRAIN_BUS = 1.0
+WIRE = 0.4
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -254,6 +258,13 @@ class Block:
             self.rect("nwell", x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4)
 
 
+def bands(height, low, middle, high, drain=None):
+    """Three Metal2 buses over a row of fingers: narrow drain buses at the edges, the source bus between them."""
+    drain = DRAIN_BUS if drain is None else drain
+    source = min(height - 1.8 - 2 * drain, 1.2)
+    return [(low, 0.3, 0.3 + drain), (middle, (height - source) / 2, (height + source) / 2), (high, height - 0.3 - drain, height - 0.3)]
+
+
 class Mos:
     """A placed multi-finger transistor PCell and its wiring to Metal2.
 
@@ -352,9 +363,8 @@ def input_stage(block, devices):
     strips = ["vss"]
     for kind in pattern:
         strips += [drains[kind], "vss"]
-    band = (finger - 1.8) / 3
     row = Mos(block, devices["input"], 0, 0, strips, [gates[kind] for kind in pattern for _ in range(2)],
-              [("replica_out", 0.3, 0.3 + band), ("vss", 0.9 + band, 0.9 + 2 * band), ("tia_out", 1.5 + 2 * band, 1.5 + 3 * band)])
+              bands(finger, "replica_out", "vss", "tia_out"))
 
     # resistor row, interleaved so that each pair shares one centroid
     order = [("feedback", "tia_out", "fb"), ("load", "replica_out", "vdd"), ("load", "tia_out", "vdd"), ("feedback", "replica_out", "rfb")]
@@ -396,12 +406,12 @@ def input_stage(block, devices):
     centre = (row.left + row.right) / 2
     main_x, replica_x = centre - 2.0, centre + 2.0
     main_bus, replica_bus = row.buses["tia_out"][0], row.buses["replica_out"][0]
-    block.via("m2", "m3", main_x - 0.4, main_bus[1], main_x + 0.4, main_bus[3])
-    block.via("m2", "m3", main_x - 0.4, line_out[1], main_x + 0.4, line_out[3])
-    block.rect("m3", main_x - 0.4, main_bus[1], main_x + 0.4, line_out[3])
-    block.via("m2", "m3", replica_x - 0.4, replica_bus[1], replica_x + 0.4, replica_bus[3])
-    block.via("m2", "m3", replica_x - 0.4, line_replica[1], replica_x + 0.4, line_replica[3])
-    block.rect("m3", replica_x - 0.4, replica_bus[1], replica_x + 0.4, line_replica[3])
+    block.via("m2", "m3", main_x - WIRE / 2, main_bus[1], main_x + WIRE / 2, main_bus[3])
+    block.via("m2", "m3", main_x - WIRE / 2, line_out[1], main_x + WIRE / 2, line_out[3])
+    block.rect("m3", main_x - WIRE / 2, main_bus[1], main_x + WIRE / 2, line_out[3])
+    block.via("m2", "m3", replica_x - WIRE / 2, replica_bus[1], replica_x + WIRE / 2, replica_bus[3])
+    block.via("m2", "m3", replica_x - WIRE / 2, line_replica[1], replica_x + WIRE / 2, line_replica[3])
+    block.rect("m3", replica_x - WIRE / 2, replica_bus[1], replica_x + WIRE / 2, line_replica[3])
     return row, ends, supply, line_out, line_replica
 
 
@@ -429,9 +439,8 @@ def side(block, devices, row, out_bus, fb_y, names):
     strips = ["pbias"] + ["vdd" if i % 2 else "out" for i in range(1, bleed_count + 2)]
     gates = [("pbias", "tie")] + [("pgate", "top")] * bleed_count
     height = pmos.active[3] - pmos.active[1]
-    band = (height - 1.2) / 2
     bleed = Mos(block, pmos, right - width - pmos.active[0], -pmos.active[1], strips, gates,
-                [("pbias", 0.3, 1.3), ("vdd", 0.3, 0.3 + band), ("out", 0.9 + band, 0.9 + 2 * band)])
+                [("pbias", 0.3, 1.3), ("vdd", 0.3, height - 2.9), ("out", height - 0.3 - DRAIN_BUS, height - 0.3)])
     nring = (bleed.left - 1.8, bleed.bottom - 1.8, centre - 4.0, bleed.lines["pgate"][3] + 1.4)
     block.ring(*nring, "n")
     vdd_bus = bleed.buses["vdd"][0]
@@ -440,6 +449,7 @@ def side(block, devices, row, out_bus, fb_y, names):
 
     # out joins the input row's drain bus
     out = bleed.buses["out"][0]
+    block.rect("m2", out[2] - 1.2, min(out[1], out_bus[1]), out[2], max(out[3], out_bus[3]))
     block.rect("m2", out[2] - 1.2, out_bus[1], out_bus[0] + 0.3, out_bus[3])
 
     # ib diode and bias mirror, and the overload clamp, in one substrate ring
@@ -460,9 +470,8 @@ def side(block, devices, row, out_bus, fb_y, names):
                [("ib", "tie")] * mirror_count, [("ib", 0.3, 0.3 + band), ("vss", 0.6 + band, 0.6 + 2 * band), ("pbias", 0.9 + 2 * band, 0.9 + 3 * band)])
     clamp_strips = ["out" if i % 2 == 0 else "fb" for i in range(clamp_count + 1)]
     clamp_height = clamp.active[3] - clamp.active[1]
-    band = (clamp_height - 0.9) / 2
     overload = Mos(block, clamp, clamp_x, top - clamp.active[3], clamp_strips, [("fb", "tie")] * clamp_count,
-                   [("fb", 0.3, 0.3 + band), ("out", 0.6 + band, 0.6 + 2 * band)])
+                   [("fb", 0.3, 0.3 + DRAIN_BUS), ("out", clamp_height - 0.3 - DRAIN_BUS, clamp_height - 0.3)])
     pring = (bias.left - 1.8, bias.bottom - 1.0 - 0.6, centre - 4.0, pring_top)
     block.ring(*pring, "p")
     vss_bus = bias.buses["vss"][0]
@@ -477,17 +486,17 @@ def side(block, devices, row, out_bus, fb_y, names):
     # clamp source up to out
     clamp_out = overload.buses["out"][0]
     x = (clamp_out[0] + clamp_out[2]) / 2
-    block.via("m2", "m3", x - 0.4, clamp_out[1], x + 0.4, clamp_out[3])
-    block.via("m2", "m3", x - 0.4, out_bus[1], x + 0.4, out_bus[3])
-    block.rect("m3", x - 0.4, clamp_out[1], x + 0.4, out_bus[3])
+    block.via("m2", "m3", x - WIRE / 2, clamp_out[1], x + WIRE / 2, clamp_out[3])
+    block.via("m2", "m3", x - WIRE / 2, out_bus[1], x + WIRE / 2, out_bus[3])
+    block.rect("m3", x - WIRE / 2, clamp_out[1], x + WIRE / 2, out_bus[3])
 
     # clamp drain and gate up to the feedback node
     clamp_fb = overload.buses["fb"][0]
     fb_x = centre - 3.0
-    block.rect("m2", clamp_fb[0], clamp_fb[1], fb_x + 0.4, clamp_fb[3])
-    block.via("m2", "m3", fb_x - 0.4, clamp_fb[1], fb_x + 0.4, clamp_fb[3])
-    block.rect("m3", fb_x - 0.4, clamp_fb[1], fb_x + 0.4, fb_y + 0.2)
-    block.via("m2", "m3", fb_x - 0.4, fb_y - 0.2, fb_x + 0.4, fb_y + 0.2)
+    block.rect("m2", clamp_fb[0], clamp_fb[1], fb_x + WIRE / 2, clamp_fb[3])
+    block.via("m2", "m3", fb_x - WIRE / 2, clamp_fb[1], fb_x + WIRE / 2, clamp_fb[3])
+    block.rect("m3", fb_x - WIRE / 2, clamp_fb[1], fb_x + WIRE / 2, fb_y + 0.2)
+    block.via("m2", "m3", fb_x - WIRE / 2, fb_y - 0.2, fb_x + WIRE / 2, fb_y + 0.2)
 
     # pbias: diode drain, mirror drain and the gate filter
     filter_device = devices["gate_filter"]
@@ -541,10 +550,9 @@ def pair_row(block, devices, name, x, y, nets):
     for kind in pattern:
         strips += [nets[f"drain_{kind}"], nets["tail"]]
     gates = [(nets[f"gate_{kind}"], "top" if kind == "A" else "bottom") for kind in pattern for _ in range(2)]
-    band = (finger - 1.8) / 3
     device = devices[name]
     return Mos(block, device, x - device.active[0], y - device.active[1], strips, gates,
-               [(nets["drain_B"], 0.3, 0.3 + band), (nets["tail"], 0.9 + band, 0.9 + 2 * band), (nets["drain_A"], 1.5 + 2 * band, 1.5 + 3 * band)])
+               bands(finger, nets["drain_B"], nets["tail"], nets["drain_A"]))
 
 
 def resistor(block, device, x, y):
@@ -682,8 +690,8 @@ def draw(gdstk, devices):
     # feedback lines out to both sides
     fb_end, rfb_end = ends[0][1], ends[-1][1]
     fb_x = row.left - 3.0
-    fb = block.rect("m2", fb_x - 0.4, fb_end[1] - 0.05, fb_end[2], fb_end[3] + 0.05)
-    rfb = block.rect("m2", rfb_end[0], rfb_end[1] - 0.05, 2 * axis - fb_x + 0.4, rfb_end[3] + 0.05)
+    fb = block.rect("m2", fb_x - WIRE / 2, fb_end[1] - 0.05, fb_end[2], fb_end[3] + 0.05)
+    rfb = block.rect("m2", rfb_end[0], rfb_end[1] - 0.05, 2 * axis - fb_x + WIRE / 2, rfb_end[3] + 0.05)
     block.label("m2", "fb", fb_end[0] + 0.3, (fb[1] + fb[3]) / 2)
     block.label("m2", "rfb", rfb_end[2] - 0.3, (rfb[1] + rfb[3]) / 2)
     block.label("m2", "gate", (row.lines["gate"][0] + row.lines["gate"][2]) / 2, (row.lines["gate"][1] + row.lines["gate"][3]) / 2)
@@ -746,8 +754,8 @@ def draw(gdstk, devices):
         block.rect("m1", x, ring[3] - 0.6, x + 1.0, floor + 0.6)
     pair_in = pairs["first"].lines["tia_out"]
     main_x = axis - 2.0
-    block.via("m2", "m3", main_x - 0.4, pair_in[1], main_x + 0.4, pair_in[3])
-    block.rect("m3", main_x - 0.4, line_out[1], main_x + 0.4, pair_in[3])
+    block.via("m2", "m3", main_x - WIRE / 2, pair_in[1], main_x + WIRE / 2, pair_in[3])
+    block.rect("m3", main_x - WIRE / 2, line_out[1], main_x + WIRE / 2, pair_in[3])
     supply_x = pairs["ring"][0] - 1.0
     block.rect("m2", supply_x - 0.4, pairs["supply"][1], pairs["supply"][0], pairs["supply"][3])
     block.via("m2", "m3", supply_x - 0.4, pairs["supply"][1], supply_x + 0.4, pairs["supply"][3])
