@@ -440,7 +440,7 @@ def side(block, devices, row, out_bus, fb_y, names):
     gates = [("pbias", "tie")] + [("pgate", "top")] * bleed_count
     height = pmos.active[3] - pmos.active[1]
     bleed = Mos(block, pmos, right - width - pmos.active[0], -pmos.active[1], strips, gates,
-                [("pbias", 0.3, 1.3), ("vdd", 0.3, height - 2.9), ("out", height - 0.3 - DRAIN_BUS, height - 0.3)])
+                [("pbias", 0.3, 1.3), ("vdd", 0.3, min(out_bus[1], height - 0.3 - DRAIN_BUS) - 0.6), ("out", height - 0.3 - DRAIN_BUS, height - 0.3)])
     nring = (bleed.left - 1.8, bleed.bottom - 1.8, centre - 4.0, bleed.lines["pgate"][3] + 1.4)
     block.ring(*nring, "n")
     vdd_bus = bleed.buses["vdd"][0]
@@ -776,12 +776,18 @@ def draw(gdstk, devices):
     capacitor = devices["lowpass_cap"]
     count = capacitor_units(SIZES["lowpass_cap"])[0]
     plate_h = capacitor.plate[3] - capacitor.plate[1]
+    inset = (capacitor.plate[3] - capacitor.top[3]) + (capacitor.top[1] - capacitor.plate[1])
+
+    # Stack the plates with their TopMetal1 at least 2 um apart, and Metal5 merged or 0.6 um apart
+    gap = max(0.0, 2.0 - inset)
+    gap = 0.0 if gap == 0 else max(gap, 0.6)
     cap_x = axis - (capacitor.plate[0] + capacitor.plate[2]) / 2
-    tops = []
+    tops, plates = [], []
     for k in range(count):
-        y = floor + 1.0 + k * plate_h - capacitor.plate[1]
+        y = floor + 1.0 + k * (plate_h + gap) - capacitor.plate[1]
         block.place(capacitor, cap_x, y)
         tops.append(tuple(v + d for v, d in zip(capacitor.top, (cap_x, y) * 2)))
+        plates.append(tuple(v + d for v, d in zip(capacitor.plate, (cap_x, y) * 2)))
     for lower, upper in zip(tops, tops[1:]):
         block.rect("tm1", axis - 1.5, lower[3] - 1.0, axis + 1.5, upper[1] + 1.0)
     island_y = floor + 1.0 - 0.6 - 0.31 - 0.3
@@ -790,9 +796,13 @@ def draw(gdstk, devices):
     block.via("m1", "m3", ref_x - 0.3, lowpass[1][1], ref_x + 0.3, lowpass[1][3])
     block.via("m2", "m3", ref_x - 0.3, reference[1], ref_x + 0.3, reference[3])
     block.rect("m3", ref_x - 0.3, lowpass[1][1], ref_x + 0.3, island_y)
-    for r in (0, len(array["rows"]) // 2):
-        bus = array["rows"][r].buses["vss"][0]
-        block.via("m2", "m5", axis - 20.0, bus[1], axis - 19.0, bus[3])
+
+    # bottom plates to the tails' source buses under them
+    for plate in plates:
+        for mos in array["rows"]:
+            bus = mos.buses["vss"][0]
+            if plate[1] + 1.0 < bus[1] and bus[3] < plate[3] - 1.0:
+                block.via("m2", "m5", axis - 20.0, bus[1], axis - 19.0, bus[3])
     return block
 
 
