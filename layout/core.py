@@ -269,8 +269,8 @@ class Mos:
     """A placed multi-finger transistor PCell and its wiring to Metal2.
 
     strips: the net of each source or drain strip, left to right. gates: for each finger, (net, side),
-    side "top", "bottom", or "tie" for a gate joined to the strip on its left (a diode or a dummy) through
-    a bar on the bottom side. buses: (net, low, high), Metal2 over the diffusion, heights from its bottom.
+    side "top", "bottom", or "tie" for a gate joined through a bar on the bottom side to the first strip
+    of its own net (a diode or a dummy). buses: (net, low, high), Metal2 over the diffusion, heights from its bottom.
     """
 
     LINE_PITCH = 0.8
@@ -420,11 +420,6 @@ def cap_top(block, x, y):
     block.rect("tm1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
     block.rect("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
     block.via("m2", "m5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-
-
-def tie(block, box, lower, upper):
-    """A via stack over a box, for joining a ring or a bus to a wire above."""
-    block.via(lower, upper, *box)
 
 
 def side(block, devices, row, out_bus, fb_y, names):
