@@ -1,15 +1,16 @@
 # berlux receiver
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/berlux.toml
-CONFIGS := signoff/berlux.toml
+CONFIGS := signoff/berlux.toml signoff/core.toml
 CORNER ?= tt
 CORNERS := tt ss_hot ss_hot_lowres ss_cold ff_cold
 CROSSINGS := ss_cold_wcs,ss_cold_high,ss_cold_high_wcs,ff_hot_low,ff_hot_low_wcs,ff_hot_high,ff_hot_high_wcs,fs_cold,fs_hot,sf_cold,sf_hot,tt_hot
 CROSSING_BENCHES := ac noise tia_loop alc_loop ambient offset startup
 JOBS ?= 4
 
-.PHONY: all sim test unit signoff configs tables bench noise-ambient crossings clean
+.PHONY: all sim test unit signoff configs tables layout layout-png bench noise-ambient crossings clean
 
 all: tables sim
 
@@ -18,6 +19,14 @@ tables: build/sizing/sg13_lv_nmos.csv
 
 build/sizing/sg13_lv_nmos.csv: sizing/gmid.py sizing/kit.py
 	$(PYTHON) sizing/gmid.py --jobs 4
+
+# drawn core: the kit's PCells through KLayout, then the layout around them
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py --pcells
+	$(PYTHON) layout/core.py
+
+layout-png: layout
+	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
 
 # main job: the whole receiver from power-up, at one corner
 sim:
@@ -31,13 +40,13 @@ unit:
 	$(PYTHON) -m pytest -v tests
 
 # every configuration that CI signs off, each run whole
-signoff:
+signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 configs:
 	@echo $(CONFIGS)
 
-test: tables unit signoff
+test: tables layout unit signoff
 
 # Record .noise with 100 uA of ambient light at every corner, met or not
 noise-ambient:
