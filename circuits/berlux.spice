@@ -13,6 +13,7 @@ Xalc outp outn sink vdd vss ib_alc alc
 Xbias vdd vss ib_tia ib_rep ib_pa ib_buf ib_alc bias
 
 * wire loads, estimated
+Cw_gate gate vss 5f
 Cw_sink sink vss 20f
 Cw_outp outp vss 30f
 Cw_outn outn vss 30f
