@@ -60,4 +60,4 @@ With 55 uA into every ib line the post-amplifier and buffer gave 5.3 dB at ss_ho
 The first drawing of the core failed LVS with the input row's sources on a net of their own. The source bus of the common-centroid row reached every source strip but nothing else. It now runs across the row to both sides of the substrate ring.
 
 ## Extracted wiring on the fast nets
-The estimated wire loads (10 fF on gate, 10 fF on tia_out, 5 fF on replica_out, 10 fF on each middle net and 15 fF on each post-amplifier output) were well under what the extraction found. Most of it is the coupling between the full-length Metal1 strips of each fingered device: tia_out has 22 fF to vdd from the bleed's strips and 19 fF to vss, and each middle net has 15 fF to its tail. The first drawing reached 918 MHz at ss_hot. The drain buses over the fingers were cut to 1 um and the fast Metal3 wires to 0.4 um, which gave 927 MHz.
+The first estimated wire loads (10 fF on gate, 10 fF on tia_out, 5 fF on replica_out, 10 fF on each middle net and 15 fF on each post-amplifier output) were well under what the extraction found, and so were the later floorplan estimates on tia_out and the middle nets. Most of it is the coupling between the full-length Metal1 strips of each fingered device: tia_out has 22 fF to vdd from the bleed's strips and 19 fF to vss, and each middle net has 15 fF to its tail. The first drawing reached 918 MHz at ss_hot. The drain buses over the fingers were cut to 1 um and the fast Metal3 wires to 0.4 um, which gave 927 MHz with the first coil. The coil retuned for the receiver's bandwidth brought it to 996.5 MHz.

@@ -1,6 +1,6 @@
 # Estimated wire loads of the core
 
-Until the core is drawn and extracted, the schematic carries an estimated wire load on each signal net of the TIAs and the post-amplifier (the capacitors under "wire loads, estimated" in `circuits/core.spice` and `circuits/postamp.spice`). The values come from the floorplan below, with 0.15 fF/um for a minimum-width lower metal over the substrate and its neighbours, plus the contacts, via stacks and fringe to the straps beside it. Each total is rounded up to 5 fF. Once the core is extracted, these capacitors go and the extraction brings the real ones.
+Before the core was drawn, the schematic carried an estimated wire load on each signal net of the TIAs and the post-amplifier, and the T-coil was retuned with them. The values come from the floorplan below, with 0.15 fF/um for a minimum-width lower metal over the substrate and its neighbours, plus the contacts, via stacks and fringe to the straps beside it. Each total is rounded up to 5 fF. The core is now drawn, so these capacitors are gone from `circuits/core.spice` and `circuits/postamp.spice`, and every testbench simulates the extracted core. The lead from the coil's terminal to the core's gate pin lies outside the core, so `circuits/berlux.spice` keeps 5 fF on it.
 
 ## Floorplan
 
@@ -40,3 +40,20 @@ The receiver keeps at least 900 MHz with twice the estimated loads at the corner
 | fs_hot | 1321 | 1294 |
 
 The figures come from the ac testbench (`signoff sim signoff/crossings.toml ac --corner ss_hot,ff_hot_low_wcs,fs_hot`). The doubled loads were a temporary edit of the two files and are not kept.
+
+## Estimates against the extraction
+
+The extracted wiring capacitance below is the sum of the capacitors on each net of the extracted core (`signoff extract signoff/core.toml core`, build/extracted/core.spice, capacitance only). The whole core carries 1774 fF of wiring capacitance, most of it on vss, ib_pa and the two tails.
+
+| Net | Estimated (fF) | Extracted (fF) |
+|---|---|---|
+| gate | 15 (10 in the core, 5 for the lead) | 8.4 in the core, 5 for the lead |
+| fb | none | 6.3 |
+| tia_out | 25 | 52.6 |
+| rgate | 15 | 11.1 |
+| rfb | none | 6.8 |
+| replica_out | 15 | 49.5 |
+| midp, midn | 15 | 24.8, 24.5 |
+| outp, outn | 20 | 12.5, 12.4 |
+
+The estimate missed the coupling between the full-length Metal1 strips inside each fingered device, which puts about 20 fF from tia_out to vdd in the bleed device and about 15 fF from each middle net to its tail. The replica nets carry no signal, so their excess costs no bandwidth. With the extracted core the receiver reaches 996.5 MHz at ss_hot, against 1051 MHz on the schematic with the estimates, and at least 1023.8 MHz at every crossing corner (`signoff sim signoff/berlux.toml ac` and `signoff sim signoff/crossings.toml ac` at those corners).
