@@ -2,6 +2,8 @@
 
 .include receiver.spice
 .param vdd=1.2
+.param ambient=100e-6
+.csparam ambient_dc={ambient}
 Vsupply vdd 0 {vdd}
 Iph 0 junction dc 0 ac 1
 
@@ -12,8 +14,8 @@ let zt = vdb(outp, outn)
 meas ac zt_dark find zt at=10e6
 set dark = $&zt_dark
 
-* measure with 100 uA
-alter @iph[dc]=100u
+* measure under ambient light
+alter @iph[dc]=$&ambient_dc
 ac dec 20 100 1e8
 let zt = vdb(outp, outn)
 meas ac zt_light find zt at=10e6

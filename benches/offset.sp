@@ -2,8 +2,9 @@
 
 .include receiver.spice
 .param vdd=1.2
+.param ambient=100e-6
 Vsupply vdd 0 {vdd}
-Iph 0 junction dc 100u
+Iph 0 junction dc {ambient}
 
 .control
 op

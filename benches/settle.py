@@ -10,6 +10,7 @@ import numpy as np
 LINES = ("ib_tia", "ib_rep", "ib_pa", "ib_buf", "ib_alc")
 COLUMNS = LINES + ("reference", "startup")
 OPERATING_FILE = "startup_op.txt"
+ZERO_FILE = "startup_zero.txt"
 
 # Start name, waveform file and the time from which settling counts
 STARTS = (
@@ -107,6 +108,21 @@ def check_start(name, waves, operating):
     return reasons
 
 
+def check_zero_start(zero, operating):
+    """Return the line of the operating point from the zero-current state that lands farthest from the working one."""
+    shares = {line: abs(zero[line][0] - operating[line][0]) / abs(operating[line][0])
+              for line in LINES if abs(operating[line][0]) >= 1e-9}
+    if not shares:
+        return None, []
+    worst = max(shares, key=lambda line: shares[line])
+    reasons = []
+    if shares[worst] > OPERATING_SHARE:
+        reasons.append(f"zero-current start: the operating point lands with {worst} at {zero[worst][0] * 1e6:.2f} uA "
+                       f"against {operating[worst][0] * 1e6:.2f} uA, {100 * shares[worst]:.2f}% off "
+                       f"(limit {100 * OPERATING_SHARE:.0f}%)")
+    return (worst, shares[worst]), reasons
+
+
 def check_agreement(ramp, powered):
     """Return the reasons why the two starts end in different states."""
     reasons = []
@@ -124,6 +140,7 @@ def main():
     # Read every file before judging anything
     try:
         operating = read_columns(folder / OPERATING_FILE, COLUMNS)
+        zero = read_columns(folder / ZERO_FILE, COLUMNS)
         waves = {}
         for name, file_name, origin in STARTS:
             waves[name] = read_waveforms(folder / file_name, origin)
@@ -132,10 +149,16 @@ def main():
         print(f"settle: {error}", file=sys.stderr)
         return 2
 
+    # Judge the operating point from the zero-current state
+    worst, zero_reasons = check_zero_start(zero, operating)
+    if worst is not None:
+        progress(f"zero-current start lands farthest from the working point on {worst[0]}")
+        print(f"zero_start_pct = {100 * worst[1]:.4g}")
+
     # Judge each start and report its worst line
     agreement = check_agreement(waves["ramp"], waves["powered"])
     for name, file_name, origin in STARTS:
-        reasons = check_start(name, waves[name], operating) + agreement
+        reasons = check_start(name, waves[name], operating) + agreement + zero_reasons
         times = {line: settle_time(waves[name]["time"], waves[name][line], origin) for line in LINES}
         slowest = max(LINES, key=lambda line: times[line])
         progress(f"{name} start settles last on {slowest}")

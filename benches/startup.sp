@@ -3,16 +3,20 @@
 .include receiver.spice
 .param vdd=1.2
 .param powered=0
+.param zero=0
 Iph 0 junction dc 0
 
 * supply
 * The dc value serves the .op, while each uic transient starts from the pwl value at t = 0.
 Vsupply vdd 0 dc {vdd} pwl(0 {powered*vdd} 10u {vdd})
 
-* initial and working states
+* initial states, and the working or zero-current state of the operating point
 * A powered start holds the mirror gates off at full supply, because a slow ramp alone never kicks the reference.
+* The operating point from the zero-current state must also land on the working currents. Leakage in the models starts the reference
+* without the start-up branch as well, so this point cannot show a missing branch.
 .ic v(xdut.xopen.xbias.pmos_gate)={powered*vdd} v(xdut.xopen.xbias.nmos_gate)=0
-.nodeset v(xdut.xopen.xbias.pmos_gate)={vdd-0.5} v(xdut.xopen.xbias.nmos_gate)=0.4 v(xdut.xopen.xbias.kick)=0
+.nodeset v(xdut.xopen.xbias.pmos_gate)={vdd-0.5+zero*0.5} v(xdut.xopen.xbias.nmos_gate)={0.4-zero*0.4}
++ v(xdut.xopen.xbias.kick)={zero*vdd}
 
 .options method=gear reltol=1e-4
 .save @n.xdut.xopen.xbias.xm5.nsg13_lv_pmos[ids] @n.xdut.xopen.xbias.xm6.nsg13_lv_pmos[ids]
@@ -24,17 +28,25 @@ Vsupply vdd 0 dc {vdd} pwl(0 {powered*vdd} 10u {vdd})
 set wr_singlescale
 set wr_vecnames
 
-* Take the working point from the nodeset, then start from a supply ramp, then on a powered supply
-foreach start op ramp powered
+* Take the working point, then the point from the zero-current state, then start from a supply ramp and on a powered supply
+foreach start op zero ramp powered
   strcmp working $start op
+  strcmp from_zero $start zero
+  strcmp powered_start $start powered
   if $working = 0
     op
-  else
-    strcmp powered_start $start powered
+  end
+  if $from_zero = 0
+    alterparam zero=1
+    reset
+    op
+  end
+  if $working * $from_zero <> 0
+    alterparam zero=0
     if $powered_start = 0
       alterparam powered=1
-      reset
     end
+    reset
     tran 10n 30u 0 10n uic
   end
 

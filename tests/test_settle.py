@@ -16,13 +16,16 @@ LOG50 = math.log(50)
 MISS = 1000
 
 
+def figures_named(text, name):
+    return [float(line.split("=")[1]) for line in text.splitlines() if line.startswith(f"{name} =")]
+
+
 def measure(folder):
     """Run the post script on one folder and return its exit code, figures and text."""
     done = subprocess.run([sys.executable, str(SCRIPT)], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
                           capture_output=True, text=True, cwd=ROOT)
-    figures = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.startswith("settle_us =")]
     print(done.stdout + done.stderr)
-    return done.returncode, figures, done.stdout + done.stderr
+    return done.returncode, figures_named(done.stdout, "settle_us"), done.stdout + done.stderr
 
 
 # Settling with a known answer
@@ -54,6 +57,39 @@ def test_failing_end_state(case, reason):
     assert reason in text
 
 
+# Operating point from the zero-current state
+
+def test_zero_start_near():
+    code, figures, text = measure(CASES / "zero_near")
+    assert code == 0
+    assert figures_named(text, "zero_start_pct") == pytest.approx([8.0], abs=0.01)
+    # Both starts rise with 0.2 us on 1 us samples, so the band exit is interpolated within the first step
+    residue = math.exp(-1 / 0.2)
+    assert figures == pytest.approx([(1 - 0.02) / (1 - residue)] * 2, abs=0.001)
+    assert "% off" not in text
+
+
+@pytest.mark.parametrize("case, share, reason", [
+    ("zero_stuck", 99.8, "lands with ib_tia at 0.10 uA against 50.00 uA, 99.80% off"),
+    ("zero_worst_first", 40.0, "lands with ib_tia at 30.00 uA against 50.00 uA, 40.00% off"),
+    ("zero_worst_last", 40.0, "lands with ib_alc at 70.00 uA against 50.00 uA, 40.00% off"),
+])
+def test_zero_start_misses(case, share, reason):
+    code, figures, text = measure(CASES / case)
+    assert code == 0
+    assert figures == [MISS, MISS]
+    assert figures_named(text, "zero_start_pct") == pytest.approx([share], abs=0.01)
+    assert reason in text
+
+
+def test_zero_start_garbled():
+    code, figures, text = measure(CASES / "zero_garbled")
+    assert code != 0
+    assert figures == []
+    assert figures_named(text, "zero_start_pct") == []
+    assert "startup_zero.txt holds a value that is not a number" in text
+
+
 # Inputs that cannot be judged
 
 def test_garbled_rows():
@@ -63,7 +99,7 @@ def test_garbled_rows():
     assert "unequal length" in text
 
 
-@pytest.mark.parametrize("file_name", ["startup_op.txt", "startup_ramp.txt", "startup_powered.txt"])
+@pytest.mark.parametrize("file_name", ["startup_op.txt", "startup_zero.txt", "startup_ramp.txt", "startup_powered.txt"])
 def test_missing_file(tmp_path, file_name):
     shutil.copytree(CASES / "exponential", tmp_path, dirs_exist_ok=True)
     (tmp_path / file_name).unlink()

@@ -47,8 +47,8 @@ def write_start(folder, file_name, time, lines, reference=None, startup=None):
     write(folder / file_name, ("time",) + LINES + ("reference", "startup"), columns)
 
 
-def write_case(name, ramp, powered, operating=NOMINAL):
-    """Write the operating point and both starts of one case."""
+def write_case(name, ramp, powered, operating=NOMINAL, zero=None):
+    """Write the operating points and both starts of one case, the zero-current point landing on the working one unless given."""
     folder = HERE / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -56,6 +56,9 @@ def write_case(name, ramp, powered, operating=NOMINAL):
     names = LINES + ("reference", "startup")
     values = [np.array([operating])] * 6 + [np.array([0.0])]
     write(folder / "startup_op.txt", names, values)
+    landed = dict(zip(LINES, [operating] * len(LINES)), **(zero or {}))
+    zero_values = [np.array([landed[line]]) for line in LINES] + [np.array([landed["ib_tia"]]), np.array([0.0])]
+    write(folder / "startup_zero.txt", names, zero_values)
     write_start(folder, "startup_ramp.txt", *ramp)
     write_start(folder, "startup_powered.txt", *powered)
     print(f"wrote {folder.name}")
@@ -114,6 +117,16 @@ def main():
     one_low_powered["ib_pa"] = 0.8 * quick_powered
     write_case("line_low", (time, one_low, quick), (time, one_low_powered, quick_powered))
 
+    # Land the zero-current point near the working one, stuck near zero, and with its worst line first and then last
+    write_case("zero_near", (time, uniform(quick), quick), (time, uniform(quick_powered), quick_powered),
+               zero={name: 0.95 * NOMINAL for name in LINES} | {"ib_buf": 0.92 * NOMINAL})
+    write_case("zero_stuck", (time, uniform(quick), quick), (time, uniform(quick_powered), quick_powered),
+               zero={name: 0.002 * NOMINAL for name in LINES})
+    write_case("zero_worst_first", (time, uniform(quick), quick), (time, uniform(quick_powered), quick_powered),
+               zero={"ib_tia": 0.6 * NOMINAL, "ib_alc": 0.8 * NOMINAL})
+    write_case("zero_worst_last", (time, uniform(quick), quick), (time, uniform(quick_powered), quick_powered),
+               zero={"ib_tia": 0.8 * NOMINAL, "ib_alc": 1.4 * NOMINAL})
+
     # Cut one row of an otherwise good case short
     write_case("garbled",
                (time, uniform(quick), quick),
@@ -121,6 +134,15 @@ def main():
     path = HERE / "garbled" / "startup_powered.txt"
     rows = path.read_text().splitlines()
     rows[10] = rows[10][:30]
+    path.write_text("\n".join(rows) + "\n")
+
+    # Garble the zero-current point of an otherwise good case
+    write_case("zero_garbled",
+               (time, uniform(quick), quick),
+               (time, uniform(quick_powered), quick_powered))
+    path = HERE / "zero_garbled" / "startup_zero.txt"
+    rows = path.read_text().splitlines()
+    rows[2] = rows[2].replace("5e-05", "5e-0S", 1)
     path.write_text("\n".join(rows) + "\n")
 
 

@@ -49,3 +49,15 @@ With the start-up injector's gate tied to vss, the reference still started from 
 
 ## A measure lost between two sweeps
 The ambient bench first read the no-light transimpedance as a vector after the second .ac had made a new plot, and ngspice stopped with "vector zt_dark is not available". The value is now kept in a control variable between the two sweeps.
+
+## No-light offset left uncorrected
+With no light the cancellation loop could only turn its sink off, so an output offset that needed current sourced into the photodiode node stayed, and the hot sink leaked 2.7 to 4.7 uA on top. Thirty samples spread from -31 to +2 mV at tt and from -55 to -8 mV at ff, 105 C, 1.32 V. A PMOS in the cancellation block now feeds a standing current of 18 to 39 uA into the sink node, mirrored from the block's bias, and the sink always cancels it. The loop regulates from no light up, and the no-light offset is a row of its own.
+
+## Standing current source in triode loaded the photodiode node
+The first standing current source (w=8u, l=1u or 2u, with 0.2 V of degeneration) left its drain in triode at the 1.08 V corners, where its channel put 30 fF on the photodiode node and the bandwidth at ss_hot fell from 1004 to 955 MHz. The device is now w=1.5u l=0.75u with 0.05 V of degeneration, which stays saturated and adds 2 to 5 fF.
+
+## Standing current pushed the sink gate to its ceiling
+With the standing current added, the sink carried about 125 uA at 100 uA of light, and at ss_hot its gate reached 0.91 V, above the OTA output's range, so the offset at 100 uA grew to 16.9 mV at 3 sigma. The sink degeneration was cut from 3 to 1.5 kohm, which brings that offset back to 4.6 mV and lets the loop cancel 200 uA at ss_hot.
+
+## An operating point cannot show a missing start-up branch
+The startup bench now also takes an operating point from a .nodeset on the zero-current state (PMOS mirror gate at vdd, NMOS gate at 0). With the injector's gate tied to vss it still lands on the working currents at the five locked corners. So does Newton alone with gmin and source stepping off, and a DC sweep of the supply from 0 V, both tried at tt and ss_cold. With its NMOS gate held at 0 to 100 mV, the reference pushes 0.12 to 4.5 nA into that node at ss_cold, so the models have no solution near zero current and no operating point can stay there. The missing branch stays open.
