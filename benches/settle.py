@@ -11,6 +11,7 @@ LINES = ("ib_tia", "ib_rep", "ib_pa", "ib_buf", "ib_alc")
 COLUMNS = LINES + ("reference", "startup")
 OPERATING_FILE = "startup_op.txt"
 ZERO_FILE = "startup_zero.txt"
+HELD_FILE = "startup_held.txt"
 
 # Start name, waveform file and the time from which settling counts
 STARTS = (
@@ -21,6 +22,7 @@ STARTS = (
 BAND = 0.02
 STARTUP_SHARE = 0.01
 OPERATING_SHARE = 0.10
+KICK_SHARE = 0.10
 AGREEMENT = 0.02
 MISS_US = 1000
 
@@ -123,6 +125,19 @@ def check_zero_start(zero, operating):
     return (worst, shares[worst]), reasons
 
 
+def check_kick(held, operating):
+    """Return the start-up branch's current with the reference held off, as a share of the working reference current."""
+    reference = operating["reference"][0]
+    if reference <= 0:
+        return None, ["held start: the reference carries no current in the operating point"]
+    share = abs(held["startup"][0]) / reference
+    reasons = []
+    if share < KICK_SHARE:
+        reasons.append(f"held start: with the reference held off the start-up branch drives {abs(held['startup'][0]) * 1e6:.3g} uA, "
+                       f"{100 * share:.3g}% of the working reference current (at least {100 * KICK_SHARE:.0f}%)")
+    return share, reasons
+
+
 def check_agreement(ramp, powered):
     """Return the reasons why the two starts end in different states."""
     reasons = []
@@ -141,6 +156,7 @@ def main():
     try:
         operating = read_columns(folder / OPERATING_FILE, COLUMNS)
         zero = read_columns(folder / ZERO_FILE, COLUMNS)
+        held = read_columns(folder / HELD_FILE, COLUMNS)
         waves = {}
         for name, file_name, origin in STARTS:
             waves[name] = read_waveforms(folder / file_name, origin)
@@ -155,10 +171,15 @@ def main():
         progress(f"zero-current start lands farthest from the working point on {worst[0]}")
         print(f"zero_start_pct = {100 * worst[1]:.4g}")
 
+    # Judge the start-up branch against the reference held off
+    kick, kick_reasons = check_kick(held, operating)
+    if kick is not None:
+        print(f"kick_pct = {100 * kick:.4g}")
+
     # Judge each start and report its worst line
     agreement = check_agreement(waves["ramp"], waves["powered"])
     for name, file_name, origin in STARTS:
-        reasons = check_start(name, waves[name], operating) + agreement + zero_reasons
+        reasons = check_start(name, waves[name], operating) + agreement + zero_reasons + kick_reasons
         times = {line: settle_time(waves[name]["time"], waves[name][line], origin) for line in LINES}
         slowest = max(LINES, key=lambda line: times[line])
         progress(f"{name} start settles last on {slowest}")

@@ -10,10 +10,17 @@ Iph 0 junction dc 0
 * The dc value serves the .op, while each uic transient starts from the pwl value at t = 0.
 Vsupply vdd 0 dc {vdd} pwl(0 {powered*vdd} 10u {vdd})
 
+* zero-current state held from the bench, open until the held operating point
+* Leakage in the models starts the reference without its start-up branch, so the branch is shown by the current
+* that it drives into the reference while the bench holds both mirror gates off.
+Vhold_pmos hold_pmos 0 {vdd}
+Vhold_nmos hold_nmos 0 0
+Rhold_pmos hold_pmos xdut.xopen.xbias.pmos_gate 1e15
+Rhold_nmos hold_nmos xdut.xopen.xbias.nmos_gate 1e15
+
 * initial states, and the working or zero-current state of the operating point
 * A powered start holds the mirror gates off at full supply, because a slow ramp alone never kicks the reference.
-* The operating point from the zero-current state must also land on the working currents. Leakage in the models starts the reference
-* without the start-up branch as well, so this point cannot show a missing branch.
+* The operating point from the zero-current state must also land on the working currents.
 .ic v(xdut.xopen.xbias.pmos_gate)={powered*vdd} v(xdut.xopen.xbias.nmos_gate)=0
 .nodeset v(xdut.xopen.xbias.pmos_gate)={vdd-0.5+zero*0.5} v(xdut.xopen.xbias.nmos_gate)={0.4-zero*0.4}
 + v(xdut.xopen.xbias.kick)={zero*vdd}
@@ -28,11 +35,13 @@ Vsupply vdd 0 dc {vdd} pwl(0 {powered*vdd} 10u {vdd})
 set wr_singlescale
 set wr_vecnames
 
-* Take the working point, then the point from the zero-current state, then start from a supply ramp and on a powered supply
-foreach start op zero ramp powered
+* Take the working point, the point from the zero-current state, a start from a supply ramp and one on a powered supply,
+* and last the point with the reference held off
+foreach start op zero ramp powered held
   strcmp working $start op
   strcmp from_zero $start zero
   strcmp powered_start $start powered
+  strcmp held $start held
   if $working = 0
     op
   end
@@ -41,7 +50,12 @@ foreach start op zero ramp powered
     reset
     op
   end
-  if $working * $from_zero <> 0
+  if $held = 0
+    alter @rhold_pmos[resistance] = 1
+    alter @rhold_nmos[resistance] = 1
+    op
+  end
+  if $working * $from_zero * $held <> 0
     alterparam zero=0
     if $powered_start = 0
       alterparam powered=1

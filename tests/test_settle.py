@@ -90,6 +90,36 @@ def test_zero_start_garbled():
     assert "startup_zero.txt holds a value that is not a number" in text
 
 
+# Start-up branch with the reference held off
+
+def test_kick_known():
+    print("settle: a branch that drives four times the reference current")
+    code, figures, text = measure(CASES / "exponential")
+    assert code == 0
+    assert figures_named(text, "kick_pct") == pytest.approx([400.0], abs=0.01)
+
+
+@pytest.mark.parametrize("case, share, reason", [
+    ("kick_weak", 5.0, "drives 2.5 uA, 5% of the working reference current"),
+    ("kick_none", 1e-6, "of the working reference current (at least 10%)"),
+])
+def test_kick_misses(case, share, reason):
+    print(f"settle: {case} must fail")
+    code, figures, text = measure(CASES / case)
+    assert code == 0
+    assert figures == [MISS, MISS]
+    assert figures_named(text, "kick_pct") == pytest.approx([share], rel=1e-3)
+    assert reason in text
+
+
+def test_kick_garbled():
+    print("settle: a garbled held point must fail")
+    code, figures, text = measure(CASES / "kick_garbled")
+    assert code != 0
+    assert figures == []
+    assert "startup_held.txt holds a value that is not a number" in text
+
+
 # Inputs that cannot be judged
 
 def test_garbled_rows():
@@ -99,7 +129,8 @@ def test_garbled_rows():
     assert "unequal length" in text
 
 
-@pytest.mark.parametrize("file_name", ["startup_op.txt", "startup_zero.txt", "startup_ramp.txt", "startup_powered.txt"])
+@pytest.mark.parametrize("file_name", ["startup_op.txt", "startup_zero.txt", "startup_held.txt", "startup_ramp.txt",
+                                       "startup_powered.txt"])
 def test_missing_file(tmp_path, file_name):
     shutil.copytree(CASES / "exponential", tmp_path, dirs_exist_ok=True)
     (tmp_path / file_name).unlink()

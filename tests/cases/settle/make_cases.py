@@ -47,8 +47,11 @@ def write_start(folder, file_name, time, lines, reference=None, startup=None):
     write(folder / file_name, ("time",) + LINES + ("reference", "startup"), columns)
 
 
-def write_case(name, ramp, powered, operating=NOMINAL, zero=None):
-    """Write the operating points and both starts of one case, the zero-current point landing on the working one unless given."""
+def write_case(name, ramp, powered, operating=NOMINAL, zero=None, kick=4.0):
+    """Write the operating points and both starts of one case, the zero-current point landing on the working one unless given.
+
+    kick is the start-up branch's current with the reference held off, as a multiple of the working reference current.
+    """
     folder = HERE / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -59,6 +62,8 @@ def write_case(name, ramp, powered, operating=NOMINAL, zero=None):
     landed = dict(zip(LINES, [operating] * len(LINES)), **(zero or {}))
     zero_values = [np.array([landed[line]]) for line in LINES] + [np.array([landed["ib_tia"]]), np.array([0.0])]
     write(folder / "startup_zero.txt", names, zero_values)
+    held_values = [np.array([1e-12])] * 6 + [np.array([kick * operating])]
+    write(folder / "startup_held.txt", names, held_values)
     write_start(folder, "startup_ramp.txt", *ramp)
     write_start(folder, "startup_powered.txt", *powered)
     print(f"wrote {folder.name}")
@@ -127,6 +132,10 @@ def main():
     write_case("zero_worst_last", (time, uniform(quick), quick), (time, uniform(quick_powered), quick_powered),
                zero={"ib_tia": 0.8 * NOMINAL, "ib_alc": 1.4 * NOMINAL})
 
+    # Give the start-up branch a weak kick and none at all with the reference held off
+    write_case("kick_weak", (time, uniform(quick), quick), (time, uniform(quick_powered), quick_powered), kick=0.05)
+    write_case("kick_none", (time, uniform(quick), quick), (time, uniform(quick_powered), quick_powered), kick=1e-8)
+
     # Cut one row of an otherwise good case short
     write_case("garbled",
                (time, uniform(quick), quick),
@@ -143,6 +152,15 @@ def main():
     path = HERE / "zero_garbled" / "startup_zero.txt"
     rows = path.read_text().splitlines()
     rows[2] = rows[2].replace("5e-05", "5e-0S", 1)
+    path.write_text("\n".join(rows) + "\n")
+
+    # Garble the held point of an otherwise good case
+    write_case("kick_garbled",
+               (time, uniform(quick), quick),
+               (time, uniform(quick_powered), quick_powered))
+    path = HERE / "kick_garbled" / "startup_held.txt"
+    rows = path.read_text().splitlines()
+    rows[2] = rows[2].replace("0.0002", "0.000Z", 1)
     path.write_text("\n".join(rows) + "\n")
 
 

@@ -72,4 +72,4 @@ The first standing current source (w=8u, l=1u or 2u, with 0.2 V of degeneration)
 With the standing current added, the sink carried about 125 uA at 100 uA of light, and at ss_hot its gate reached 0.91 V, above the OTA output's range, so the offset at 100 uA grew to 16.9 mV at 3 sigma. The sink degeneration was cut from 3 to 1.5 kohm, which brings that offset back to 4.6 mV and lets the loop cancel 200 uA at ss_hot.
 
 ## An operating point cannot show a missing start-up branch
-The startup bench now also takes an operating point from a .nodeset on the zero-current state (PMOS mirror gate at vdd, NMOS gate at 0). With the injector's gate tied to vss it still lands on the working currents at the five locked corners. So does Newton alone with gmin and source stepping off, and a DC sweep of the supply from 0 V, both tried at tt and ss_cold. With its NMOS gate held at 0 to 100 mV, the reference pushes 0.12 to 4.5 nA into that node at ss_cold, so the models have no solution near zero current and no operating point can stay there. The missing branch stays open.
+The startup bench now also takes an operating point from a .nodeset on the zero-current state (PMOS mirror gate at vdd, NMOS gate at 0). With the injector's gate tied to vss it still lands on the working currents at the five locked corners. So does Newton alone with gmin and source stepping off, and a DC sweep of the supply from 0 V, both tried at tt and ss_cold. With its NMOS gate held at 0 to 100 mV, the reference pushes 0.12 to 4.5 nA into that node at ss_cold, so the models have no solution near zero current and no operating point can stay there. The startup bench now takes one more operating point with both mirror gates held off from the bench through 1 ohm, and requires the start-up branch to drive at least 10% of the working reference current into the reference there. It drives 411 to 755% at tt, ss_cold and ff_cold, and less than 0.001% with the injector's gate on vss.
