@@ -76,7 +76,7 @@ cancellation-range:
 	  for corner in $(CORNERS); do \
 	    held=none; \
 	    for step in $(RANGE_STEPS); do \
-	      offset=$$(signoff sim $(CONFIG) offset --corner $$corner --at ambient=$${step}e-6 -j 2 | grep '^row offset,'); \
+	      offset=$$(signoff sim $(CONFIG) offset --corner $$corner --at ambient=$${step}e-6 -j $(JOBS) | grep '^row offset,'); \
 	      loss=$$(signoff sim $(CONFIG) ambient --corner $$corner --at ambient=$${step}e-6 -j 1 | grep '^row gain_loss,'); \
 	      echo "$$corner $$step uA: $${offset:-no offset row printed}"; \
 	      echo "$$corner $$step uA: $${loss:-no gain_loss row printed}"; \

@@ -45,7 +45,7 @@ The starting values (L1 23 nH, L2 11 nH, k 0.35, Cb 43 fF) peaked by 1.94 dB at 
 Without a clamp, a 1 mA overload drove the TIA output to 0.03 V and the gate to 1.68 V at ss_hot, above the kit's 1.6 V limit for lv devices. A diode-connected NMOS across Rf now holds the gate near 0.9 V.
 
 ## A powered start does not prove the start-up branch
-With the start-up injector's gate tied to vss, the reference still started from junction leakage and the zero initial state (0.14 us at tt, 8.1 us at ss_cold), and .op found the working point without a nodeset. The startup bench catches a branch that stays on, not one that is missing. This stays open in signoff/pending.
+With the start-up injector's gate tied to vss, the reference still started from junction leakage and the zero initial state (0.14 us at tt, 8.1 us at ss_cold), and .op found the working point without a nodeset. The transient starts catch a branch that stays on, not one that is missing. The held operating point of the entry below closes that gap.
 
 ## A measure lost between two sweeps
 The ambient bench first read the no-light transimpedance as a vector after the second .ac had made a new plot, and ngspice stopped with "vector zt_dark is not available". The value is now kept in a control variable between the two sweeps.
