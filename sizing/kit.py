@@ -50,7 +50,8 @@ def run(deck_text, folder, name="run"):
     folder = prepare(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    # The kit's start-up file finds the OSDI models through PDK_ROOT, which an empty environment lacks
+    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=None)
     log = done.stdout + done.stderr
