@@ -18,7 +18,7 @@ A positive photocurrent flows into pd, pulls the main TIA output down and makes 
 
 ## Results
 
-The table below is the sign-off of the receiver with the drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop and bias as schematics. It comes from `signoff run signoff/berlux.toml` on commit 2bd1a4c (build/signoff/berlux/spec/values.csv). signoff's status text reads "met on the schematic" for these rows although the runs simulate the extracted core, which is listed in signoff/pending. The offsets are mean minus and plus 3 sigma over 30 fixed-seed mismatch samples, mismatch of the extracted core included. Limits are the specification's, and power is judged at tt only. You can repeat one figure with `make bench BENCH=... CORNER=...`.
+The table below is the sign-off of the receiver with the drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop and bias as schematics. It comes from `signoff run signoff/berlux.toml` on commit 2bd1a4c (build/signoff/berlux/spec/values.csv), and `.ci/run` on a clean clone of commit 07414b1 printed the same figures. signoff's status text reads "met on the schematic" for these rows although the runs simulate the extracted core, which is listed in signoff/pending. The offsets are mean minus and plus 3 sigma over 30 fixed-seed mismatch samples, mismatch of the extracted core included. Limits are the specification's, and power is judged at tt only. You can repeat one figure with `make bench BENCH=... CORNER=...`.
 
 | Row | Bench | Limit | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
