@@ -69,6 +69,15 @@ def write_case(name, ramp, powered, operating=NOMINAL, zero=None, kick=4.0):
     print(f"wrote {folder.name}")
 
 
+def damage(name, file_name, index, edit, ramp, powered):
+    """Write a good case and then edit one row of one of its files."""
+    write_case(name, ramp, powered)
+    path = HERE / name / file_name
+    rows = path.read_text().splitlines()
+    rows[index] = edit(rows[index])
+    path.write_text("\n".join(rows) + "\n")
+
+
 def uniform(wave):
     return {name: wave for name in LINES}
 
@@ -136,33 +145,11 @@ def main():
     write_case("kick_weak", (time, uniform(quick), quick), (time, uniform(quick_powered), quick_powered), kick=0.05)
     write_case("kick_none", (time, uniform(quick), quick), (time, uniform(quick_powered), quick_powered), kick=1e-8)
 
-    # Cut one row of an otherwise good case short
-    write_case("garbled",
-               (time, uniform(quick), quick),
-               (time, uniform(quick_powered), quick_powered))
-    path = HERE / "garbled" / "startup_powered.txt"
-    rows = path.read_text().splitlines()
-    rows[10] = rows[10][:30]
-    path.write_text("\n".join(rows) + "\n")
-
-    # Garble the zero-current point of an otherwise good case
-    write_case("zero_garbled",
-               (time, uniform(quick), quick),
-               (time, uniform(quick_powered), quick_powered))
-    path = HERE / "zero_garbled" / "startup_zero.txt"
-    rows = path.read_text().splitlines()
-    rows[2] = rows[2].replace("5e-05", "5e-0S", 1)
-    path.write_text("\n".join(rows) + "\n")
-
-    # Garble the held point of an otherwise good case
-    write_case("kick_garbled",
-               (time, uniform(quick), quick),
-               (time, uniform(quick_powered), quick_powered))
-    path = HERE / "kick_garbled" / "startup_held.txt"
-    rows = path.read_text().splitlines()
-    rows[2] = rows[2].replace("0.0002", "0.000Z", 1)
-    path.write_text("\n".join(rows) + "\n")
-
+    # Cut one row of an otherwise good case short, and garble its zero-current and held points
+    good = ((time, uniform(quick), quick), (time, uniform(quick_powered), quick_powered))
+    damage("garbled", "startup_powered.txt", 10, lambda row: row[:30], *good)
+    damage("zero_garbled", "startup_zero.txt", 2, lambda row: row.replace("5e-05", "5e-0S", 1), *good)
+    damage("kick_garbled", "startup_held.txt", 2, lambda row: row.replace("0.0002", "0.000Z", 1), *good)
 
 if __name__ == "__main__":
     main()

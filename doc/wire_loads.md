@@ -1,6 +1,6 @@
 # Estimated wire loads of the core
 
-Before the core was drawn, the schematic carried an estimated wire load on each signal net of the TIAs and the post-amplifier, and the T-coil was retuned with them. The values come from the floorplan below, with 0.15 fF/um for a minimum-width lower metal over the substrate and its neighbours, plus the contacts, via stacks and fringe to the straps beside it. Each total is rounded up to 5 fF. The core is now drawn, so these capacitors are gone from `circuits/core.spice` and `circuits/postamp.spice`, and every testbench simulates the extracted core. The lead from the coil's terminal to the core's gate pin lies outside the core, so `circuits/berlux.spice` keeps 5 fF on it.
+Before the core was drawn, the schematic carried an estimated wire load on each signal net of the TIAs and the post-amplifier, and the T-coil was retuned with them. The values come from the floorplan below, with 0.15 fF/um for a minimum-width lower metal over the substrate and its neighbours, plus the contacts, via stacks and fringe to the straps beside it. Each total is rounded up to 5 fF. The core is now drawn, so these capacitors are gone from `circuits/core.spice` and `circuits/postamp.spice`, and every testbench simulates the extracted core. The wire from the coil's terminal to the core's gate pin lies outside the core, so `circuits/berlux.spice` keeps 5 fF on it.
 
 ## Floorplan
 
@@ -20,14 +20,14 @@ Each row sits in its own guard ring, which adds about 4 um between rows. The gat
 
 | Net | Route | Length (um) | Wire (fF) | Contacts, vias, fringe (fF) | Value (fF) |
 |---|---|---|---|---|---|
-| gate | across the guard ring, along the gate strap, up to the pin, and the lead to the coil's terminal | 35 | 5 | 5 | 15 |
+| gate | across the guard ring, along the gate strap, up to the pin, and the wire to the coil's terminal | 35 | 5 | 5 | 15 |
 | tia_out | drain strap of the input row, bleed drain strap, RL and Rf ends, clamp, to the post-amplifier's first pair and along its gate strap | 105 | 16 | 7 | 25 |
 | rgate | replica gate strap, lead to the 0.5 pF dummy and to the rgate and rfb pins | 60 | 9 | 5 | 15 |
 | replica_out | as tia_out without the post-amplifier branch, with the run to the low-pass resistor | 75 | 11 | 4 | 15 |
 | midp, midn | first-pair drains with the centroid cross-over, load row, second-pair gate strap | 47 | 7 | 6 | 15 |
 | outp, outn | second-pair drains, load row, run to the core's output pins toward the buffer | 60 | 9 | 6 | 20 |
 
-The gate value includes about 5 fF for the lead from the coil's terminal, because `circuits/berlux.spice` carries no load on that net. The fringe on midp, midn, outp and outn includes the strap of the opposite output running beside it, which counts about twice for a differential signal. The output route to the buffer is not placed yet, so its value is rounded up further.
+The gate value includes about 5 fF for the wire from the coil's terminal, because `circuits/berlux.spice` carried no load on that net then. The fringe on midp, midn, outp and outn includes the strap of the opposite output running beside it, which counts about twice for a differential signal. The output route to the buffer is not placed yet, so its value is rounded up further.
 
 ## Bandwidth with the estimated loads
 
@@ -47,7 +47,7 @@ The extracted wiring capacitance below is the sum of the capacitors on each net 
 
 | Net | Estimated (fF) | Extracted (fF) |
 |---|---|---|
-| gate | 15 (10 in the core, 5 for the lead) | 8.4 in the core, 5 for the lead |
+| gate | 15 (10 in the core, 5 for the wire to the coil) | 8.4 in the core, 5 for the wire to the coil |
 | fb | none | 6.3 |
 | tia_out | 25 | 52.6 |
 | rgate | 15 | 11.1 |
