@@ -47,14 +47,14 @@ XM8 gate mirror vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XCI gate vss cap_cmim w=81.65u l=81.65u $ 10 pF
 
 * degenerated sink
-XMS sink gate source vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ VGS 0.46 V at 100 uA (tt), shortest L has the highest threshold
+XMS sink gate source vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ VGS 0.45 V at 125 uA (tt: 100 uA of light and the standing current), shortest L has the highest threshold
 XRS source vss vss rppd w=2u l=11.5u b=0 $ 1.5 kohm, 0.19 V at 125 uA with the standing current, keeps the sink gate within the OTA swing to 200 uA of light at ss_hot
 
 * standing current into the sink node
 * The sink always cancels this current, so the loop keeps regulating with no light and with an offset of either sign.
 XMB5 sref ib vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ copy of ib, 55 uA at tt
 XRD vdd sdiode vss rppd w=4u l=15u b=0 $ 1 kohm, half of XRO for twice the current
-XMD sref sref sdiode vdd sg13_lv_pmos w=3u l=0.75u ng=4 as=0.795p ad=0.57p ps=6.62u pd=4.52u $ four fingers of XMO
+XMD sref sref sdiode vdd sg13_lv_pmos w=3u l=0.75u ng=4 as=0.795p ad=0.57p ps=6.62u pd=4.52u $ four fingers of XMO's size, twice its current
 XRF sref sfilter vss rhigh w=0.5u l=36.8u b=0 $ 100 kohm with XCF, pole near 1.6 MHz, keeps the reference noise off the sink
 XCF sfilter vdd cap_cmim w=25.82u l=25.82u $ 1 pF to vdd, so the gate follows supply ripple
 XRO vdd sstand vss rppd w=2u l=15u b=0 $ 2 kohm, 0.05 V at 25 uA, matches the diode source
