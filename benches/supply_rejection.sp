@@ -1,0 +1,29 @@
+* berlux supply rejection
+
+.include receiver.spice
+.param vdd=1.2
+Vsupply vdd 0 dc {vdd} ac 1
+Iph 0 junction dc 0
+
+.control
+ac dec 20 1e6 3e9
+
+* rejection from the supply to the differential output, positive where the output is smaller
+let psrr_db = -vdb(outp, outn)
+meas ac psrr_1mhz_db find psrr_db at=1e6
+meas ac psrr_100mhz_db find psrr_db at=100e6
+meas ac psrr_1ghz_db find psrr_db at=1e9
+meas ac psrr_min_db min psrr_db
+
+wrdata supply_rejection.txt psrr_db
+
+* supply ripple referred to the input, through the transimpedance at each frequency
+let supply_gain = mag(v(outp) - v(outn))
+alter @vsupply[acmag]=0
+alter @iph[acmag]=1
+ac dec 20 1e6 3e9
+let input_ua_per_mv = ac1.supply_gain / mag(v(outp) - v(outn)) * 1e3
+meas ac input_1ghz_ua_per_mv find input_ua_per_mv at=1e9
+meas ac input_100mhz_ua_per_mv find input_ua_per_mv at=100e6
+.endc
+.end
