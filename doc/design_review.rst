@@ -119,14 +119,14 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - The OTA's 1.14 uA tail slews its 10 pF at 0.11 V/us, so a 100 uA ambient step in 200 ps keeps the output more than 20 mV from its baseline for 5.0 us (up) and 4.6 us (down) at tt, and 11.3 and 7.2 us at ss, -40 C with high-resistance poly.
      - medium
      - None yet. A faster attack is later work.
-     - a recorded ambient-step bench, and its figure in the datasheet
-     - Not built yet, listed in signoff/pending.
+     - make ambient-step (benches/ambient_step.sp), recorded in doc/records/ambient_step.txt, and its figure in the datasheet
+     - Recorded on the extracted core: 1.6 to 3.0 us up and 1.7 to 3.2 us down at the five corners, 4.0 us both ways at ss_cold_wcs. Listed in signoff/pending until a faster attack is built.
    * - R17
      - The replica reference is low-passed at 2 MHz, so supply ripple reaches the TIA output and not the reference: -16 dB at 1 MHz, -9.3 dB at 100 MHz and +4.0 dB at 1.26 GHz from supply to differential output at tt.
      - medium
      - None yet. A filtered or regulated TIA supply is later work.
-     - a recorded supply-rejection bench, and its curve in the datasheet
-     - Not built yet, listed in signoff/pending.
+     - make supply-rejection (benches/supply_rejection.sp), recorded in doc/records/supply_rejection.txt and .csv, and its curve in the datasheet
+     - Recorded on the extracted core: 12.4 to 17.6 dB of rejection at 1 MHz, and up to 3.8 dB of gain near 1.2 GHz at the five corners (6.3 dB at ff_hot_high), 0.41 to 0.57 uA at the input per mV of ripple at 1 GHz. Listed in signoff/pending until the TIA supply is filtered or regulated.
    * - R18
      - sizing/gmid.py saved cgg alone, which leaves out the overlap capacitances, so its fT and Cgg/W were optimistic, and a comment in tia.spice gave 3.3 mA in 96 um where the table gives 3.17 mA.
      - low
