@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from wrdata import ParseError, read_table
+
 LINES = ("ib_tia", "ib_rep", "ib_pa", "ib_buf", "ib_alc")
 COLUMNS = LINES + ("reference", "startup")
 OPERATING_FILE = "startup_op.txt"
@@ -36,27 +38,10 @@ def progress(message):
 
 
 def read_columns(path, needed):
-    """Read a wrdata file with a header row into named columns."""
-    if not path.is_file():
-        raise InputError(f"{path} is missing")
-    rows = [line.split() for line in path.read_text(errors="replace").splitlines()
-            if line.strip() and not line.lstrip().startswith("#")]
-    if len(rows) < 2:
-        raise InputError(f"{path} holds no data rows")
-    header, body = rows[0], rows[1:]
-    if any(len(row) != len(header) for row in body):
-        raise InputError(f"{path} has rows of unequal length")
     try:
-        values = np.array(body, dtype=float)
-    except ValueError:
-        raise InputError(f"{path} holds a value that is not a number") from None
-    if not np.all(np.isfinite(values)):
-        raise InputError(f"{path} holds a value that is not finite")
-    columns = dict(zip(header, values.T))
-    missing = [name for name in needed if name not in columns]
-    if missing:
-        raise InputError(f"{path} lacks the columns {' '.join(missing)}")
-    return columns
+        return read_table(path, needed)
+    except ParseError as error:
+        raise InputError(str(error)) from None
 
 
 def read_waveforms(path, origin):

@@ -8,20 +8,25 @@ module berlux(pd, outp, outn, vdd, vss);
     electrical pd, outp, outn, vdd, vss;
 
     // internal states, each held as a voltage on a node of its own
-    electrical white, rising, tia, slope, post, drive, sink;
+    electrical white, rising, tia, slope, tia2, slope2, stage, post, drive, sink;
 
     // input
     parameter real v_pd = 0.55 from (0:inf);            // photodiode node level (V)
     parameter real r_in = 1 from (0:inf);               // input resistance (ohm), a virtual ground
 
-    // T-coil and TIA: gain and pole pair
+    // T-coil and TIA: gain, two pole pairs and the zero pair of the bridging capacitance
     parameter real z_tia = 1250 from (0:inf);           // transimpedance (ohm)
-    parameter real f_tia = 1.6e9 from (0:inf);          // natural frequency of the pole pair (Hz)
-    parameter real q_tia = 0.7 from (0:inf);            // quality factor of the pole pair
+    parameter real f_tia = 1.5e9 from (0:inf);          // natural frequency of the first pole pair (Hz)
+    parameter real q_tia = 0.5 from (0:inf);            // quality factor of the first pole pair
+    parameter real f_tia2 = 1.6e9 from (0:inf);         // natural frequency of the second pole pair (Hz)
+    parameter real q_tia2 = 1.4 from (0:inf);           // quality factor of the second pole pair
+    parameter real f_notch = 3.5e9 from (0:inf);        // natural frequency of the zero pair (Hz)
+    parameter real q_notch = 100 from (0:inf);          // quality factor of the zero pair
 
     // post-amplifier
     parameter real a_pa = 4 from (0:inf);               // differential gain (V/V)
-    parameter real f_pa = 4e9 from (0:inf);             // pole (Hz)
+    parameter real f_pa = 3e9 from (0:inf);             // first stage pole (Hz)
+    parameter real f_pa2 = 4e9 from (0:inf);            // second stage pole (Hz)
 
     // buffer
     parameter real f_buf = 10e9 from (0:inf);           // input pole (Hz)
@@ -40,7 +45,7 @@ module berlux(pd, outp, outn, vdd, vss);
     // supply current outside the output stage
     parameter real i_quiescent = 12e-3 from [0:inf);    // (A)
 
-    real i_in, i_net, v_drive, i_diff;
+    real i_in, i_net, v_coil, i_diff;
 
     analog begin
         // input current into a virtual ground
@@ -51,18 +56,26 @@ module berlux(pd, outp, outn, vdd, vss);
         I(white) <+ V(white);
         I(white) <+ white_noise(s_white, "input_white");
         I(rising) <+ V(rising);
-        I(rising) <+ white_noise(1, "input_f2");
+        // Give the f^2 part as a flicker source of exponent -2, because ngspice's .noise loses a source that only ddt reads
+        I(rising) <+ flicker_noise(s_f2, -2, "input_f2");
 
         // cancellation loop: the sink integrates the input-referred output
-        i_net = i_in + V(white) + sqrt(s_f2) / `M_TWO_PI * ddt(V(rising)) - V(sink);
+        i_net = i_in + V(white) + V(rising) - V(sink);
         I(sink) <+ ddt(V(sink)) - `M_TWO_PI * f_hp * V(drive) / (z_tia * a_pa);
 
-        // T-coil and TIA pole pair
+        // T-coil and TIA pole pairs
         I(tia) <+ ddt(V(tia)) / (`M_TWO_PI * f_tia) - V(slope);
         I(slope) <+ ddt(V(slope)) / (`M_TWO_PI * f_tia) + V(slope) / q_tia + V(tia) - z_tia * i_net;
+        I(tia2) <+ ddt(V(tia2)) / (`M_TWO_PI * f_tia2) - V(slope2);
+        I(slope2) <+ ddt(V(slope2)) / (`M_TWO_PI * f_tia2) + V(slope2) / q_tia2 + V(tia2) - V(tia);
 
-        // post-amplifier and buffer input poles
-        I(post) <+ ddt(V(post)) / (`M_TWO_PI * f_pa) + V(post) - a_pa * V(tia);
+        // Form the zero pair from the second pair's states, its slope and curvature, so that no ddt is nested
+        v_coil = V(tia2) + f_tia2 / (f_notch * q_notch) * V(slope2)
+            + (f_tia2 / f_notch) * (f_tia2 / f_notch) * (V(tia) - V(tia2) - V(slope2) / q_tia2);
+
+        // post-amplifier stage poles and buffer input pole
+        I(stage) <+ ddt(V(stage)) / (`M_TWO_PI * f_pa) + V(stage) - a_pa * v_coil;
+        I(post) <+ ddt(V(post)) / (`M_TWO_PI * f_pa2) + V(post) - V(stage);
         I(drive) <+ ddt(V(drive)) / (`M_TWO_PI * f_buf) + V(drive) - V(post);
 
         // output pair, limited by its tail current
