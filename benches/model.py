@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model_fit import FitError, first_fall, fit_drive, fit_noise, fit_postamp, fit_tia, read_figures, swing_limit
+from model_fit import (FitError, fit_drive, fit_loop, fit_noise, fit_postamp, fit_tia, loop_shape, read_figures,
+                       swing_limit)
 from wrdata import ParseError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,9 +27,10 @@ AMBIENT = 100e-6
 # Fit bands
 TIA_BAND = (10e6, 3e9)
 POSTAMP_BAND = (10e6, 3e9)
-BUFFER_BAND = (10e6, 30e9)
+BUFFER_BAND = (10e6, 10e9)
 IMPEDANCE_BAND = (10e6, 1e9)
 NOISE_BAND = (1e6, 3e9)
+LOOP_BAND = (100e3, 10e6)
 
 # Sweep the buffer over what the post-amplifier can deliver
 SWEEP_LIMIT = 0.5
@@ -36,14 +38,14 @@ FLAT = 0.1
 
 # Parameters in the order of the model card
 CARD = ("v_pd", "r_in", "z_tia", "f_tia", "q_tia", "f_tia2", "q_tia2", "f_notch", "q_notch", "a_pa", "f_pa", "f_pa2",
-        "f_buf", "gm_buf", "i_tail", "r_out", "c_out", "f_hp", "s_white", "s_f2", "i_quiescent")
+        "f_buf", "gm_buf", "i_tail", "r_out", "c_out", "f_loop", "f_sense", "s_white", "s_f2", "i_quiescent")
 
 # Printed parameters with their scale
 SHOWN = (("v_pd", "v_pd_v", 1), ("z_tia", "z_tia_ohm", 1), ("f_tia", "f_tia_ghz", 1e-9), ("q_tia", "q_tia", 1),
          ("f_tia2", "f_tia2_ghz", 1e-9), ("q_tia2", "q_tia2", 1), ("f_notch", "f_notch_ghz", 1e-9),
          ("q_notch", "q_notch", 1), ("a_pa", "a_pa", 1), ("f_pa", "f_pa_ghz", 1e-9), ("f_pa2", "f_pa2_ghz", 1e-9),
          ("f_buf", "f_buf_ghz", 1e-9), ("gm_buf", "gm_buf_ms", 1e3), ("i_tail", "i_tail_ma", 1e3),
-         ("r_out", "r_out_ohm", 1), ("c_out", "c_out_ff", 1e15), ("f_hp", "f_hp_khz", 1e-3),
+         ("r_out", "r_out_ohm", 1), ("c_out", "c_out_ff", 1e15), ("f_loop", "f_loop_khz", 1e-3), ("f_sense", "f_sense_mhz", 1e-6),
          ("i_quiescent", "i_quiescent_ma", 1e3))
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -300,42 +302,37 @@ def bench_deck(corner, bench, receiver_file, model):
 
 # Block fits
 
-def tia_and_postamp(corner):
-    progress(f"simulating the receiver for the TIA and post-amplifier at {corner.name}")
-    corner.simulate("fit", fit_deck(corner))
-    folder = corner.folder
-    tia_out, reference = f"v({CORE}.tia_out)", f"v({CORE}.reference)"
-    post_p, post_n = f"v({OPEN}.post_p)", f"v({OPEN}.post_n)"
+class Receiver:
+    """The receiver's operating point, block responses and TIA noise, from one simulation."""
 
-    point = read_table(folder / "fit_op.txt", ("v(pd)", "i(vsupply)", post_p, post_n))
-    ac = read_table(folder / "fit_ac.txt", ("frequency", tia_out, reference, post_p, post_n, "v(copy_pd)"))
-    noise = read_table(folder / "fit_noise.txt", ("frequency", "inoise_spectrum"))
-    frequency = ac["frequency"].real
-    tia = ac[tia_out] - ac[reference]
-    input_share = ac["v(copy_pd)"] / R_IN
-    post = ac[post_p] - ac[post_n]
+    def __init__(self, corner):
+        progress(f"simulating the receiver for the TIA and post-amplifier at {corner.name}")
+        corner.simulate("fit", fit_deck(corner))
+        folder = corner.folder
+        tia_out, reference = f"v({CORE}.tia_out)", f"v({CORE}.reference)"
+        post_p, post_n = f"v({OPEN}.post_p)", f"v({OPEN}.post_n)"
 
-    # Remove the input pole that the model's own input adds in the bench
-    progress("fitting the TIA's gain, pole pairs and zero pair")
-    band = (frequency >= TIA_BAND[0]) & (frequency <= TIA_BAND[1])
-    tia_fit, tia_error = fit_tia(frequency[band], -tia[band] / input_share[band])
+        point = read_table(folder / "fit_op.txt", ("v(pd)", "i(vsupply)", post_p, post_n))
+        ac = read_table(folder / "fit_ac.txt", ("frequency", tia_out, reference, post_p, post_n, "v(copy_pd)"))
+        noise = read_table(folder / "fit_noise.txt", ("frequency", "inoise_spectrum"))
+        self.v_pd = float(point["v(pd)"][0])
+        self.supply = -float(point["i(vsupply)"][0])
+        self.common_mode = float(point[post_p][0] + point[post_n][0]) / 2
 
-    progress("fitting the post-amplifier's gain and poles")
-    band = (frequency >= POSTAMP_BAND[0]) & (frequency <= POSTAMP_BAND[1])
-    postamp_fit, postamp_error = fit_postamp(frequency[band], -post[band] / tia[band])
+        # Remove the input pole that the model's own input adds in the bench, and turn both gains positive
+        self.frequency = ac["frequency"].real
+        tia = ac[tia_out] - ac[reference]
+        input_share = ac["v(copy_pd)"] / R_IN
+        self.tia = -tia / input_share
+        self.postamp = -(ac[post_p] - ac[post_n]) / tia
 
-    # Refer the noise to the model's own input in the same way
-    progress("fitting the input-referred noise")
-    noise_frequency = noise["frequency"].real
-    share = np.interp(noise_frequency, frequency, np.abs(input_share))
-    density = (noise["inoise_spectrum"].real * share) ** 2
-    noise_fit, noise_error = fit_noise(noise_frequency, density)
+        # Refer the noise to the model's own input in the same way
+        self.noise_frequency = noise["frequency"].real
+        share = np.interp(self.noise_frequency, self.frequency, np.abs(input_share))
+        self.noise = (noise["inoise_spectrum"].real * share) ** 2
 
-    parameters = dict(v_pd=float(point["v(pd)"][0]), **tia_fit, **postamp_fit, **noise_fit)
-    supply = -float(point["i(vsupply)"][0])
-    common_mode = float(point[post_p][0] + point[post_n][0]) / 2
-    errors = dict(tia_fit_error_db=tia_error, postamp_fit_error_db=postamp_error, noise_fit_error_db=noise_error)
-    return parameters, supply, common_mode, errors
+    def band(self, limits):
+        return (self.frequency >= limits[0]) & (self.frequency <= limits[1])
 
 
 def buffer(corner, common_mode):
@@ -373,10 +370,11 @@ def buffer(corner, common_mode):
 
     parameters = dict(r_out=1 / conductance, c_out=capacitance, i_tail=i_tail, **drive_fit)
     output_common_mode = float(point["v(outp)"][0] + point["v(outn)"][0]) / 2
-    return parameters, output_common_mode, dict(buffer_fit_error_db=drive_error)
+    return parameters, output_common_mode, drive_error
 
 
 def cancellation(corner, common_mode, v_pd, low_frequency_gain):
+    """Return the cancellation loop gain referred to the input, from the block's transconductance."""
     progress(f"simulating the cancellation loop at {AMBIENT * 1e6:g} uA")
     corner.simulate("alc", alc_deck(corner, common_mode, v_pd))
     point = read_table(corner.folder / "alc_op.txt", ("i(vsink)",))
@@ -390,12 +388,7 @@ def cancellation(corner, common_mode, v_pd, low_frequency_gain):
     loop = -ac["i(vsink)"] * low_frequency_gain
     if loop[0].real <= 0:
         raise FitError("the cancellation loop has the wrong sign: more output draws less sink current")
-
-    # Take the corner where the closed loop's high-pass is 3 dB down, so that the loop's excess phase counts
-    f_hp = first_fall(frequency, np.abs(1 + loop), math.sqrt(2))
-    if f_hp is None:
-        raise FitError("the cancellation loop's high-pass has no -3 dB point")
-    return f_hp
+    return frequency, loop
 
 
 # Model card and its runs
@@ -418,15 +411,17 @@ def compile_model(corner):
 
 
 def compare(corner):
-    """Run the ac and noise benches on the model, and the ac bench on the transistors."""
+    """Run the ac, noise and ambient benches on the model, and the ac bench on the transistors."""
     (corner.folder / "receiver_model.spice").write_text(receiver_text(corner, model=True))
     (corner.folder / "receiver_transistors.spice").write_text(receiver_text(corner))
 
-    progress("simulating the model through the ac and noise benches")
+    progress("simulating the model through the ac, noise and ambient benches")
     log = corner.simulate("model_ac", bench_deck(corner, "ac.sp", "receiver_model.spice", model=True))
     model = read_figures(log, ("zt_dbohm", "bw_mhz"))
     log = corner.simulate("model_noise", bench_deck(corner, "noise.sp", "receiver_model.spice", model=True))
     model.update(read_figures(log, ("in_rms_na",)))
+    log = corner.simulate("model_ambient", bench_deck(corner, "ambient.sp", "receiver_model.spice", model=True))
+    model.update(read_figures(log, ("fhp_khz",)))
 
     progress("simulating the transistors through the ac bench")
     log = corner.simulate("receiver_ac", bench_deck(corner, "ac.sp", "receiver_transistors.spice", model=False))
@@ -437,33 +432,59 @@ def compare(corner):
 def main():
     corner = Corner()
     corner.prepare()
+    receiver = Receiver(corner)
+    parameters = dict(v_pd=receiver.v_pd, r_in=R_IN)
+    errors = {}
 
-    parameters, supply, post_common_mode, errors = tia_and_postamp(corner)
-    buffer_parameters, output_common_mode, buffer_errors = buffer(corner, post_common_mode)
+    buffer_parameters, output_common_mode, errors["buffer_fit_error_db"] = buffer(corner, receiver.common_mode)
     parameters.update(buffer_parameters)
-    errors.update(buffer_errors)
-    parameters["r_in"] = R_IN
-    parameters["i_quiescent"] = supply - parameters["i_tail"]
+    parameters["i_quiescent"] = receiver.supply - parameters["i_tail"]
     if parameters["i_quiescent"] < 0:
         raise FitError("the tail current exceeds the receiver's supply current")
 
-    # The model's low-frequency gain into the bench's load
+    progress("fitting the post-amplifier's gain and poles")
+    band = receiver.band(POSTAMP_BAND)
+    postamp_fit, errors["postamp_fit_error_db"] = fit_postamp(receiver.frequency[band], receiver.postamp[band])
+    parameters.update(postamp_fit)
+
+    progress("fitting the input-referred noise")
+    noise_fit, errors["noise_fit_error_db"] = fit_noise(receiver.noise_frequency, receiver.noise)
+    parameters.update(noise_fit)
+
+    # First TIA fit, for the low-frequency gain around the cancellation loop
+    progress("fitting the TIA's gain, pole pairs and zero pair")
+    band = receiver.band(TIA_BAND)
+    tia_fit, _ = fit_tia(receiver.frequency[band], receiver.tia[band])
     _, r_load, _ = load_lines()
     side = 1 / (1 / parameters["r_out"] + 2 / r_load)
-    low_frequency_gain = parameters["z_tia"] * parameters["a_pa"] * parameters["gm_buf"] * side
-    parameters["f_hp"] = cancellation(corner, output_common_mode, parameters["v_pd"], low_frequency_gain)
+    low_frequency_gain = tia_fit["z_tia"] * parameters["a_pa"] * parameters["gm_buf"] * side
+
+    progress("fitting the cancellation loop's unity-gain frequency and pole")
+    frequency, loop = cancellation(corner, output_common_mode, receiver.v_pd, low_frequency_gain)
+    band = (frequency >= LOOP_BAND[0]) & (frequency <= LOOP_BAND[1])
+    loop_fit, errors["loop_fit_error_db"] = fit_loop(frequency[band], loop[band])
+    parameters.update(loop_fit)
+
+    # Fit the TIA again with the model's own loop around it, which lifts the gain near 10 MHz.
+    # The loop gain moves with z_tia by less than the fit's error, so one pass suffices.
+    progress("fitting the TIA inside the cancellation loop")
+    band = receiver.band(TIA_BAND)
+    closed = 1 / (1 + loop_shape(2j * math.pi * receiver.frequency[band], **loop_fit))
+    tia_fit, errors["tia_fit_error_db"] = fit_tia(receiver.frequency[band], receiver.tia[band], closed)
+    parameters.update(tia_fit)
 
     write_card(corner, parameters)
     compile_model(corner)
-    model, receiver = compare(corner)
+    model, transistors = compare(corner)
 
-    error = 100 * (model["bw_mhz"] - receiver["bw_mhz"]) / receiver["bw_mhz"]
+    error = 100 * (model["bw_mhz"] - transistors["bw_mhz"]) / transistors["bw_mhz"]
     print(f"bw_error_pct = {error:.3f}")
     print(f"zt_dbohm = {model['zt_dbohm']:.3f}")
     print(f"bw_mhz = {model['bw_mhz']:.2f}")
     print(f"in_rms_na = {model['in_rms_na']:.2f}")
-    print(f"receiver_zt_dbohm = {receiver['zt_dbohm']:.3f}")
-    print(f"receiver_bw_mhz = {receiver['bw_mhz']:.2f}")
+    print(f"fhp_khz = {model['fhp_khz']:.2f}")
+    print(f"receiver_zt_dbohm = {transistors['zt_dbohm']:.3f}")
+    print(f"receiver_bw_mhz = {transistors['bw_mhz']:.2f}")
     for key, name, scale in SHOWN:
         print(f"{name} = {parameters[key] * scale:.5g}")
     print(f"white_pa_rthz = {math.sqrt(parameters['s_white']) * 1e12:.4g}")

@@ -79,6 +79,10 @@ def tia_shape(s, z_tia, f_tia, q_tia, f_tia2, q_tia2, f_notch, q_notch):
     return z_tia * pole_pair(s, f_tia, q_tia) * pole_pair(s, f_tia2, q_tia2) / pole_pair(s, f_notch, q_notch)
 
 
+def loop_shape(s, f_loop, f_sense):
+    return 2 * math.pi * f_loop / s * real_pole(s, f_sense)
+
+
 def postamp_shape(s, a_pa, f_pa, f_pa2):
     return a_pa * real_pole(s, f_pa) * real_pole(s, f_pa2)
 
@@ -116,15 +120,18 @@ def fit_shape(frequency, response, shape, starts, lower, upper):
     return np.exp(best.x), rms_db
 
 
-def fit_tia(frequency, response):
-    """Fit gain, two pole pairs and a zero pair to a transimpedance of positive sign."""
+def fit_tia(frequency, response, closed=1.0):
+    """Fit gain, two pole pairs and a zero pair to a transimpedance of positive sign.
+
+    closed is the factor of the loops around the TIA that the model holds apart, 1 / (1 + loop gain).
+    """
     z0 = abs(response[0])
     edge = bandwidth(frequency, response, frequency[0])
     starts = [(z0, f1 * edge, 0.5, f2 * edge, 1.0, fz * edge, 10.0)
               for f1 in (1.0, 1.5) for f2 in (1.3, 2.0) for fz in (2.5, 4.0)]
     lower = (z0 / 2, edge / 10, 0.05, edge / 10, 0.05, edge / 2, 0.1)
     upper = (z0 * 2, edge * 20, 20, edge * 20, 20, edge * 50, 1e3)
-    values, rms_db = fit_shape(frequency, response, tia_shape, starts, lower, upper)
+    values, rms_db = fit_shape(frequency, response, lambda s, *p: tia_shape(s, *p) * closed, starts, lower, upper)
     z_tia, f1, q1, f2, q2, fz, qz = values
     if f2 < f1:
         f1, q1, f2, q2 = f2, q2, f1, q1
@@ -144,6 +151,16 @@ def fit_postamp(frequency, response):
     values, rms_db = fit_shape(frequency, response, postamp_shape, starts, lower, upper)
     a_pa, f1, f2 = values
     return dict(a_pa=a_pa, f_pa=min(f1, f2), f_pa2=max(f1, f2)), rms_db
+
+
+def fit_loop(frequency, loop):
+    """Fit an integrator with one real pole beyond its unity-gain frequency to a loop gain."""
+    unity = first_fall(frequency, np.abs(loop), 1.0)
+    if unity is None:
+        raise FitError("the loop gain never crosses unity")
+    starts = [(unity, 10 * unity), (unity, 30 * unity)]
+    values, rms_db = fit_shape(frequency, loop, loop_shape, starts, (unity / 10, unity), (unity * 10, unity * 1e3))
+    return dict(f_loop=values[0], f_sense=values[1]), rms_db
 
 
 def fit_drive(frequency, transconductance):

@@ -8,7 +8,7 @@ module berlux(pd, outp, outn, vdd, vss);
     electrical pd, outp, outn, vdd, vss;
 
     // internal states, each held as a voltage on a node of its own
-    electrical white, rising, tia, slope, tia2, slope2, stage, post, drive, sink;
+    electrical white, rising, tia, slope, tia2, slope2, stage, post, drive, sense, sink;
 
     // input
     parameter real v_pd = 0.55 from (0:inf);            // photodiode node level (V)
@@ -25,8 +25,8 @@ module berlux(pd, outp, outn, vdd, vss);
 
     // post-amplifier
     parameter real a_pa = 4 from (0:inf);               // differential gain (V/V)
-    parameter real f_pa = 3e9 from (0:inf);             // first stage pole (Hz)
-    parameter real f_pa2 = 4e9 from (0:inf);            // second stage pole (Hz)
+    parameter real f_pa = 3e9 from (0:inf);             // lower of the two stage poles (Hz)
+    parameter real f_pa2 = 4e9 from (0:inf);            // higher of the two stage poles (Hz)
 
     // buffer
     parameter real f_buf = 10e9 from (0:inf);           // input pole (Hz)
@@ -36,7 +36,8 @@ module berlux(pd, outp, outn, vdd, vss);
     parameter real c_out = 0.1e-12 from [0:inf);        // capacitance at each output (F)
 
     // cancellation loop
-    parameter real f_hp = 400e3 from (0:inf);           // high-pass corner (Hz)
+    parameter real f_loop = 450e3 from (0:inf);         // unity-gain frequency of the loop, referred to the input (Hz)
+    parameter real f_sense = 4e6 from (0:inf);          // pole of the loop beyond its integrator (Hz)
 
     // input-referred noise current: s_white + s_f2 * f^2
     parameter real s_white = 1e-23 from [0:inf);        // white density (A^2/Hz)
@@ -59,9 +60,10 @@ module berlux(pd, outp, outn, vdd, vss);
         // Give the f^2 part as a flicker source of exponent -2, because ngspice's .noise loses a source that only ddt reads
         I(rising) <+ flicker_noise(s_f2, -2, "input_f2");
 
-        // cancellation loop: the sink integrates the input-referred output
+        // cancellation loop: the sink integrates the sensed output, referred to the input
         i_net = i_in + V(white) + V(rising) - V(sink);
-        I(sink) <+ ddt(V(sink)) - `M_TWO_PI * f_hp * V(drive) / (z_tia * a_pa);
+        I(sense) <+ ddt(V(sense)) / (`M_TWO_PI * f_sense) + V(sense) - V(drive);
+        I(sink) <+ ddt(V(sink)) - `M_TWO_PI * f_loop * V(sense) / (z_tia * a_pa);
 
         // T-coil and TIA pole pairs
         I(tia) <+ ddt(V(tia)) / (`M_TWO_PI * f_tia) - V(slope);

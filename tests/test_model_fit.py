@@ -19,6 +19,7 @@ FREQUENCY = np.logspace(7, np.log10(3e9), 120)
 # Responses with known sections
 
 WIDE = np.logspace(7, np.log10(30e9), 120)
+LOW = np.logspace(5, 7, 60)
 
 
 @pytest.mark.parametrize("fit, shape, frequency, known", [
@@ -26,6 +27,7 @@ WIDE = np.logspace(7, np.log10(30e9), 120)
     ("fit_tia", "tia_shape", FREQUENCY,
      dict(z_tia=1250, f_tia=1.4e9, q_tia=1.4, f_tia2=2.2e9, q_tia2=0.4, f_notch=3.5e9, q_notch=50)),
     ("fit_drive", "drive_shape", WIDE, dict(gm_buf=0.035, f_buf=40e9)),
+    ("fit_loop", "loop_shape", LOW, dict(f_loop=450e3, f_sense=4e6)),
 ])
 def test_known_sections_recovered(fit, shape, frequency, known):
     print(f"model fit: {fit} on {known}")
