@@ -148,18 +148,27 @@ def load_lines():
     return lines, resistors[0], capacitors[0]
 
 
-def wire_lines():
-    """Return the receiver's own capacitors at outp and outn, in the top level."""
+def top_level_lines():
+    """Return the lines of berlux_open, with vss as ground."""
     text = CIRCUIT.read_text()
     match = re.search(r"^\.subckt berlux_open .*?^\.ends", text, re.M | re.S | re.I)
     if not match:
         raise SetupError("circuits/berlux.spice has no berlux_open")
-    lines = []
-    for line in match.group(0).splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0][0] in "Cc" and {words[1], words[2]} & {"outp", "outn"}:
-            lines.append(" ".join(words).replace(" vss ", " 0 "))
-    return lines
+    return [" ".join("0" if word == "vss" else word for word in line.split()) for line in match.group(0).splitlines()]
+
+
+def wire_lines():
+    """Return the receiver's own capacitors at outp and outn."""
+    return [line for line in top_level_lines()
+            if line[:1] in "Cc" and len(line.split()) == 4 and set(line.split()[1:3]) & {"outp", "outn"}]
+
+
+def alc_line():
+    """Return the cancellation loop's instance as the top level wires it to outp and outn."""
+    lines = [line for line in top_level_lines() if line.split()[:1] == ["Xalc"]]
+    if len(lines) != 1 or set(lines[0].split()[1:3]) != {"outp", "outn"}:
+        raise SetupError("berlux_open has no Xalc sensing outp and outn")
+    return lines[0]
 
 
 def quiet_photodiode():
@@ -261,7 +270,7 @@ def alc_deck(corner, common_mode, v_pd):
 .include {corner.netlist}
 Vsupply vdd 0 {{vdd}}
 Xbias vdd 0 0 0 0 0 ib_alc bias
-Xalc senp senn sink vdd 0 ib_alc alc
+{alc_line()}
 
 * Hold the sink at the photodiode node's level
 Vsink sink 0 dc {v_pd:.6f}
@@ -272,8 +281,8 @@ Vsink sink 0 dc {v_pd:.6f}
 Vcm cm 0 dc {common_mode:.6f}
 Vdrive drive 0 dc 0 ac 1
 Bsum sum drive v=0.1*tanh(v(servo))
-Ep senp cm sum 0 0.5
-En senn cm sum 0 -0.5
+Ep outp cm sum 0 0.5
+En outn cm sum 0 -0.5
 Bservo 0 servo i={AMBIENT:g}+i(vsink)
 Cservo servo 0 1
 
