@@ -1,0 +1,27 @@
+* berlux transimpedance and noise curves
+
+.include receiver.spice
+.param vdd=1.2
+Vsupply vdd 0 {vdd}
+Iph 0 junction dc 0 ac 1
+
+.control
+* write the transimpedance at 50 points a decade, as the ac bench does
+ac dec 50 1e6 1e10
+let zt = vdb(outp, outn)
+meas ac zt_dbohm find zt at=10e6
+let edge = zt_dbohm - 3
+meas ac bw_hz when zt=$&edge fall=1 from=10e6
+let bw_mhz = bw_hz / 1e6
+print bw_mhz
+wrdata transimpedance.txt zt
+
+* write the input-referred noise density as the noise bench sweeps it
+noise v(outp, outn) iph dec 50 1e6 1e9
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
+setplot noise2
+let in_rms_na = inoise_total * 1e9
+print in_rms_na
+.endc
+.end
