@@ -17,8 +17,8 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - A five-transistor OTA senses the buffer output at 1.05 V and cannot pull its output below its tail node (about 0.75 V), while the sink needs about 0.45 V to be off. With no light the sink then draws hundreds of uA.
      - high
      - Folded OTA in the cancellation loop with PMOS current-source tops, PMOS cascodes and an NMOS mirror output on a 10 pF cap_cmim, no divider in the sense path. The sink gate rests near 0.22 V with no light and reaches 0.81 V at 100 uA at ss_cold.
-     - offset and pulse rows at every corner. The headroom table with OTA and sink-gate voltages is part of the datasheet, which is not written yet.
-     - Offset and pulse met at every corner. The no-light floor of the sink gate no longer applies, because the sink always carries the standing current of R12 (its gate rests at 0.38 to 0.51 V with no light on the schematic). Datasheet pending.
+     - offset and pulse rows at every corner. The headroom table of the datasheet with the OTA and sink-gate voltages at ss_cold, tt and ff_cold (make headroom, recorded in doc/records/headroom.csv).
+     - Offset and pulse met at every corner. The no-light floor of the sink gate no longer applies, because the sink always carries the standing current of R12 (its gate rests at 0.38 to 0.51 V with no light on the schematic). On the extracted core the sink gate sits at 0.39 to 0.48 V with no light and 0.61 to 0.70 V at 100 uA, and each OTA pair device keeps 0.26 V or more across it (make headroom).
    * - R2
      - With senp and senn swapped, .op still finds the balanced point, .ac cannot tell the sign, the no-light benches have the sink off, and 180 less the absolute phase prints 90 degrees.
      - high
@@ -41,7 +41,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - A T-coil tuned at typical dips near 1 GHz and falls to 0.84 GHz with high-resistance poly and 0.67 GHz at ss_hot.
      - high
      - The T-coil is tuned at ss_hot, ss_hot_lowres and ff_cold as well as tt, for the widest worst-corner bandwidth with no dip below -1 dB and under 1 dB of peaking, with the real loads of the post-amplifier and the sink. The derivation is in the T-coil input network note, section Derivation.
-     - bandwidth row at every corner. sizing/tcoil.py prints the corner responses. The corner plot in the datasheet is pending.
+     - bandwidth row at every corner. sizing/tcoil.py prints the corner responses. The datasheet plots the TIA with its coil against the conventional TIA at each corner (make curves).
      - Bandwidth met at every corner on the extracted core (983.1 MHz at ss_hot). The coil is now tuned for the receiver (R13), so the TIA with its coil misses its own 1.5 GHz budget at tt, ss_hot, ss_hot_lowres and ff_hot_low_wcs (1261 MHz at ss_hot), and this is listed.
    * - R6
      - A start-up branch left on adds 20% to every ib line and passes every row. A reference stuck at 55% also passes.
@@ -59,8 +59,8 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - The post-amplifier gain split put its stage outputs at 0.8 to 0.9 V while a 0.1 V load drop puts them near 0.99 V.
      - medium
      - The post-amplifier's stage outputs sit about 0.15 V and 0.17 V below the supply. The first pair runs near gm/ID 15 and the second near gm/ID 12 with half its width, so that each loads the stage before it less.
-     - transimpedance and bandwidth rows. Stage levels in the datasheet's headroom table, which is pending.
-     - Transimpedance and bandwidth met at every corner. Stage levels wait for the datasheet.
+     - transimpedance and bandwidth rows. Stage levels in the datasheet's headroom table (make headroom).
+     - Transimpedance and bandwidth met at every corner. The stage outputs sit at 0.96 to 0.98 V at ss_cold, but the first stage's tail has 0.133 V there, under its 0.15 V target, which is listed in signoff/pending.
    * - R9
      - An undegenerated 1 mS sink adds 105 to 130 nA from 1 MHz to 1 GHz at 100 uA.
      - medium
@@ -71,8 +71,8 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - The photodiode's 20 ohm and the coil resistances were left out of the noise budget, and the post-amplifier line was too low.
      - medium
      - Noise lines restated. .noise includes every resistor, the photodiode's series resistance and the coils' series resistances.
-     - noise row at every corner. The contribution table in the datasheet is pending.
-     - Met at every corner (134 to 180 nA).
+     - noise row at every corner. The datasheet's contribution table by device group (make noise-contributions, schematic core at tt).
+     - Met at every corner on the extracted core (153 to 197 nA). At tt the photodiode's 20 ohm gives 33.1 nA and the coil resistances 43.2 nA.
    * - R11
      - The offset budget had no room for the OTA's loads, for the spread of a 30-sample sigma or for the systematic term of a finite OTA gain.
      - medium
