@@ -73,3 +73,9 @@ With the standing current added, the sink carried about 125 uA at 100 uA of ligh
 
 ## An operating point cannot show a missing start-up branch
 The startup bench now also takes an operating point from a .nodeset on the zero-current state (PMOS mirror gate at vdd, NMOS gate at 0). With the injector's gate tied to vss it still lands on the working currents at the five locked corners. So does Newton alone with gmin and source stepping off, and a DC sweep of the supply from 0 V, both tried at tt and ss_cold. With its NMOS gate held at 0 to 100 mV, the reference pushes 0.12 to 4.5 nA into that node at ss_cold, so the models have no solution near zero current and no operating point can stay there. The startup bench now takes one more operating point with both mirror gates held off from the bench through 1 ohm, and requires the start-up branch to drive at least 10% of the working reference current into the reference there. It drives 411 to 755% at tt, ss_cold and ff_cold, and less than 0.001% with the injector's gate on vss.
+
+## Model with one pole pair for the T-coil and TIA
+The first model held the T-coil and TIA as one pole pair and the post-amplifier as one pole. Fitted from the block simulations, its bandwidth missed the extracted receiver's by up to 15% (pole pair) and 13% (post-amplifier). The T-coil's response needs a second pole pair and the zero pair of the bridging capacitance, and the two post-amplifier stages need a pole each. The cancellation loop's pole beyond its integrator also lifted the gain near 10 MHz by about 0.14 dB, which moved the -3 dB reference. With those terms the model is within 0.33% at every corner.
+
+## f-squared noise read only through ddt was silent
+The model first made its f-squared noise as a white source on an internal node read through ddt(). In ngspice's .noise such a source contributes nothing, so the model's noise lacked its rising part. It is now a flicker_noise source of exponent -2 on that node.
