@@ -1,0 +1,27 @@
+* berlux lidar returns without noise
+
+.include receiver.spice
+.param vdd=1.2
+.param ambient=100e-6
+Vsupply vdd 0 {vdd}
+
+* Add returns of 10 uA, 100 uA and 1 mA to the ambient, 3 ns at half height with 1 ns edges, 200 ns apart
+Iph 0 source pwl(0 {ambient}
++ 50n {ambient} 51n {ambient+10u} 53n {ambient+10u} 54n {ambient}
++ 250n {ambient} 251n {ambient+100u} 253n {ambient+100u} 254n {ambient}
++ 450n {ambient} 451n {ambient+1m} 453n {ambient+1m} 454n {ambient})
+Vsense source junction 0
+
+.control
+* Start from the operating point with the ambient on, and keep 10 ps steps throughout
+tran 10p 520n 0 10p
+let vdiff = v(outp) - v(outn)
+let iph = i(vsense)
+meas tran baseline_v avg vdiff from=30n to=50n
+let baseline_mv = baseline_v * 1e3
+print baseline_mv
+set wr_singlescale
+set wr_vecnames
+wrdata lidar_check.txt vdiff iph
+.endc
+.end
