@@ -50,6 +50,11 @@ def read_columns(path, needed):
         values = np.array(body, dtype=float)
     except ValueError:
         raise InputError(f"{path} holds a value that is not a number") from None
+    return named_columns(path, header, values, needed)
+
+
+def named_columns(path, header, values, needed):
+    """Name the columns of numeric rows after their header, and fail on a value not finite or a column missing."""
     if not np.all(np.isfinite(values)):
         raise InputError(f"{path} holds a value that is not finite")
     columns = dict(zip(header, values.T))
