@@ -10,7 +10,7 @@ CROSSINGS := ss_cold_wcs,ss_cold_high,ss_cold_high_wcs,ff_hot_low,ff_hot_low_wcs
 CROSSING_BENCHES := ac noise tia_loop alc_loop ambient offset startup
 JOBS ?= 4
 
-.PHONY: all sim test unit signoff configs tables layout layout-png bench noise-ambient crossings cancellation-range clean
+.PHONY: all sim test unit signoff configs tables layout layout-png bench noise-ambient crossings cancellation-range lidar clean
 
 all: tables sim
 
@@ -89,6 +89,13 @@ cancellation-range:
 	  done; \
 	} > doc/records/cancellation_range.txt
 	cat doc/records/cancellation_range.txt
+
+# Record SNR and timing jitter of lidar returns through the model, with noise from .noise of the transistors
+LIDAR_CARD ?= build/lidar/default_card.spice
+
+lidar:
+	$(PYTHON) tools/lidar.py --default-card build/lidar/default_card.spice
+	$(PYTHON) tools/lidar.py --card $(LIDAR_CARD) --jobs 2
 
 clean:
 	rm -rf build
