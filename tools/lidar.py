@@ -8,7 +8,7 @@ import subprocess
 import sys
 import threading
 import warnings
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -323,19 +323,18 @@ def injected_density(spectrum, transfer, ambient_ua):
     return frequency, output / model_gain ** 2, model_gain
 
 
-def prepare_noise(name, spectrum, transfer, ambient_ua, build):
+def prepare_noise(name, spectrum, transfer, ambient_ua, bench_in_na, build):
     """Print the noise figures of one ambient and write its seeded noise record for the filesource."""
     frequency, density, model_gain = injected_density(spectrum, transfer, ambient_ua)
-    in_band = frequency <= 1e9
     inoise = spectrum["inoise_spectrum"] ** 2
     shot = 2 * CHARGE * ambient_ua * 1e-6
     figures = {
-        "transistor_in_na": integrated_rms(frequency[in_band], inoise[in_band]) * 1e9,
-        "shot_in_na": np.sqrt(shot * (frequency[in_band][-1] - frequency[0])) * 1e9,
+        "bench_in_na": bench_in_na,
+        "shot_in_na": np.sqrt(shot * (1e9 - frequency[0])) * 1e9,
         "expected_mv": integrated_rms(frequency, density * model_gain ** 2) * 1e3,
         "literal_mv": integrated_rms(frequency, (inoise + shot) * model_gain ** 2) * 1e3,
     }
-    progress(f"{name}: transistor .noise {figures['transistor_in_na']:.1f} nA rms from 1 MHz to 1 GHz, "
+    progress(f"{name}: transistor .noise {bench_in_na:.1f} nA rms from 1 MHz to 1 GHz, "
              f"ambient shot noise 2qI {figures['shot_in_na']:.1f} nA rms added")
     progress(f"{name}: output noise from .noise through the model {figures['expected_mv']:.4f} mV rms "
              f"(1 MHz to 5 GHz); the transistor's input-referred spectrum through the model's own transfer "
@@ -489,9 +488,9 @@ def prepare_all_noise(pool, spectrum_jobs, build, card, osdi):
         spectrum = read_table(folder / "noise_spectrum.txt", ("frequency", "inoise_spectrum", "onoise_spectrum"))
         if spectrum["frequency"][0] > BAND[0] * 1.001 or spectrum["frequency"][-1] < BAND[1] * 0.9:
             raise InputError(f"{folder}: the spectrum does not reach from 1 MHz to near 5 GHz")
+        bench_in_na = read_figures(folder / "run.log", ("in_rms_na",))["in_rms_na"]
         records[ambient], noise_figures[ambient] = prepare_noise(f"noise_{ambient}ua", spectrum, transfer, ambient,
-                                                                 build)
-        noise_figures[ambient]["bench_in_na"] = read_figures(folder / "run.log", ("in_rms_na",))["in_rms_na"]
+                                                                 bench_in_na, build)
 
     # Check each in a transient of noise alone
     noise_jobs = {ambient: pool.submit(run_transient, build / f"noise_only_{ambient}ua", card, osdi, ambient, None, 0,
@@ -523,7 +522,7 @@ def sweep(pool, build, card, osdi, records, noise_figures):
     rows = []
     pending = set(jobs)
     while pending:
-        done, pending = wait(pending, return_when=FIRST_EXCEPTION)
+        done, pending = wait(pending, return_when=FIRST_COMPLETED)
         for job in done:
             rows.append(job.result())
             progress("point " + " ".join(cell.rjust(width) for cell, width in zip(format_row(rows[-1]), widths)))
