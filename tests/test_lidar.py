@@ -43,32 +43,33 @@ def test_crossing_outside_the_window_is_missed():
 
 # Constant fraction
 
-@pytest.mark.parametrize("case, armed", [("trapezoid_small.txt", 1.25e-9), ("trapezoid_large.txt", 1.025e-9)])
-def test_constant_fraction_time_of_a_known_pulse(case, armed):
+@pytest.mark.parametrize("case, fixed", [("trapezoid_small.txt", 1.25e-9), ("trapezoid_large.txt", 1.025e-9)])
+def test_constant_fraction_time_of_a_known_pulse(case, fixed):
     print(f"lidar: fraction 0.3 and 0.5 ns of delay on {case}, a 1 ns ramp from 1 ns")
     time, values = wave(case)
-    crossing = lidar.rising_crossing(time, values, 5e-3, 0, 12e-9)
-    assert crossing == pytest.approx(armed, abs=0.01 * PICOSECOND)
     expected = 1e-9 + 0.5e-9 / (1 - 0.3)
-    assert lidar.cfd_crossing(time, values, crossing, 12e-9, 0.3, 0.5e-9) == pytest.approx(expected, abs=0.1 * PICOSECOND)
+    assert lidar.cfd_crossing(time, values, 0, 12e-9, 0.3, 0.5e-9) == pytest.approx(expected, abs=0.1 * PICOSECOND)
+    _, fixed_times, cfd_times = lidar.pick_returns(time, values, np.array([1e-9]))
+    assert fixed_times == pytest.approx([fixed], abs=0.01 * PICOSECOND)
+    assert cfd_times == pytest.approx([expected], abs=0.1 * PICOSECOND)
 
 
-def test_constant_fraction_fires_at_arming_when_already_negative():
-    print("lidar: a discriminator armed on the flat top fires at once")
+def test_constant_fraction_needs_a_pulse():
+    print("lidar: no constant-fraction time before the pulse")
     time, values = wave("trapezoid_small.txt")
-    assert lidar.cfd_crossing(time, values, 2.5e-9, 12e-9, 0.3, 0.5e-9) == 2.5e-9
+    assert lidar.cfd_crossing(time, values, 0, 0.9e-9, 0.3, 0.5e-9) is None
 
 
 # Unequal pulses in both orders
 
-@pytest.mark.parametrize("case, fixed", [("small_first.txt", 1.625e-9), ("large_first.txt", 1.125e-9)])
-def test_first_crossing_and_largest_peak_in_both_orders(case, fixed):
+@pytest.mark.parametrize("case, fixed, large", [("small_first.txt", 1.625e-9, 5e-9), ("large_first.txt", 1.125e-9, 1e-9)])
+def test_first_crossing_and_largest_pulse_in_both_orders(case, fixed, large):
     print(f"lidar: pulses of 8 and 40 mV in one window, {case}")
     time, values = wave(case)
     peaks, fixed_times, cfd_times = lidar.pick_returns(time, values, np.array([1e-9]))
     assert peaks == pytest.approx([40e-3], abs=1e-9)
     assert fixed_times == pytest.approx([fixed], abs=0.01 * PICOSECOND)
-    assert cfd_times == pytest.approx([1e-9 + 0.5e-9 / 0.7], abs=0.1 * PICOSECOND)
+    assert cfd_times == pytest.approx([large + 0.5e-9 / 0.7], abs=0.1 * PICOSECOND)
 
 
 def test_missed_returns_are_counted():

@@ -139,24 +139,23 @@ def rising_crossing(time, values, level, start, stop):
     return time[i] + (level - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i])
 
 
-def cfd_crossing(time, values, armed, stop, fraction=FRACTION, delay=DELAY):
-    """Return the constant-fraction time of a discriminator armed at armed, or None.
+def cfd_crossing(time, values, start, stop, fraction=FRACTION, delay=DELAY):
+    """Return the constant-fraction time of the largest pulse in [start, stop], or None.
 
-    The discriminator is fraction * v(t) - v(t - delay). It fires at its first crossing from positive to
-    negative after it is armed, or at once if it is already negative then.
+    The discriminator is fraction * v(t) - v(t - delay). Its deepest point falls on the pulse's trailing edge,
+    and the time is its last crossing from positive to negative before that point.
     """
-    low, high = span(time, armed, stop)
+    low, high = span(time, start, stop)
     if high - low < 2:
         return None
-    early = max(span(time, armed - delay, stop)[0] - 1, 0)
+    early = max(span(time, start - delay, stop)[0] - 1, 0)
     delayed = np.interp(time[low:high] - delay, time[early:high], values[early:high])
     discriminator = fraction * values[low:high] - delayed
-    if discriminator[0] < 0:
-        return armed
-    steps = np.flatnonzero((discriminator[:-1] >= 0) & (discriminator[1:] < 0))
+    deepest = int(np.argmin(discriminator))
+    steps = np.flatnonzero((discriminator[:deepest] >= 0) & (discriminator[1:deepest + 1] < 0))
     if steps.size == 0:
         return None
-    i = steps[0]
+    i = steps[-1]
     return time[low + i] + discriminator[i] * (time[low + i + 1] - time[low + i]) / (discriminator[i] - discriminator[i + 1])
 
 
@@ -164,7 +163,7 @@ def pick_returns(time, values, starts):
     """Return the peak, fixed-threshold time and constant-fraction time of each return, NaN where missed.
 
     A return counts as detected when the output crosses the threshold upward inside its window.
-    The constant-fraction discriminator is armed by that crossing, so it has a time only for detected returns.
+    The constant-fraction time is taken only for detected returns, as if the threshold armed the discriminator.
     """
     peaks, fixed, cfd = [], [], []
     for start in starts:
@@ -173,7 +172,7 @@ def pick_returns(time, values, starts):
         peaks.append(values[first:last].max() if last > first else np.nan)
         crossing = rising_crossing(time, values, THRESHOLD, low, high)
         fixed.append(np.nan if crossing is None else crossing)
-        constant = None if crossing is None else cfd_crossing(time, values, crossing, high)
+        constant = None if crossing is None else cfd_crossing(time, values, low, high)
         cfd.append(np.nan if constant is None else constant)
     return np.array(peaks), np.array(fixed), np.array(cfd)
 
@@ -550,7 +549,8 @@ def record_header(command, commit, card_name, card_line, noise_figures):
         "# SNR is the noise-free peak of v(outp) - v(outn) over its rms noise in a transient of noise alone.",
         f"# Fixed threshold {THRESHOLD * 1e3:g} mV: a return is detected when the output crosses it upward from "
         f"{WINDOW[0] * 1e9:g} to {WINDOW[1] * 1e9:g} ns after the return starts. Constant fraction {FRACTION:g} with "
-        f"{DELAY * 1e9:g} ns of delay, armed by the fixed threshold, so it is taken over the detected returns.",
+        f"{DELAY * 1e9:g} ns of delay, taken over the detected returns at the last zero crossing before the "
+        "discriminator's deepest point.",
         "# Times are against the instant the photocurrent reaches half its amplitude. walk_ps and walk_cfd_ps are "
         "mean times, jitter_fixed_ps and jitter_cfd_ps standard deviations, clean_walk_ps and clean_cfd_ps the "
         "noise-free times.",
