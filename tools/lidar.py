@@ -15,7 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from settle import InputError, named_columns  # noqa: E402
+from wrdata import ParseError as InputError, named_columns  # noqa: E402
 
 CONFIG = "signoff/lidar.toml"
 CORNER = "tt"
