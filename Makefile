@@ -184,10 +184,9 @@ datasheet:
 	$(PYTHON) tools/datasheet.py
 
 # Record SNR and timing jitter of lidar returns through the model, with noise from .noise of the transistors
-LIDAR_CARD ?= build/lidar/default_card.spice
+LIDAR_CARD ?= model/cards/berlux_tt.spice
 
 lidar:
-	$(PYTHON) tools/lidar.py --default-card build/lidar/default_card.spice
 	$(PYTHON) tools/lidar.py --card $(LIDAR_CARD) --jobs 2
 
 clean:
