@@ -35,7 +35,9 @@ NOISE_SEEDS = {0: 1001, 100: 1002}
 # noise record and transient grid
 BAND = (1e6, 5e9)
 SAMPLE = 50e-12
+FADE = 20e-9
 OUTPUT_STEP = 25e-12
+MAX_STEP = 10e-12
 NOISE_ONLY = 20e-6
 NOISE_SKIP = 1e-6
 AGREEMENT = 0.05
@@ -83,8 +85,9 @@ FILE_SOURCE = """A{name} [%id(0 junction)] {name}_file
 .model {name}_file filesource (file="{path}" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1
 + timerelative=false amplstep=false)"""
 
-# Resample on the output grid with linearize, since .option interp corrupts this deck's output near the returns
-TRANSIENT = """tran {step} {stop} 0 {sample}
+# Hold steps to 10 ps, since 50 ps steps add about 3% of spurious output noise with the fitted card's sharp zero
+# pair. Resample on the output grid with linearize, since .option interp corrupts this deck's output near the returns.
+TRANSIENT = """tran {step} {stop} 0 {max_step}
 let vd = v(outp) - v(outn)
 linearize vd"""
 
@@ -298,7 +301,7 @@ def run_transient(folder, card, osdi, ambient_ua, starts, amplitude_ua, noise_fi
         sources.append(file_source("signal", folder / "signal.txt"))
     if noise_file is not None:
         sources.append(file_source("noise", noise_file))
-    analysis = TRANSIENT.format(step=OUTPUT_STEP, stop=stop, sample=SAMPLE)
+    analysis = TRANSIENT.format(step=OUTPUT_STEP, stop=stop, max_step=MAX_STEP)
     run_model(folder, card, osdi, ambient_ua * 1e-6, sources, analysis, "wrdata wave.txt vd")
     wave = read_table(folder / "wave.txt", ("time", "vd"))
     if wave["time"][-1] < stop * (1 - 1e-9):
@@ -342,6 +345,10 @@ def prepare_noise(name, spectrum, transfer, ambient_ua, bench_in_na, build):
     stop = FIRST + RETURNS * SPACING
     count = int(round(stop / SAMPLE)) + 2
     noise = shaped_noise(frequency, density, count, SAMPLE, NOISE_SEEDS[ambient_ua])
+
+    # Fade the noise in, so the operating point does not take its first sample as a DC input
+    fade = int(round(FADE / SAMPLE))
+    noise[:fade] *= np.sin(np.pi / 2 * np.arange(fade) / fade) ** 2
     path = build / f"{name}_record.txt"
     write_points(path, np.arange(count) * SAMPLE, noise)
     progress(f"{name}: wrote {count} noise samples, {SAMPLE * 1e12:.0f} ps apart, seed {NOISE_SEEDS[ambient_ua]}")
