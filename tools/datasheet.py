@@ -167,7 +167,7 @@ def plot_supply(path, out):
 
 def lidar_sets(path):
     rows = read_table(path, ("ambient_ua", "amplitude_ua", "returns", "snr", "detected",
-                             "jitter_fixed_ps", "jitter_cfd_ps", "walk_ps"), allow_nan=("jitter_fixed_ps", "jitter_cfd_ps"))
+                             "jitter_fixed_ps", "jitter_cfd_ps", "walk_ps"), allow_nan=("jitter_fixed_ps", "jitter_cfd_ps", "walk_ps"))
     sets = {}
     for row in sorted(rows, key=lambda row: row["amplitude_ua"]):
         sets.setdefault(row["ambient_ua"], []).append(row)
