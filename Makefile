@@ -15,7 +15,7 @@ space := $(empty) $(empty)
 CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
 RECORDS := signoff/records.toml
 
-.PHONY: all sim test unit signoff configs tables layout layout-png bench noise-ambient crossings cancellation-range ambient-step supply-rejection model model-cards clean
+.PHONY: all sim test unit signoff configs tables layout layout-png bench noise-ambient crossings cancellation-range ambient-step supply-rejection model model-cards lidar clean
 .PHONY: curves headroom noise-contributions tool-versions signoff-values datasheet
 
 all: tables sim
@@ -182,6 +182,12 @@ signoff-values:
 
 datasheet:
 	$(PYTHON) tools/datasheet.py
+
+# Record SNR and timing jitter of lidar returns through the model, with noise from .noise of the transistors
+LIDAR_CARD ?= model/cards/berlux_tt.spice
+
+lidar:
+	$(PYTHON) tools/lidar.py --card $(LIDAR_CARD) --jobs 2
 
 clean:
 	rm -rf build
