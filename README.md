@@ -39,6 +39,8 @@ The table below is the sign-off of the receiver with the drawn core extracted (c
 | model bandwidth error against the extracted receiver (%) | model | within 10 | 0.306 | 0.328 | 0.249 | -0.012 | 0.272 | |
 | model bandwidth (MHz) | model | at least 900 | 1311 | 986.4 | 1271 | 1327 | 1432 | |
 
+Through the model, a 10 uA lidar return at tt gives an SNR of 44.9 and 27.8 ps of timing jitter on a fixed 5 mV threshold with no light, and 32.7 and 38.6 ps on 100 uA of ambient light (`make lidar` on commit 3a8eab6, noise estimated from .noise of the extracted receiver, recorded in doc/records/lidar.csv).
+
 The datasheet (doc/datasheet.md) is the user guide: pins, operating conditions, every row with its minimum, typical and maximum, the main curves at each corner, headroom, noise contributions by device, ambient light, supply rejection, the T-coil against the conventional TIA, the model and the lidar sweep, each naming the run that made it.
 
 The same testbenches on the schematic core, which carries no wire load since the core was drawn, give the figures below (`signoff sim signoff/berlux.toml ac ambient noise tia_loop alc_loop offset power startup pulse overload --corner tt,ss_hot,ss_hot_lowres,ss_cold,ff_cold --schematic` on commit 2bd1a4c). The extraction costs 41 to 95 MHz of bandwidth and about 0.2 dB of transimpedance.

@@ -79,3 +79,12 @@ The first model held the T-coil and TIA as one pole pair and the post-amplifier 
 
 ## f-squared noise read only through ddt was silent
 The model first made its f-squared noise as a white source on an internal node read through ddt(). In ngspice's .noise such a source contributes nothing, so the model's noise lacked its rising part. It is now a flicker_noise source of exponent -2 on that node.
+
+## Lidar noise fed as an inline PWL was too slow
+The first lidar sweep fed its seeded noise current as an inline PWL source with millions of points, and ngspice scanned the whole table at every step: 5.5 minutes for 10 us. The currents are now read from a file by an XSPICE filesource, which needs plain exponent numbers without SI suffixes.
+
+## Interpolated output spiked near the returns
+With `.option interp` the model deck's output showed spikes of about 37 V near the returns. The sweep now keeps the simulator's own steps and resamples the output with `linearize`.
+
+## Coarse steps added output noise with the fitted card
+With the fitted card's sharp zero pair (quality factor 1000), a 50 ps maximum step added about 3% of spurious output noise. The sweep holds the step to 10 ps, which matches the model's .noise to 0.1% and is no slower.
