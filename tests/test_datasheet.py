@@ -17,6 +17,36 @@ import tables  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "datasheet"
 
+# ASCII raw file of per-device integrated noise, written into each test's own folder
+NOISE_RAW = """Title: * noise case
+Date: today
+Plotname: Integrated Noise
+Flags: real
+No. Variables: 6
+No. Points: 1
+Variables:
+	0	in_rms_na	notype
+	1	i(inoise_total)	current
+	2	i(inoise_total_n.xdut.xopen.xcore.xmain.xrf.nr1)	current
+	3	i(inoise_total_n.xdut.xopen.xcore.xmain.xrf.nr1_body thermal noise)	current
+	4	i(inoise_total_r.xpd.rseries)	current
+	5	i(inoise_total_r.xpd.rseries_thermal)	current
+Values:
+ 0	5e+02
+	5e-07
+	3e-07
+	3e-07
+	4e-07
+	4e-07
+"""
+
+
+@pytest.fixture
+def noise_raw(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(NOISE_RAW)
+    return path
+
 
 def test_a_table_reads_past_its_comment_lines():
     print("datasheet: supply rejection case with a comment line")
@@ -79,9 +109,9 @@ def test_figures_come_from_the_run_log():
         tables.read_figures(CASES / "failed.log")
 
 
-def test_device_noise_drops_the_parts_and_groups_the_devices():
+def test_device_noise_drops_the_parts_and_groups_the_devices(noise_raw):
     print("datasheet: two devices of 300 and 400 nA make 500 nA")
-    total, devices = tables.device_noise(tables.read_raw(CASES / "noise.raw"))
+    total, devices = tables.device_noise(tables.read_raw(noise_raw))
     assert total == 5e-7
     assert devices == {"n.xdut.xopen.xcore.xmain.xrf.nr1": 3e-7, "r.xpd.rseries": 4e-7}
     assert tables.group_of("n.xdut.xopen.xcore.xmain.xrf.nr1") == "Rf"
@@ -95,7 +125,7 @@ def test_device_noise_drops_the_parts_and_groups_the_devices():
 
 def test_a_raw_file_with_a_value_missing_fails(tmp_path):
     print("datasheet: a raw file cut one value short")
-    text = (CASES / "noise.raw").read_text().rstrip().rsplit("\n", 1)[0] + "\n"
+    text = NOISE_RAW.rstrip().rsplit("\n", 1)[0] + "\n"
     short = tmp_path / "short.raw"
     short.write_text(text)
     with pytest.raises(records.RecordError, match="5 values for 6 variables"):

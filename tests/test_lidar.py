@@ -11,11 +11,21 @@ sys.path.insert(0, str(ROOT / "tools"))
 import lidar  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "lidar"
+sys.path.insert(0, str(CASES))
+import make_cases  # noqa: E402
+
 PICOSECOND = 1e-12
 
+# Write the 10 ps pulse cases for each run, so that no waveform is kept in the tree
+@pytest.fixture(scope="module")
+def pulses(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lidar_pulses")
+    make_cases.main(folder)
+    return folder
 
-def wave(case):
-    columns = lidar.read_table(CASES / case, ("time", "vd"))
+
+def wave(case, folder=CASES):
+    columns = lidar.read_table(folder / case, ("time", "vd"))
     return columns["time"], columns["vd"]
 
 
@@ -44,9 +54,9 @@ def test_crossing_outside_the_window_is_missed():
 # Constant fraction
 
 @pytest.mark.parametrize("case, fixed", [("trapezoid_small.txt", 1.25e-9), ("trapezoid_large.txt", 1.025e-9)])
-def test_constant_fraction_time_of_a_known_pulse(case, fixed):
+def test_constant_fraction_time_of_a_known_pulse(case, fixed, pulses):
     print(f"lidar: fraction 0.3 and 0.5 ns of delay on {case}, a 1 ns ramp from 1 ns")
-    time, values = wave(case)
+    time, values = wave(case, pulses)
     expected = 1e-9 + 0.5e-9 / (1 - 0.3)
     assert lidar.cfd_crossing(time, values, 0, 12e-9, 0.3, 0.5e-9) == pytest.approx(expected, abs=0.1 * PICOSECOND)
     _, fixed_times, cfd_times = lidar.pick_returns(time, values, np.array([1e-9]))
@@ -54,27 +64,27 @@ def test_constant_fraction_time_of_a_known_pulse(case, fixed):
     assert cfd_times == pytest.approx([expected], abs=0.1 * PICOSECOND)
 
 
-def test_constant_fraction_needs_a_pulse():
+def test_constant_fraction_needs_a_pulse(pulses):
     print("lidar: no constant-fraction time before the pulse")
-    time, values = wave("trapezoid_small.txt")
+    time, values = wave("trapezoid_small.txt", pulses)
     assert lidar.cfd_crossing(time, values, 0, 0.9e-9, 0.3, 0.5e-9) is None
 
 
 # Unequal pulses in both orders
 
 @pytest.mark.parametrize("case, fixed, large", [("small_first.txt", 1.625e-9, 5e-9), ("large_first.txt", 1.125e-9, 1e-9)])
-def test_first_crossing_and_largest_pulse_in_both_orders(case, fixed, large):
+def test_first_crossing_and_largest_pulse_in_both_orders(case, fixed, large, pulses):
     print(f"lidar: pulses of 8 and 40 mV in one window, {case}")
-    time, values = wave(case)
+    time, values = wave(case, pulses)
     peaks, fixed_times, cfd_times = lidar.pick_returns(time, values, np.array([1e-9]))
     assert peaks == pytest.approx([40e-3], abs=1e-9)
     assert fixed_times == pytest.approx([fixed], abs=0.01 * PICOSECOND)
     assert cfd_times == pytest.approx([large + 0.5e-9 / 0.7], abs=0.1 * PICOSECOND)
 
 
-def test_missed_returns_are_counted():
+def test_missed_returns_are_counted(pulses):
     print("lidar: pulses below the threshold are missed, not dropped")
-    time, values = wave("small_first.txt")
+    time, values = wave("small_first.txt", pulses)
     _, fixed_times, _ = lidar.pick_returns(time, values * 0.5, np.array([1e-9]))
     assert fixed_times == pytest.approx([5.25e-9], abs=0.01 * PICOSECOND)
     peaks, fixed_times, cfd_times = lidar.pick_returns(time, values * 0.1, np.array([1e-9]))

@@ -1,6 +1,6 @@
 # berlux datasheet
 
-berlux is a low-noise optical receiver front end for lidar on IHP SG13G2. It turns the current of a 0.5 pF photodiode into a differential voltage across a 100 ohm load, with 71.7 dBohm of transimpedance, 1.31 GHz of bandwidth and 168 nA of input-referred noise at the typical corner. A shunt-feedback TIA takes the photocurrent through a bridged T-coil, which keeps the photodiode capacitance off the gate of the input device. A matched replica TIA gives the DC reference, a two-stage post-amplifier adds gain, and a 50 ohm back-terminated buffer drives the output. An ambient-light cancellation loop integrates the output and sinks the DC photocurrent at the photodiode, and a self-biased reference feeds every block. Everything runs on 1.2 V sg13_lv devices from one supply.
+berlux is a low-noise optical receiver front end for lidar on IHP SG13G2. It turns the current of a 0.5 pF photodiode into a differential voltage across a 100 ohm load, with 71.7 dBohm of transimpedance, 1.31 GHz of bandwidth and 168 nA of input-referred noise at the typical corner (`signoff run signoff/berlux.toml` on commit 7bf3886). A shunt-feedback TIA takes the photocurrent through a bridged T-coil, which keeps the photodiode capacitance off the gate of the input device. A matched replica TIA gives the DC reference, a two-stage post-amplifier adds gain, and a 50 ohm back-terminated buffer drives the output. An ambient-light cancellation loop integrates the output and sinks the DC photocurrent at the photodiode, and a self-biased reference feeds every block. Everything runs on 1.2 V sg13_lv devices from one supply.
 
 The figures in this datasheet come from the runs that each section names. Unless a section says otherwise, the receiver is simulated with its drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop and bias as schematics. signoff's own output labels these figures "schematic", which is listed as a tool fault in signoff/pending.
 
@@ -24,8 +24,8 @@ A positive photocurrent flows into pd, pulls the main TIA output down and makes 
 
 | Pin | Direction | Function |
 |---|---|---|
-| pd | input | Photodiode connection. The photocurrent flows into this pin. It rests at 0.63 V at tt (the TIA's gate level), which sets the photodiode's reverse bias. |
-| outp, outn | output | Differential output, back-terminated by 50 ohm to vdd on each side. Common mode 1.005 V at tt, 0.940 V at ss_cold, 1.130 V at ff_cold. |
+| pd | input | Photodiode connection. The photocurrent flows into this pin. It rests at 0.63 V at tt (the TIA's gate level, from the model testbench's operating point in the signoff run on commit 7bf3886), which sets the photodiode's reverse bias. |
+| outp, outn | output | Differential output, back-terminated by 50 ohm to vdd on each side. Common mode 1.005 V at tt, 0.940 V at ss_cold, 1.130 V at ff_cold (`make headroom`). |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
 
@@ -43,9 +43,9 @@ A positive photocurrent flows into pd, pulls the main TIA output down and makes 
 
 Connect the photodiode so that its current flows into pd, and take the output differentially into 100 ohm. The output is DC coupled. The cancellation loop holds the differential output at zero for any steady photocurrent within its range, so returns appear as positive pulses on a zero baseline. Note that the loop is a high-pass for the signal, with its corner between 263 and 609 kHz at 100 uA of ambient light, so a return of a few ns passes without droop.
 
-berlux needs no enable, trim or reference. The self-biased reference starts by itself, and every bias line settles within 0.24 us of a 10 us supply ramp at every corner. The receiver draws 22.7 mW at tt.
+berlux needs no enable, trim or reference. The self-biased reference starts by itself, and every bias line settles within 0.24 us of a 10 us supply ramp at every corner, and the receiver draws 22.7 mW at tt (startup and power rows of the electrical characteristics).
 
-The buffer's tail current limits the differential output to about 0.2 V (0.14 V at ss_cold), so returns above about 50 uA clip. A 1 mA, 10 ns overload recovers within 1.9 ns, and a diode across the feedback resistor keeps the input device within the kit's 1.6 V limit.
+The buffer's tail current limits the differential output to about 0.2 V (0.14 V at ss_cold, peaks of the 1 mA overload in `make curves`, commit b00316e), so returns above about 50 uA are compressed (149.5 mV for 50 uA against 37.8 mV for 10 uA at tt in `make lidar`). A 1 mA, 10 ns overload recovers within 1.9 ns, and a diode across the feedback resistor keeps the input device within the kit's 1.6 V limit (overload rows of the electrical characteristics).
 
 ## Electrical characteristics
 
