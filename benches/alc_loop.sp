@@ -3,12 +3,16 @@
 .include ../circuits/berlux.spice
 .include photodiode.spice
 .param vdd=1.2
+.param gain=0
 Vsupply vdd 0 {vdd}
+Vgain gain_drive 0 {gain*vdd}
 Iph 0 junction dc 100u
 
 * receiver with the cancellation loop cut at its sink, and its load
 Xpd junction pd photodiode
-Xdut pd outp outn vdd 0 tap tap rgate rgate sink berlux_open
+Xdut pd outp outn vdd 0 gain tap tap rgate rgate sink berlux_open
+Rgain gain_drive gain 1k
+Cgain gain 0 0.2p
 Rload outp outn 100
 Cloadp outp 0 0.2p
 Cloadn outn 0 0.2p

@@ -2,9 +2,11 @@
 
 .include receiver.spice
 .param vdd=1.2
+.param gain=0
 .param ambient=100e-6
 .csparam ambient_dc={ambient}
 Vsupply vdd 0 {vdd}
+Vgain gain_drive 0 {gain*vdd}
 Iph 0 junction dc 0 ac 1
 
 .control

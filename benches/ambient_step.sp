@@ -2,7 +2,9 @@
 
 .include receiver.spice
 .param vdd=1.2
+.param gain=0
 Vsupply vdd 0 {vdd}
+Vgain gain_drive 0 {gain*vdd}
 
 * Step 100 uA of ambient light on at 2 us and off at 32 us, each in 200 ps
 Iph 0 junction pwl(0 0 2u 0 2.0002u 100u 32u 100u 32.0002u 0)

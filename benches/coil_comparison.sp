@@ -5,7 +5,12 @@
 .include ../circuits/bias.spice
 .include photodiode.spice
 .param vdd=1.2
+.param gain=0
 Vsupply vdd 0 {vdd}
+
+* gain line of both TIAs, as the decoder drives it
+Vgain gain_drive 0 {gain*vdd}
+Rgain gain_drive high 1k
 
 * bias block, one line for each TIA, the other lines on their diodes
 Xbias vdd 0 ib_conventional ib_coil ib_pa ib_buf ib_alc bias
@@ -16,7 +21,7 @@ XMalc ib_alc ib_alc 0 0 sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u p
 * conventional TIA, photodiode straight on the gate
 Iconventional 0 conventional_junction dc 0 ac 1
 Xpd_conventional conventional_junction conventional_gate photodiode
-Xconventional conventional_gate conventional_gate conventional_out vdd 0 ib_conventional tia
+Xconventional conventional_gate conventional_gate conventional_out vdd 0 ib_conventional high tia
 Cconventional_node conventional_gate 0 71f $ the sink drain and gate wiring of the coil TIA, both on the one node here
 Cconventional_out conventional_out 0 177f $ post-amplifier input with its Miller part, and wiring
 
@@ -24,7 +29,7 @@ Cconventional_out conventional_out 0 177f $ post-amplifier input with its Miller
 Icoil 0 coil_junction dc 0 ac 1
 Xpd_coil coil_junction coil_pd photodiode
 Xcoil coil_pd coil_tap coil_gate tcoil
-Xtia coil_gate coil_tap coil_out vdd 0 ib_coil tia
+Xtia coil_gate coil_tap coil_out vdd 0 ib_coil high tia
 Ccoil_pd coil_pd 0 56f $ sink drain and its wiring
 Ccoil_gate coil_gate 0 15f $ gate wiring
 Ccoil_out coil_out 0 177f $ post-amplifier input with its Miller part, and wiring

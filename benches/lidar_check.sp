@@ -2,8 +2,10 @@
 
 .include receiver.spice
 .param vdd=1.2
+.param gain=0
 .param ambient=100e-6
 Vsupply vdd 0 {vdd}
+Vgain gain_drive 0 {gain*vdd}
 
 * Add returns of 10 uA, 100 uA and 1 mA to the ambient, 3 ns at half height with 1 ns edges, 200 ns apart
 Iph 0 source pwl(0 {ambient}

@@ -2,8 +2,10 @@
 
 .include receiver.spice
 .param vdd=1.2
+.param gain=0
 .param ambient=0
 Vsupply vdd 0 {vdd}
+Vgain gain_drive 0 {gain*vdd}
 Iph 0 junction dc {ambient} ac 1
 
 .control

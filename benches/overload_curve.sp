@@ -2,7 +2,9 @@
 
 .include receiver.spice
 .param vdd=1.2
+.param gain=0
 Vsupply vdd 0 {vdd}
+Vgain gain_drive 0 {gain*vdd}
 
 * Apply 1 mA for 10 ns with 200 ps edges at 100 ns, as the overload bench does
 Iph 0 junction pwl(0 0 100n 0 100.2n 1m 110.2n 1m 110.4n 0)

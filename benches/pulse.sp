@@ -3,7 +3,9 @@
 .include ../circuits/berlux.spice
 .include photodiode.spice
 .param vdd=1.2
+.param gain=0
 Vsupply vdd 0 pwl(0 0 10u {vdd})
+Vgain gain_drive 0 pwl(0 0 10u {gain*vdd})
 
 * Step 100 uA of ambient light on at 12 us, then two 10 uA returns of 5 ns at 55 and 55.5 us
 Iph 0 junction pwl(0 0 12u 0 12.0002u 100u
@@ -12,7 +14,9 @@ Iph 0 junction pwl(0 0 12u 0 12.0002u 100u
 
 * receiver with a sink ammeter, and its load
 Xpd junction pd photodiode
-Xdut pd outp outn vdd 0 tap tap rgate rgate sink berlux_open
+Xdut pd outp outn vdd 0 gain tap tap rgate rgate sink berlux_open
+Rgain gain_drive gain 1k
+Cgain gain 0 0.2p
 Vsink pd sink dc 0
 Rload outp outn 100
 Cloadp outp 0 0.2p

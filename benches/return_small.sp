@@ -2,7 +2,9 @@
 
 .include receiver.spice
 .param vdd=1.2
+.param gain=0
 Vsupply vdd 0 {vdd}
+Vgain gain_drive 0 {gain*vdd}
 
 * Hold 100 uA of ambient light from the operating point, then one 10 uA, 5 ns return with 200 ps edges at 5 ns
 Iph 0 junction pwl(0 100u 5n 100u 5.2n 110u 10.2n 110u 10.4n 100u)

@@ -2,6 +2,7 @@
 
 .include receiver.spice
 .param vdd=1.2
+.param gain=0
 .param powered=0
 .param zero=0
 Iph 0 junction dc 0
@@ -9,6 +10,7 @@ Iph 0 junction dc 0
 * supply
 * The dc value serves the .op, while each uic transient starts from the pwl value at t = 0.
 Vsupply vdd 0 dc {vdd} pwl(0 {powered*vdd} 10u {vdd})
+Vgain gain_drive 0 dc {gain*vdd} pwl(0 {powered*gain*vdd} 10u {gain*vdd})
 
 * zero-current state held from the bench, open until the held operating point
 * Leakage in the models starts the reference without its start-up branch, so the branch is shown by the current

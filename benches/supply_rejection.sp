@@ -2,7 +2,9 @@
 
 .include receiver.spice
 .param vdd=1.2
+.param gain=0
 Vsupply vdd 0 dc {vdd} ac 1
+Vgain gain_drive 0 {gain*vdd}
 Iph 0 junction dc 0
 
 .control

@@ -1,6 +1,6 @@
 * ambient-light cancellation loop
 
-.subckt alc senp senn sink vdd vss ib
+.subckt alc senp senn sink vdd vss ib high
 
 * bias input
 XMB0 ib ib vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 50 uA diode, VGS 0.39 V at tt

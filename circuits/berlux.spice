@@ -1,15 +1,16 @@
 * berlux receiver
 
-.subckt berlux pd outp outn vdd vss
-Xopen pd outp outn vdd vss tap tap rgate rgate pd berlux_open
+.subckt berlux pd outp outn vdd vss gain
+Xopen pd outp outn vdd vss gain tap tap rgate rgate pd berlux_open
 .ends berlux
 
 * The receiver with its three loops cut open, for the loop probes of the testbenches
-.subckt berlux_open pd outp outn vdd vss tap fb rgate rfb sink
+.subckt berlux_open pd outp outn vdd vss gain tap fb rgate rfb sink
 Xcoil pd tap gate tcoil
-Xcore gate fb rgate rfb post_p post_n vdd vss ib_tia ib_rep ib_pa core
+Xcore gate fb rgate rfb post_p post_n vdd vss ib_tia ib_rep ib_pa high core
 Xbuffer post_p post_n outp outn vdd vss ib_buf buffer
-Xalc outp outn sink vdd vss ib_alc alc
+Xalc outp outn sink vdd vss ib_alc high alc
+Xdecoder gain high low vdd vss decoder
 Xbias vdd vss ib_tia ib_rep ib_pa ib_buf ib_alc bias
 
 * wire loads, estimated
@@ -24,3 +25,4 @@ Cw_outn outn vss 30f
 .include buffer.spice
 .include alc.spice
 .include bias.spice
+.include decoder.spice

@@ -1,10 +1,10 @@
 * Receiver core
 
-.subckt core gate fb rgate rfb outp outn vdd vss ib_tia ib_rep ib_pa
+.subckt core gate fb rgate rfb outp outn vdd vss ib_tia ib_rep ib_pa high
 
 * main and replica TIAs
-Xmain gate fb tia_out vdd vss ib_tia tia
-Xreplica rgate rfb replica_out vdd vss ib_rep tia
+Xmain gate fb tia_out vdd vss ib_tia high tia
+Xreplica rgate rfb replica_out vdd vss ib_rep high tia
 XCdummy rgate vss cap_cmim w=18.26u l=18.26u   $ 0.5 pF: the photodiode's capacitance, so that both TIAs sit at one operating point
 
 * replica low-pass
