@@ -1,7 +1,12 @@
 # berlux receiver
 
-PYTHON ?= python3
+# Python packages live in a virtual environment of the clone, which every target makes first
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export XDG_CACHE_HOME := $(CURDIR)/build/cache
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIG := signoff/berlux.toml
 CONFIGS := signoff/berlux.toml signoff/core.toml
 CORNER ?= tt
@@ -15,34 +20,44 @@ space := $(empty) $(empty)
 CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
 RECORDS := signoff/records.toml
 
-.PHONY: all sim test unit signoff configs tables layout layout-png bench noise-ambient crossings cancellation-range ambient-step supply-rejection model model-cards lidar clean
+.PHONY: all venv sim test unit signoff configs tables layout layout-png bench noise-ambient crossings cancellation-range ambient-step supply-rejection model model-cards lidar clean
 .PHONY: curves headroom noise-contributions tool-versions signoff-values datasheet
 
 all: tables sim
 
+# virtual environment from requirements.txt
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install -q -r requirements.txt
+	touch $(PYTHON)
+
 # gm/ID tables that the circuits are sized from
 tables: build/sizing/sg13_lv_nmos.csv
 
-build/sizing/sg13_lv_nmos.csv: sizing/gmid.py sizing/kit.py
+build/sizing/sg13_lv_nmos.csv: sizing/gmid.py sizing/kit.py | $(PYTHON)
 	$(PYTHON) sizing/gmid.py --jobs 4
 
 # drawn core: the kit's PCells through KLayout, then the layout around them
-layout:
+layout: | $(PYTHON)
 	$(KLAYOUT_PYTHON) layout/core.py --pcells
 	$(PYTHON) layout/core.py
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
 
-# main job: the whole receiver from power-up, at one corner
-sim:
-	signoff sim $(CONFIG) pulse --corner $(CORNER)
+# main job: the whole receiver from power-up, at one corner and gain
+GAIN ?= 0
 
-# one bench at one corner, for example make bench BENCH=ac CORNER=ss_hot
-bench:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+sim: layout
+	signoff sim $(CONFIG) pulse --corner $(CORNER) --at gain=$(GAIN)
 
-unit:
+# one bench at one corner, for example make bench BENCH=ac CORNER=ss_hot GAIN=1
+bench: layout
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at gain=$(GAIN)
+
+unit: | $(PYTHON)
 	$(PYTHON) -m pytest -v tests
 
 # every configuration that CI signs off, each run whole

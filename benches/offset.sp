@@ -9,8 +9,14 @@ Vgain gain_drive 0 {gain*vdd}
 Iph 0 junction dc {ambient}
 
 .control
+* Read the given gain, then the high gain, in the one mismatch sample
 op
 let vos_mv = (v(outp) - v(outn)) * 1000
 print vos_mv
+alterparam gain=1
+reset
+op
+let vos_high_mv = (v(outp) - v(outn)) * 1000
+print vos_high_mv
 .endc
 .end

@@ -18,6 +18,20 @@ let bw_mhz = bw_hz / 1e6
 print bw_mhz
 wrdata transimpedance.txt zt
 
+* write the group delay, and its spread from 10 MHz to 1 GHz
+let delay = -deriv(cph(v(outp, outn))) / (2 * pi)
+meas ac delay_max max delay from=10e6 to=1e9
+meas ac delay_min min delay from=10e6 to=1e9
+let delay_spread_ps = (delay_max - delay_min) * 1e12
+print delay_spread_ps
+
+* and within the band, from 10 MHz to the -3 dB point
+meas ac band_max max delay from=10e6 to=$&bw_hz
+meas ac band_min min delay from=10e6 to=$&bw_hz
+let delay_band_spread_ps = (band_max - band_min) * 1e12
+print delay_band_spread_ps
+wrdata group_delay.txt delay
+
 * write the input-referred noise density as the noise bench sweeps it
 noise v(outp, outn) iph dec 50 1e6 1e9
 setplot noise1

@@ -15,6 +15,9 @@ Xbias vdd vss ib_tia ib_rep ib_pa ib_buf ib_alc bias
 
 * wire loads, estimated
 Cw_gate gate vss 5f
+Cw_tap tap vss 10f
+Cw_post_p post_p vss 20f
+Cw_post_n post_n vss 20f
 Cw_sink sink vss 20f
 Cw_outp outp vss 30f
 Cw_outn outn vss 30f

@@ -1,6 +1,6 @@
 * Bridged T-coil
 
-.subckt tcoil a tap b l1=25.5n l2=5n k=0.225 cb=57.5f
+.subckt tcoil a tap b l1=25.5n l2=5n k=0.2125 cb=52.5f
 
 * series loss, Q 8 at 1 GHz
 .param loss=7.854e8

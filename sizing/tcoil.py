@@ -88,7 +88,7 @@ Iph 0 junction dc 0 ac 1
 Xpd junction pd photodiode
 Xcoil pd tap gate tcoil{overrides}
 Cpd pd 0 {PHOTODIODE_NODE_LOAD}
-Xtia gate tap out vdd 0 ib tia
+Xtia gate tap out vdd 0 ib 0 tia
 Cgate gate 0 {GATE_WIRING}
 Cout out 0 {OUTPUT_LOAD}
 .control
@@ -136,7 +136,7 @@ def downstream(corner, level, folder):
 def operating_deck(corner):
     return f"""* TIA operating point {corner}
 {header(corner)}
-Xtia gate gate out vdd 0 ib tia
+Xtia gate gate out vdd 0 ib 0 tia
 .control
 op
 echo "levels $&v(gate) $&v(out)"
@@ -152,7 +152,7 @@ def ports_deck(corner, gate_level, output_level):
 Vgate gate 0 dc {gate_level} ac 1
 Vfb fb 0 dc {gate_level} ac 0
 Vout out 0 dc {output_level} ac 0
-Xtia gate fb out vdd 0 ib tia
+Xtia gate fb out vdd 0 ib 0 tia
 Cout out 0 {OUTPUT_LOAD}
 Vcap top 0 dc 0 ac 1
 XCtest top 0 cap_cmim w=5.3u l=5.3u
