@@ -6,11 +6,16 @@ import os
 import sys
 from pathlib import Path
 
-# Device sizes in um, as in circuits/tia.spice, circuits/postamp.spice and circuits/core.spice
+# Device sizes in um, as in circuits/tia.spice, circuits/postamp.spice and circuits/core.spice.
+# Each TIA resistor is drawn as two parallel halves of half its width.
 SIZES = {
     "input": {"w": 96, "l": 0.13, "ng": 16},           # XM1 of each TIA
-    "load": {"w": 4, "l": 9.5},                        # XRL, rppd
-    "feedback": {"w": 2, "l": 11.2},                   # XRF, rppd
+    "load": {"w": 4, "l": 28.5},                       # XRL, rppd
+    "load_branch": {"w": 4, "l": 14},                  # XRLB, rppd
+    "feedback": {"w": 2, "l": 8.48},                   # XRF, rppd
+    "feedback_branch": {"w": 2, "l": 25.5},            # XRF2, rppd
+    "gain_switch": {"w": 20, "l": 0.13, "ng": 2},      # XMS, in its own well on out
+    "load_switch": {"w": 20, "l": 0.13, "ng": 2},      # XMLS
     "bleed": {"w": 168, "l": 0.18, "ng": 24},          # XM2, same finger as XM3
     "bleed_diode": {"w": 7, "l": 0.18, "ng": 1},       # XM3
     "ib_diode": {"w": 10, "l": 1, "ng": 1},            # XM4, same finger as XM5
@@ -32,6 +37,12 @@ SIZES = {
 # Rows of the tail array, and the largest MIM plate that the rules allow
 TAIL_ROWS = 10
 MIM_MAX_AREA = 5625
+
+# Gaps between the TIA resistor columns, and between the two bodies in one column.
+# Both keep the pSD and EXTBlock of neighbouring bodies merged, since a gap between them would need 0.31 um.
+# BODY_GAP must stay within 1.04 um (poly space between the heads) and 1.22 um.
+COLUMN_GAP = 0.3
+BODY_GAP = 1.2
 
 GRID = 0.005
 LAYERS = {
@@ -70,6 +81,11 @@ def even_units(size):
     return fingers(size, split)
 
 
+def half(size):
+    """A resistor's size as one of two parallel halves."""
+    return {"w": size["w"] / 2, "l": size["l"]}
+
+
 def capacitor_units(size):
     """Equal square plates in parallel, each under the rules' largest MIM area."""
     area = size["w"] * size["l"]
@@ -85,6 +101,8 @@ def pcells():
     bleed_finger, bleed_count = fingers(SIZES["bleed"])
     mirror_finger, mirror_count = fingers(SIZES["mirror"])
     clamp_finger, clamp_count = fingers(SIZES["clamp"])
+    switch_finger, switch_count = fingers(SIZES["gain_switch"])
+    load_switch_finger, load_switch_count = even_units(SIZES["load_switch"])
     tail_finger, tail_count = fingers(SIZES["pa_tail"])
     bias_finger, bias_count = fingers(SIZES["pa_bias"])
     assert math.isclose(bleed_finger, SIZES["bleed_diode"]["w"] / SIZES["bleed_diode"]["ng"]), "XM3 must have XM2's finger"
@@ -107,12 +125,16 @@ def pcells():
         "bleed": mos("pmos", bleed_finger, bleed_count + SIZES["bleed_diode"]["ng"], SIZES["bleed"]["l"]),
         "mirror": mos("nmos", mirror_finger, mirror_count + SIZES["ib_diode"]["ng"], SIZES["mirror"]["l"]),
         "clamp": mos("nmos", clamp_finger, clamp_count, SIZES["clamp"]["l"]),
+        "gain_switch": mos("pmos", switch_finger, switch_count, SIZES["gain_switch"]["l"]),
+        "load_switch": mos("pmos", load_switch_finger, 2 * load_switch_count, SIZES["load_switch"]["l"]),
         "pair1": mos("nmos", pair1_finger, 2 * pair1_count, SIZES["pa_pair1"]["l"]),
         "pair2": mos("nmos", pair2_finger, 2 * pair2_count, SIZES["pa_pair2"]["l"]),
         "tail": mos("nmos", tail_finger, tail_row, SIZES["pa_tail"]["l"]),
         "bias": mos("nmos", bias_finger, bias_count, SIZES["pa_bias"]["l"]),
-        "load": res("rppd", SIZES["load"]),
-        "feedback": res("rppd", SIZES["feedback"]),
+        "load": res("rppd", half(SIZES["load"])),
+        "load_branch": res("rppd", half(SIZES["load_branch"])),
+        "feedback": res("rppd", half(SIZES["feedback"])),
+        "feedback_branch": res("rppd", half(SIZES["feedback_branch"])),
         "gate_filter": res("rhigh", SIZES["gate_filter"]),
         "lowpass_res": res("rhigh", SIZES["lowpass_res"]),
         "pa_load1": res("rppd", SIZES["pa_load1"]),
@@ -231,6 +253,12 @@ class Block:
         if self.mirror is not None:
             x = 2 * self.mirror - x
         self.cell.add(self.gdstk.Label(text, (snap(x), snap(y + self.shift)), layer=LAYERS[layer][0], texttype=25))
+
+    def tap(self, x0, y0, x1, y1):
+        """Contacted diffusion under Metal1, a well tie unless pSD is drawn over it."""
+        self.rect("activ", x0, y0, x1, y1)
+        self.rect("m1", x0, y0, x1, y1)
+        self.cuts("cont", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, CONT, CONT_SPACE)
 
     def ring(self, x0, y0, x1, y1, kind, width=0.6):
         """A substrate (p) or well (n) tie ring of contacted diffusion under Metal1, inside the box."""
@@ -354,8 +382,8 @@ class Mos:
 
 # Blocks
 
-def input_stage(block, devices):
-    """Both TIAs' input devices in one common-centroid row, and their load and feedback resistors in one row above."""
+def input_row(block, devices):
+    """Both TIAs' input devices in one common-centroid row, with shorted dummies at both ends."""
     finger, count = even_units(SIZES["input"])
     pattern = ["dummy"] + ["main", "replica", "replica", "main"] * (count // 4) + ["dummy"]
     drains = {"dummy": "vss", "main": "tia_out", "replica": "replica_out"}
@@ -363,56 +391,194 @@ def input_stage(block, devices):
     strips = ["vss"]
     for kind in pattern:
         strips += [drains[kind], "vss"]
-    row = Mos(block, devices["input"], 0, 0, strips, [gates[kind] for kind in pattern for _ in range(2)],
-              bands(finger, "replica_out", "vss", "tia_out"))
+    return Mos(block, devices["input"], 0, 0, strips, [gates[kind] for kind in pattern for _ in range(2)],
+               bands(finger, "replica_out", "vss", "tia_out"))
 
-    # resistor row, interleaved so that each pair shares one centroid
-    order = [("feedback", "tia_out", "fb"), ("load", "replica_out", "vdd"), ("load", "tia_out", "vdd"), ("feedback", "replica_out", "rfb")]
-    gap = 1.2
-    widths = [SIZES[name]["w"] for name, _, _ in order]
-    total = sum(widths) + gap * (len(order) - 1)
-    x = (row.left + row.right) / 2 - total / 2
-    base = row.top + 3.2
-    ends = []
-    for (name, low, high), width in zip(order, widths):
-        device = devices[name]
-        block.place(device, x - device.ends[0][0] + 0.02, base)
-        shift = x - device.ends[0][0] + 0.02
-        bottom = tuple(v + (shift if i % 2 == 0 else base) for i, v in enumerate(device.ends[0]))
-        top = tuple(v + (shift if i % 2 == 0 else base) for i, v in enumerate(device.ends[1]))
-        ends.append((bottom, top, low, high))
-        x += width + gap
 
-    # bottom ends: tia_out on the upper line, replica_out on the lower one
-    upper = [bottom for bottom, top, low, high in ends if low == "tia_out"]
-    lower = [bottom for bottom, top, low, high in ends if low == "replica_out"]
-    for box in upper:
-        block.via("m1", "m2", box[0] + 0.05, box[1], box[2] - 0.05, box[3])
-    line_out = block.rect("m2", upper[0][0], upper[0][1] - 0.05, upper[-1][2], upper[0][3] + 0.05)
-    level = upper[0][1] - 1.1
-    for box in lower:
-        centre = (box[0] + box[2]) / 2
-        block.rect("m1", centre - 0.25, box[1] + 0.1, centre + 0.25, level - 0.2)
-        block.via_at("m1", "m2", centre, level, 0.5, 0.4)
-    line_replica = block.rect("m2", (lower[0][0] + lower[0][2]) / 2 - 0.25, level - 0.2, (lower[-1][0] + lower[-1][2]) / 2 + 0.25, level + 0.2)
+# Columns of a resistor group: the main TIA's halves outside, the replica's inside
+MAIN, REPLICA, ALL = (0, 3), (1, 2), (0, 1, 2, 3)
 
-    # top ends: vdd to both loads, fb and rfb out to the sides
-    for bottom, top, low, high in ends:
-        block.via("m1", "m2", top[0] + 0.05, top[1], top[2] - 0.05, top[3])
-    loads = [top for bottom, top, low, high in ends if high == "vdd"]
-    supply = block.rect("m2", loads[0][0], loads[0][1] - 0.05, loads[-1][2], loads[0][3] + 0.05)
 
-    # drains down to the resistor lines
-    centre = (row.left + row.right) / 2
-    main_x, replica_x = centre - 2.0, centre + 2.0
-    main_bus, replica_bus = row.buses["tia_out"][0], row.buses["replica_out"][0]
-    block.via("m2", "m3", main_x - WIRE / 2, main_bus[1], main_x + WIRE / 2, main_bus[3])
-    block.via("m2", "m3", main_x - WIRE / 2, line_out[1], main_x + WIRE / 2, line_out[3])
-    block.rect("m3", main_x - WIRE / 2, main_bus[1], main_x + WIRE / 2, line_out[3])
-    block.via("m2", "m3", replica_x - WIRE / 2, replica_bus[1], replica_x + WIRE / 2, replica_bus[3])
-    block.via("m2", "m3", replica_x - WIRE / 2, line_replica[1], replica_x + WIRE / 2, line_replica[3])
-    block.rect("m3", replica_x - WIRE / 2, replica_bus[1], replica_x + WIRE / 2, line_replica[3])
-    return row, ends, supply, line_out, line_replica
+def columns(block, lower, upper, x, y, width, length):
+    """Four resistor columns, each a lower and an upper half joined at their shared node.
+
+    Returns the ends at each level (bottom, lower top, upper bottom, top), four boxes a level, left to right.
+    """
+    levels = [[], [], [], []]
+    for i in range(4):
+        left = x + i * (width + COLUMN_GAP)
+        low = resistor(block, lower, left, y)
+        high = resistor(block, upper, left, y + length + BODY_GAP)
+        block.rect("m1", low[1][0], low[1][1], low[1][2], high[0][3])
+        for level, box in zip(levels, low + high):
+            level.append(box)
+    return levels
+
+
+def join(block, ends, chosen, layer="m2"):
+    """A bar across some ends of one level: Metal2 with a via on each, or Metal1 alone; returns the bar."""
+    boxes = [ends[i] for i in chosen]
+    if layer == "m2":
+        for box in boxes:
+            block.via("m1", "m2", box[0] + 0.05, box[1], box[2] - 0.05, box[3])
+    return block.rect(layer, boxes[0][0], boxes[0][1], boxes[-1][2], boxes[0][3])
+
+
+def stub(block, bar, y):
+    """Metal1 from the middle of a bar up or down to a via at height y; returns the via's x."""
+    x = (bar[0] + bar[2]) / 2
+    block.rect("m1", x - 0.15, min(y, bar[1]), x + 0.15, max(y, bar[3]))
+    block.via_at("m1", "m2", x, y, 0.4, 0.3)
+    return x
+
+
+def switch_tap(block, mos, net):
+    """An n-tap over the top of a PMOS, joined to its strips of one net, and the well around both."""
+    tap = (mos.left, mos.top + 0.5, mos.right, mos.top + 1.1)
+    block.tap(*tap)
+    for x, name in zip(mos.strip_x, mos.strips):
+        if name == net:
+            block.rect("m1", x - 0.08, mos.top - 0.1, x + 0.08, tap[1] + 0.1)
+    return block.rect("nwell", mos.left - 0.31, mos.bottom - 0.31, mos.right + 0.31, tap[3] + 0.31)
+
+
+def resistors(block, devices, row):
+    """Both TIAs' feedback and load resistors and their gain switches, above the input row.
+
+    Each resistor is two parallel halves of half the width, placed A B B A in its group with the main TIA's (A)
+    outside, so that main and replica share each centroid. XRF lies under XRF2 on the left and XRLB under XRL on
+    the right, and the switches XMS and XMLS of both TIAs lie between the two groups.
+    """
+    axis = (row.left + row.right) / 2
+    narrow, wide = SIZES["feedback"]["w"] / 2, SIZES["load"]["w"] / 2
+    assert narrow == SIZES["feedback_branch"]["w"] / 2 and wide == SIZES["load_branch"]["w"] / 2, "the halves in a column must be equally wide"
+    switch, load_switch = devices["gain_switch"], devices["load_switch"]
+    switch_width, switch_height = switch.active[2] - switch.active[0], switch.active[3] - switch.active[1]
+    load_width, load_height = load_switch.active[2] - load_switch.active[0], load_switch.active[3] - load_switch.active[1]
+
+    # Place across: feedback group, switches, load group, replica_out riser.
+    # The two XMS wells sit on different nets, so they are kept 2 um apart (NW.b1 asks 1.8 um).
+    well, margin = 0.31, 0.8
+    pitch = switch_width + 2 * well + 2.0
+    column = max(switch_width + pitch, load_width) + 2 * (well + margin)
+    left_width, right_width = 4 * narrow + 3 * COLUMN_GAP, 4 * wide + 3 * COLUMN_GAP
+    left = axis - (left_width + column + right_width + margin + WIRE) / 2
+    right = left + left_width + column
+    middle = left + left_width + column / 2
+    main_x = middle - pitch / 2
+    replica_x = middle + pitch / 2
+    lane_x = right + right_width + margin + WIRE / 2
+
+    # heights of the lines and shared nodes
+    base = row.lines["gate"][3] + 3.4
+    rfb_y, lb_replica_y, lb_main_y = base - 2.0, base - 1.2, base - 0.28
+    feedback_length, load_branch_length = SIZES["feedback"]["l"], SIZES["load_branch"]["l"]
+    branch_main, branch_replica = base + feedback_length + 0.28, base + feedback_length + BODY_GAP - 0.28
+    out_main, out_replica = base + load_branch_length + 0.28, base + load_branch_length + BODY_GAP - 0.28
+    levels = sorted([branch_main, branch_replica, out_main, out_replica])
+    assert all(b - a >= 0.6 for a, b in zip(levels, levels[1:])), f"shared nodes too close: {levels}"
+
+    # resistor groups
+    feedback = columns(block, devices["feedback"], devices["feedback_branch"], left, base, narrow, feedback_length)
+    load = columns(block, devices["load_branch"], devices["load"], right, base, wide, load_branch_length)
+
+    # gain switches, each in its own well on out
+    switch_bottom = (levels[0] + levels[-1]) / 2 - switch_height / 2
+    assert switch_bottom + 0.3 <= levels[0] - 0.15 and levels[-1] + 0.15 <= switch_bottom + switch_height - 0.3, "XMS must span the shared nodes"
+    switches = {}
+    for name, x, out, branch in (("main", main_x, out_main, branch_main), ("replica", replica_x, out_replica, branch_replica)):
+        nets = {"out": f"{name}_out", "branch": f"{name}_branch"}
+        mos = Mos(block, switch, x - switch_width / 2 - switch.active[0], switch_bottom - switch.active[1],
+                  [nets["out"], nets["branch"], nets["out"]], [("high", "bottom")] * 2,
+                  [(nets["branch"], branch - 0.15 - switch_bottom, branch + 0.15 - switch_bottom),
+                   (nets["out"], out - 0.15 - switch_bottom, out + 0.15 - switch_bottom)])
+        switch_tap(block, mos, nets["out"])
+        switches[name] = mos
+
+    # load switches in one vdd well, fingers A B B A
+    count = even_units(SIZES["load_switch"])[1]
+    pattern = ["main", "replica", "replica", "main"] * (count // 4)
+    strips = ["vdd"]
+    for kind in pattern:
+        strips += [f"{kind}_lb", "vdd"]
+    load_bottom = lb_replica_y - 0.4
+    load_top = load_bottom + load_height
+    loads = Mos(block, load_switch, middle - load_width / 2 - load_switch.active[0], load_bottom - load_switch.active[1], strips,
+                [("high", "top")] * (2 * count),
+                [("replica_lb", 0.25, 0.55), ("main_lb", lb_main_y - 0.15 - load_bottom, lb_main_y + 0.15 - load_bottom),
+                 ("vdd", lb_main_y + 0.65 - load_bottom, load_height - 0.3)])
+    tap = (loads.left, load_bottom - 1.1, loads.right, load_bottom - 0.5)
+    block.tap(*tap)
+    for x, name in zip(loads.strip_x, loads.strips):
+        if name == "vdd":
+            block.rect("m1", x - 0.08, tap[3] - 0.1, x + 0.08, load_bottom + 0.1)
+    block.rect("nwell", loads.left - well, tap[1] - well, loads.right + well, load_top + well)
+    assert switch_bottom - well - (load_top + well) >= 2.0, "the wells of XMS and XMLS must be 2 um apart"
+
+    # one gate line for all switches
+    lines = [loads.lines["high"], switches["main"].lines["high"], switches["replica"].lines["high"]]
+    high = block.rect("m2", min(box[0] for box in lines), lines[0][1], max(box[2] for box in lines), lines[1][3])
+    block.label("m2", "high", (high[0] + high[2]) / 2, (high[1] + high[3]) / 2)
+
+    # fb and rfb at the lower ends
+    fb = join(block, feedback[0], MAIN)
+    x = stub(block, join(block, feedback[0], REPLICA, "m1"), rfb_y)
+    rfb = block.rect("m2", x - 0.2, rfb_y - 0.15, x + 0.2, rfb_y + 0.15)
+
+    # branch nodes to the XMS drains
+    bar = join(block, feedback[1], MAIN)
+    block.rect("m2", bar[2], bar[1], switches["main"].buses["main_branch"][0][0], bar[3])
+    bar = join(block, feedback[2], REPLICA)
+    block.rect("m2", bar[2], bar[1], switches["replica"].buses["replica_branch"][0][0], bar[3])
+
+    # out nodes to the XMS sources
+    bar = join(block, load[1], MAIN)
+    block.rect("m2", switches["main"].buses["main_out"][0][2], bar[1], bar[0], bar[3])
+    bar = join(block, load[2], REPLICA)
+    block.rect("m2", switches["replica"].buses["replica_out"][0][2], bar[1], lane_x + 0.3, bar[3])
+    replica_level = bar
+
+    # load branches to the XMLS drains
+    bar = join(block, load[0], MAIN)
+    block.rect("m2", loads.buses["main_lb"][0][2], bar[1], bar[0], bar[3])
+    x = stub(block, join(block, load[0], REPLICA, "m1"), lb_replica_y)
+    block.rect("m2", loads.buses["replica_lb"][0][2], lb_replica_y - 0.15, x, lb_replica_y + 0.15)
+
+    # vdd up to Metal4
+    top = join(block, load[3], ALL)
+    x = (top[0] + top[2]) / 2
+    supply = (x - 0.5, (top[1] + top[3]) / 2 - 0.4, x + 0.5, (top[1] + top[3]) / 2 + 0.4)
+    block.via("m2", "m4", *supply)
+    vdd = loads.buses["vdd"][0]
+    block.via("m2", "m4", middle + 0.8, vdd[1], middle + 1.6, vdd[3])
+
+    # tia_out riser from the input row
+    bar = join(block, feedback[3], MAIN)
+    block.rect("m2", bar[2], bar[1], main_x + WIRE / 2, bar[3])
+    drain = row.buses["tia_out"][0]
+    for box in (drain, switches["main"].buses["main_out"][0], bar):
+        block.via("m2", "m3", main_x - WIRE / 2, box[1], main_x + WIRE / 2, box[3])
+    riser = block.rect("m3", main_x - WIRE / 2, drain[1], main_x + WIRE / 2, bar[3])
+
+    # replica_out from XRF2 down to XMS
+    x = stub(block, join(block, feedback[3], REPLICA, "m1"), bar[3] + 0.75)
+    hop = block.rect("m2", x - 0.2, bar[3] + 0.6, replica_x + WIRE / 2, bar[3] + 0.9)
+    source = switches["replica"].buses["replica_out"][0]
+    for box in (source, hop):
+        block.via("m2", "m3", replica_x - WIRE / 2, box[1], replica_x + WIRE / 2, box[3])
+    block.rect("m3", replica_x - WIRE / 2, source[1], replica_x + WIRE / 2, hop[3])
+
+    # Take replica_out up beside the load group.
+    # It rises outside the span of the main gate line, so the two never cross.
+    drain = row.buses["replica_out"][0]
+    block.rect("m2", drain[2] - 0.3, drain[1], lane_x + 0.3, drain[3])
+    line = block.rect("m2", lane_x - 0.3, supply[3] + 0.6, lane_x + 0.3, supply[3] + 0.9)
+    for box in (drain, replica_level, line):
+        block.via("m2", "m3", lane_x - WIRE / 2, box[1], lane_x + WIRE / 2, box[3])
+    block.rect("m3", lane_x - WIRE / 2, drain[1], lane_x + WIRE / 2, line[3])
+
+    return {"left": left, "right": lane_x + WIRE / 2, "top": top[3], "fb": fb, "rfb": rfb, "out": riser, "replica": line,
+            "vdd_y": (vdd[1] + vdd[3]) / 2, "supply": supply}
 
 
 def cap_top(block, x, y):
@@ -422,21 +588,20 @@ def cap_top(block, x, y):
     block.via("m2", "m5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
 
 
-def side(block, devices, row, out_bus, fb_y, names):
-    """One TIA's bleed and mirror devices, gate filter and its capacitor, to the left of the input row."""
-    centre = row.left
+def side(block, devices, edge, out_bus, fb_y, names):
+    """One TIA's bleed and mirror devices, gate filter and its capacitor, to the left of the input stage's ring at edge."""
 
     # bleed and its diode in one well
     pmos = devices["bleed"]
     width = pmos.active[2] - pmos.active[0]
-    right = centre - 5.8
+    right = edge - 3.8
     bleed_count = fingers(SIZES["bleed"])[1]
     strips = ["pbias"] + ["vdd" if i % 2 else "out" for i in range(1, bleed_count + 2)]
     gates = [("pbias", "tie")] + [("pgate", "top")] * bleed_count
     height = pmos.active[3] - pmos.active[1]
     bleed = Mos(block, pmos, right - width - pmos.active[0], -pmos.active[1], strips, gates,
                 [("pbias", 0.3, 1.3), ("vdd", 0.3, min(out_bus[1], height - 0.3 - DRAIN_BUS) - 0.6), ("out", height - 0.3 - DRAIN_BUS, height - 0.3)])
-    nring = (bleed.left - 1.8, bleed.bottom - 1.8, centre - 4.0, bleed.lines["pgate"][3] + 1.4)
+    nring = (bleed.left - 1.8, bleed.bottom - 1.8, edge - 2.0, bleed.lines["pgate"][3] + 1.4)
     block.ring(*nring, "n")
     vdd_bus = bleed.buses["vdd"][0]
     block.rect("m2", vdd_bus[2], vdd_bus[1], nring[2], vdd_bus[3])
@@ -450,7 +615,7 @@ def side(block, devices, row, out_bus, fb_y, names):
     # ib diode and bias mirror, and the overload clamp, in one substrate ring
     mirror, clamp = devices["mirror"], devices["clamp"]
     pring_top = nring[1] - 1.6
-    clamp_right = centre - 5.8
+    clamp_right = edge - 3.8
     clamp_width = clamp.active[2] - clamp.active[0]
     top = pring_top - 2.0
     mirror_count = fingers(SIZES["mirror"])[1] + SIZES["ib_diode"]["ng"]
@@ -467,7 +632,7 @@ def side(block, devices, row, out_bus, fb_y, names):
     clamp_height = clamp.active[3] - clamp.active[1]
     overload = Mos(block, clamp, clamp_x, top - clamp.active[3], clamp_strips, [("fb", "tie")] * clamp_count,
                    [("fb", 0.3, 0.3 + DRAIN_BUS), ("out", clamp_height - 0.3 - DRAIN_BUS, clamp_height - 0.3)])
-    pring = (bias.left - 1.8, bias.bottom - 1.0 - 0.6, centre - 4.0, pring_top)
+    pring = (bias.left - 1.8, bias.bottom - 1.0 - 0.6, edge - 2.0, pring_top)
     block.ring(*pring, "p")
     vss_bus = bias.buses["vss"][0]
     block.rect("m2", pring[0], vss_bus[1], vss_bus[2], vss_bus[3])
@@ -487,7 +652,7 @@ def side(block, devices, row, out_bus, fb_y, names):
 
     # clamp drain and gate up to the feedback node
     clamp_fb = overload.buses["fb"][0]
-    fb_x = centre - 3.0
+    fb_x = edge - 1.0
     block.rect("m2", clamp_fb[0], clamp_fb[1], fb_x + WIRE / 2, clamp_fb[3])
     block.via("m2", "m3", fb_x - WIRE / 2, clamp_fb[1], fb_x + WIRE / 2, clamp_fb[3])
     block.rect("m3", fb_x - WIRE / 2, clamp_fb[1], fb_x + WIRE / 2, fb_y + 0.2)
@@ -517,7 +682,7 @@ def side(block, devices, row, out_bus, fb_y, names):
     block.rect("m2", high[0], high[1], high[2], pgate[3])
     block.rect("m2", high[0], pgate[1], pgate[2], pgate[3])
     capacitor = devices["gate_cap"]
-    plate_right = centre - 4.0
+    plate_right = edge - 2.0
     plate_bottom = nring[3] + 1.0
     cap_x = plate_right - capacitor.plate[2]
     cap_y = plate_bottom - capacitor.plate[1]
@@ -669,12 +834,13 @@ def tails(block, devices, axis, floor, pairs):
 
 def draw(gdstk, devices):
     block = Block(gdstk, "core")
-    row, ends, supply, line_out, line_replica = input_stage(block, devices)
+    row = input_row(block, devices)
     axis = (row.left + row.right) / 2
+    upper = resistors(block, devices, row)
 
     # substrate ring of the input stage
-    top_end = max(end[1][3] for end in ends)
-    ring = (row.left - 2.0, row.lines["rgate"][1] - 1.4, row.right + 2.0, top_end + 0.61 + 1.2)
+    half_width = max((row.right - row.left) / 2 + 2.0, max(axis - upper["left"], upper["right"] - axis) + 1.6)
+    ring = (axis - half_width, row.lines["rgate"][1] - 1.4, axis + half_width, upper["top"] + 1.6)
     block.ring(*ring, "p")
     block.label("m1", "vss", ring[0] + 0.3, (ring[1] + ring[3]) / 2)
     sources = row.buses["vss"][0]
@@ -683,22 +849,21 @@ def draw(gdstk, devices):
         block.via("m1", "m2", x, sources[1], x + 0.6, sources[3])
 
     # feedback lines out to both sides
-    fb_end, rfb_end = ends[0][1], ends[-1][1]
-    fb_x = row.left - 3.0
-    fb = block.rect("m2", fb_x - WIRE / 2, fb_end[1] - 0.05, fb_end[2], fb_end[3] + 0.05)
-    rfb = block.rect("m2", rfb_end[0], rfb_end[1] - 0.05, 2 * axis - fb_x + WIRE / 2, rfb_end[3] + 0.05)
-    block.label("m2", "fb", fb_end[0] + 0.3, (fb[1] + fb[3]) / 2)
-    block.label("m2", "rfb", rfb_end[2] - 0.3, (rfb[1] + rfb[3]) / 2)
+    fb_x = ring[0] - 1.0
+    fb = block.rect("m2", fb_x - WIRE / 2, upper["fb"][1], upper["fb"][0], upper["fb"][3])
+    rfb = block.rect("m2", upper["rfb"][2], upper["rfb"][1], 2 * axis - fb_x + WIRE / 2, upper["rfb"][3])
+    block.label("m2", "fb", upper["fb"][0] - 0.3, (fb[1] + fb[3]) / 2)
+    block.label("m2", "rfb", rfb[2] - 0.3, (rfb[1] + rfb[3]) / 2)
     block.label("m2", "gate", (row.lines["gate"][0] + row.lines["gate"][2]) / 2, (row.lines["gate"][1] + row.lines["gate"][3]) / 2)
     block.label("m2", "rgate", row.lines["rgate"][0] + 0.3, (row.lines["rgate"][1] + row.lines["rgate"][3]) / 2)
 
     # both sides, the replica's mirrored about the row's centre and moved to meet its drain bus
     main_bus, replica_bus = row.buses["tia_out"][0], row.buses["replica_out"][0]
-    main = side(block, devices, row, main_bus, (fb[1] + fb[3]) / 2, {"ib": "ib_tia"})
+    main = side(block, devices, ring[0], main_bus, (fb[1] + fb[3]) / 2, {"ib": "ib_tia"})
     shift = (replica_bus[1] + replica_bus[3]) / 2 - (main_bus[1] + main_bus[3]) / 2
     block.mirror, block.shift = axis, shift
     mirrored = (2 * axis - replica_bus[2], replica_bus[1] - shift, 2 * axis - replica_bus[0], replica_bus[3] - shift)
-    replica = side(block, devices, row, mirrored, (rfb[1] + rfb[3]) / 2 - shift, {"ib": "ib_rep"})
+    replica = side(block, devices, ring[0], mirrored, (rfb[1] + rfb[3]) / 2 - shift, {"ib": "ib_rep"})
     block.mirror, block.shift = None, 0
 
     def outside(box, mirrored_side):
@@ -730,13 +895,13 @@ def draw(gdstk, devices):
     block.rect("tm1", axis - 0.82, dummy_y + dummy.top[3] - 1.0, axis + 0.82, island_y)
     cap_top(block, axis, island_y)
 
-    # vdd rail through the loads' supply line, under both gate capacitors
-    vdd_y = (supply[1] + supply[3]) / 2
-    vdd_rail = block.rect("m4", main["plate"][0] + 1.0, vdd_y - 0.75, outside(main["plate"], True)[2] - 1.0, vdd_y + 0.75)
+    # vdd rail through the load switches' sources, under both gate capacitors
+    vdd_y = upper["vdd_y"]
+    plates = (main["plate"], outside(main["plate"], True))
+    vdd_rail = block.rect("m4", plates[0][0] + 1.0, vdd_y - 0.75, plates[1][2] - 1.0, vdd_y + 0.75)
+    assert all(plate[1] + 0.5 <= vdd_rail[1] and vdd_rail[3] <= plate[3] - 0.5 for plate in plates), "the vdd rail must cross both gate capacitors"
     block.label("m4", "vdd", axis, vdd_y)
-    load_x = (ends[2][1][0] + ends[2][1][2]) / 2
-    block.via("m2", "m4", load_x - 0.4, supply[1], load_x + 0.4, supply[3])
-    for plate in (main["plate"], outside(main["plate"], True)):
+    for plate in plates:
         block.cuts("via4", plate[0] + 1.0, vdd_rail[1] + 0.3, plate[2] - 1.0, vdd_rail[3] - 0.3)
     for x, nring in ((main["vdd_x"], main["nring"]), (2 * axis - main["vdd_x"], outside(main["nring"], True))):
         block.rect("m3", x - 0.4, nring[3] - 0.6, x + 0.4, vdd_rail[3])
@@ -748,20 +913,26 @@ def draw(gdstk, devices):
     for x in (ring[0] + 4.0, ring[2] - 4.0):
         block.rect("m1", x, ring[3] - 0.6, x + 1.0, floor + 0.6)
     pair_in = pairs["first"].lines["tia_out"]
-    main_x = axis - 2.0
-    block.via("m2", "m3", main_x - WIRE / 2, pair_in[1], main_x + WIRE / 2, pair_in[3])
-    block.rect("m3", main_x - WIRE / 2, line_out[1], main_x + WIRE / 2, pair_in[3])
-    supply_x = pairs["ring"][0] - 1.0
+    riser = upper["out"]
+    block.via("m2", "m3", riser[0], pair_in[1], riser[2], pair_in[3])
+    block.rect("m3", riser[0], riser[1], riser[2], pair_in[3])
+
+    # vdd riser left of the ring
+    supply_x = fb_x
+    supply = upper["supply"]
+    block.rect("m4", supply_x - 0.4, supply[1], supply[2], supply[3])
     block.rect("m2", supply_x - 0.4, pairs["supply"][1], pairs["supply"][0], pairs["supply"][3])
     block.via("m2", "m3", supply_x - 0.4, pairs["supply"][1], supply_x + 0.4, pairs["supply"][3])
-    block.via("m3", "m4", supply_x - 0.4, vdd_rail[1], supply_x + 0.4, vdd_rail[3])
+    for box in (vdd_rail, supply):
+        block.via("m3", "m4", supply_x - 0.4, box[1], supply_x + 0.4, box[3])
     block.rect("m3", supply_x - 0.4, vdd_rail[1], supply_x + 0.4, pairs["supply"][3])
 
     # replica low-pass: rhigh beside the post-amplifier, capacitor over the tails
-    ref_x = pairs["ring"][2] + 1.0
-    lowpass = resistor(block, devices["lowpass_res"], ref_x - SIZES["lowpass_res"]["w"] / 2, line_replica[3] + 3.0)
-    block.rect("m2", line_replica[2], line_replica[1], ref_x + 0.3, line_replica[3])
-    join_down(block, lowpass[0], line_replica, ref_x)
+    ref_x = pairs["ring"][2] + 1.5
+    line = upper["replica"]
+    lowpass = resistor(block, devices["lowpass_res"], ref_x - SIZES["lowpass_res"]["w"] / 2, line[3] + 3.0)
+    block.rect("m2", line[2], line[1], ref_x + 0.3, line[3])
+    join_down(block, lowpass[0], line, ref_x)
     floor = pairs["ring"][3] + 1.0
     for x in (pairs["ring"][0] + 4.0, pairs["ring"][2] - 4.0):
         block.rect("m1", x, pairs["ring"][3] - 0.6, x + 1.0, floor + 0.6)
