@@ -76,9 +76,9 @@ With 100 uA of ambient light the input-referred noise rises to 179.4, 199.9, 211
 
 ## Drawn core
 
-The core is drawn by layout/core.py from the kit's PCells, each made through the klayout Python module and placed and wired by hand with gdstk. `make layout` writes build/gds/core.gds, and `make layout-png` draws doc/core_layout.png. The main and replica input devices share one interdigitated, common-centroid row with shorted dummies at both ends. The load and feedback resistors of both TIAs are interleaved in one row. Each post-amplifier pair is common-centroid, and every device group sits in its own substrate or well guard ring. Every port is labelled on metal in the top cell.
+The core is drawn by layout/core.py from the kit's PCells, each made through the klayout Python module and placed and wired by hand with gdstk. `make layout` writes build/gds/core.gds, and `make layout-png` draws doc/core_layout.png. The main and replica input devices share one interdigitated, common-centroid row with shorted dummies at both ends. Above it, the feedback and load resistors of both TIAs form two common-centroid groups. Each resistor is drawn as two parallel halves of half its width, placed A B B A with the main TIA's halves outside, and the LVS check merges the halves back into the schematic's device. The gain switches of both TIAs lie between the two groups. Each XMS sits in its own n-well, tied by an n-tap to its TIA's output and kept 2 um from the vdd wells, and both XMLS share one common-centroid row in a vdd well. Each post-amplifier pair is common-centroid, and every device group sits in its own substrate or well guard ring. Every port, `high` included, is labelled on metal in the top cell.
 
-`signoff run signoff/core.toml` ends in SIGNOFF PASS on commit 2bd1a4c: zero errors in the kit's KLayout DRC deck, an LVS match of 34 devices and 11 ports, and the receiver with the extracted core at 983.1 MHz or more at every corner (the core's own bandwidth row). The core is 81.1 um by 199.7 um (16186 um2) and carries 1774 fF of wiring capacitance (`signoff extract signoff/core.toml core`). The wiring on each fast net is compared with its estimate in the note on estimated wire loads. A planted layout fault, a via left out of the replica's feedback resistor, must fail the LVS check, and does.
+`signoff run signoff/core.toml` ends in SIGNOFF PASS on commit f82a0e2: zero errors in the kit's KLayout DRC deck, an LVS match of 42 devices and 12 ports, and the receiver with the extracted core at 971.5 MHz or more at every corner in the specified gain (the core's own bandwidth row). The core is 84.1 um by 233.4 um (19622 um2) and carries 1856 fF of wiring capacitance (`signoff extract signoff/core.toml core`). The replica's output rises outside the span of the main gate line, so gate couples only 0.11 fF to replica_out, against 0.14 fF from rgate to tia_out. The note on estimated wire loads compares the wiring on each fast net with its estimate, with the extraction from before the gain switches were drawn. A planted layout fault, a via left out of the replica's feedback resistor, must fail the LVS check, and does.
 
 ![core layout](doc/core_layout.png)
 
