@@ -12,6 +12,15 @@ Iph 0 junction pwl(0 0 12u 0 12.0002u 100u
 + 55u 100u 55.0002u 110u 55.005u 110u 55.0052u 100u
 + 55.5u 100u 55.5002u 110u 55.505u 110u 55.5052u 100u)
 
+* time marks every 0.5 ns across each return
+* Their corners hold the steps short where the returns are measured, so the settling before them can take long steps.
+Vmarks marks 0 pwl(0 0 54.9960u 0 54.9965u 1m 54.9970u 0 54.9975u 1m 54.9980u 0 54.9985u 1m 54.9990u 0
++ 54.9995u 1m 55.0000u 0 55.0005u 1m 55.0010u 0 55.0015u 1m 55.0020u 0 55.0025u 1m
++ 55.0030u 0 55.0035u 1m 55.0040u 0 55.0045u 1m 55.0050u 0 55.0055u 1m 55.0060u 0
++ 55.4960u 0 55.4965u 1m 55.4970u 0 55.4975u 1m 55.4980u 0 55.4985u 1m 55.4990u 0
++ 55.4995u 1m 55.5000u 0 55.5005u 1m 55.5010u 0 55.5015u 1m 55.5020u 0 55.5025u 1m
++ 55.5030u 0 55.5035u 1m 55.5040u 0 55.5045u 1m 55.5050u 0 55.5055u 1m 55.5060u 0)
+
 * receiver with a sink ammeter, and its load
 Xpd junction pd photodiode
 Xdut pd outp outn vdd 0 gain tap tap rgate rgate sink berlux_open
@@ -23,8 +32,8 @@ Cloadp outp 0 0.2p
 Cloadn outn 0 0.2p
 
 .control
-* Start every node at 0 V, and keep steps at 1 ns until the returns
-tran 0.1n 55.6u 0 1n uic
+* Start every node at 0 V, with steps of at most 20 ns until the returns
+tran 0.1n 55.6u 0 20n uic
 let vdiff = v(outp) - v(outn)
 
 * check the settled state before the first return
