@@ -35,8 +35,10 @@ module berlux(pd, outp, outn, vdd, vss);
     parameter real r_out = 50 from (0:inf);             // back termination at each output (ohm)
     parameter real c_out = 0.1e-12 from [0:inf);        // capacitance at each output (F)
 
-    // cancellation loop
-    parameter real f_loop = 450e3 from (0:inf);         // unity-gain frequency of the loop, referred to the input (Hz)
+    // cancellation loop, whose sink transconductance grows with the current it cancels
+    parameter real f_loop = 450e3 from (0:inf);         // unity-gain frequency of the loop at i_loop, referred to the input (Hz)
+    parameter real f_loop_dark = 300e3 from (0:inf);    // unity-gain frequency of the loop with no light (Hz)
+    parameter real i_loop = 100e-6 from (0:inf);        // cancelled current at which f_loop holds (A)
     parameter real f_sense = 4e6 from (0:inf);          // pole of the loop beyond its integrator (Hz)
 
     // input-referred noise current: s_white + s_f2 * f^2
@@ -46,7 +48,7 @@ module berlux(pd, outp, outn, vdd, vss);
     // supply current outside the output stage
     parameter real i_quiescent = 12e-3 from [0:inf);    // (A)
 
-    real i_in, i_net, v_coil, i_diff;
+    real i_in, i_net, v_coil, i_diff, f_rate;
 
     analog begin
         // input current into a virtual ground
@@ -61,9 +63,12 @@ module berlux(pd, outp, outn, vdd, vss);
         I(rising) <+ flicker_noise(s_f2, -2, "input_f2");
 
         // cancellation loop: the sink integrates the sensed output, referred to the input
+        // Interpolate the loop's rate linearly in the cancelled current, and hold it above a tenth of the dark rate,
+        // so that a sink current of the wrong sign cannot turn the loop around.
         i_net = i_in + V(white) + V(rising) - V(sink);
+        f_rate = max(f_loop_dark + (f_loop - f_loop_dark) * V(sink) / i_loop, 0.1 * f_loop_dark);
         I(sense) <+ ddt(V(sense)) / (`M_TWO_PI * f_sense) + V(sense) - V(drive);
-        I(sink) <+ ddt(V(sink)) - `M_TWO_PI * f_loop * V(sense) / (z_tia * a_pa);
+        I(sink) <+ ddt(V(sink)) - `M_TWO_PI * f_rate * V(sense) / (z_tia * a_pa);
 
         // T-coil and TIA pole pairs
         I(tia) <+ ddt(V(tia)) / (`M_TWO_PI * f_tia) - V(slope);

@@ -1,4 +1,4 @@
-"""Receiver model fitting"""
+"""Receiver model shapes and fits"""
 
 import math
 import re
@@ -9,6 +9,9 @@ from scipy import optimize
 from wrdata import ParseError
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+# Weight of the TIA's first point, the level that its bandwidth is taken from
+ANCHOR = 10
 
 
 class FitError(Exception):
@@ -93,19 +96,20 @@ def drive_shape(s, gm_buf, f_buf):
 
 # Least squares on the complex logarithm
 
-def fit_shape(frequency, response, shape, starts, lower, upper):
+def fit_shape(frequency, response, shape, starts, lower, upper, weights=None):
     """Fit positive parameters of shape to response, from each start, and keep the best.
 
     The residual is the complex log of the ratio, so gain in nepers and phase in radians weigh alike.
-    Returns the parameters and the rms error in dB.
+    weights scale each point's residual. Returns the parameters and the unweighted rms error in dB.
     """
     s = 2j * math.pi * np.asarray(frequency)
     response = np.asarray(response)
     low, high = np.log(lower), np.log(upper)
+    scale = np.ones(len(s)) if weights is None else np.asarray(weights, dtype=float)
 
-    def residual(x):
+    def residual(x, weighted=True):
         ratio = shape(s, *np.exp(x)) / response
-        error = np.log(ratio)
+        error = np.log(ratio) * (scale if weighted else 1.0)
         return np.concatenate([error.real, error.imag])
 
     best = None
@@ -116,7 +120,7 @@ def fit_shape(frequency, response, shape, starts, lower, upper):
             best = solution
     if best is None or not np.all(np.isfinite(best.x)):
         raise FitError("the fit found no solution")
-    rms_db = 20 / math.log(10) * math.sqrt(np.mean(residual(best.x)[: len(s)] ** 2))
+    rms_db = 20 / math.log(10) * math.sqrt(np.mean(residual(best.x, weighted=False)[: len(s)] ** 2))
     return np.exp(best.x), rms_db
 
 
@@ -124,6 +128,9 @@ def fit_tia(frequency, response, closed=1.0):
     """Fit gain, two pole pairs and a zero pair to a transimpedance of positive sign.
 
     closed is the factor of the loops around the TIA that the model holds apart, 1 / (1 + loop gain).
+    Each point weighs by its level against the first, so that the deep roll-off beyond the bandwidth, where the
+    coil's sections fit worst, pulls the fit less. The first point weighs ANCHOR times more, since the bandwidth
+    is taken from its level.
     """
     z0 = abs(response[0])
     edge = bandwidth(frequency, response, frequency[0])
@@ -131,15 +138,18 @@ def fit_tia(frequency, response, closed=1.0):
               for f1 in (1.0, 1.5) for f2 in (1.3, 2.0) for fz in (2.5, 4.0)]
     lower = (z0 / 2, edge / 10, 0.05, edge / 10, 0.05, edge / 2, 0.1)
     upper = (z0 * 2, edge * 20, 20, edge * 20, 20, edge * 50, 1e3)
-    values, rms_db = fit_shape(frequency, response, lambda s, *p: tia_shape(s, *p) * closed, starts, lower, upper)
+    weights = np.abs(response) / z0
+    weights[0] = ANCHOR
+    values, rms_db = fit_shape(frequency, response, lambda s, *p: tia_shape(s, *p) * closed, starts, lower, upper,
+                               weights)
     z_tia, f1, q1, f2, q2, fz, qz = values
     if f2 < f1:
         f1, q1, f2, q2 = f2, q2, f1, q1
     return dict(z_tia=z_tia, f_tia=f1, q_tia=q1, f_tia2=f2, q_tia2=q2, f_notch=fz, q_notch=qz), rms_db
 
 
-def fit_postamp(frequency, response):
-    """Fit gain and two real poles to a gain of positive sign."""
+def fit_postamp(frequency, response, weights=None):
+    """Fit gain and two real poles to a gain of positive sign, each point weighed as given."""
     a0 = abs(response[0])
     try:
         edge = bandwidth(frequency, response, frequency[0])
@@ -148,7 +158,7 @@ def fit_postamp(frequency, response):
     starts = [(a0, f1 * edge, f2 * edge) for f1 in (1.0, 1.5) for f2 in (1.5, 3.0)]
     lower = (a0 / 2, edge / 20, edge / 20)
     upper = (a0 * 2, edge * 100, edge * 100)
-    values, rms_db = fit_shape(frequency, response, postamp_shape, starts, lower, upper)
+    values, rms_db = fit_shape(frequency, response, postamp_shape, starts, lower, upper, weights)
     a_pa, f1, f2 = values
     return dict(a_pa=a_pa, f_pa=min(f1, f2), f_pa2=max(f1, f2)), rms_db
 
