@@ -190,11 +190,13 @@ signoff-values:
 datasheet:
 	$(PYTHON) tools/datasheet.py
 
-# Record SNR and timing jitter of lidar returns through the model, with noise from .noise of the transistors
-LIDAR_CARD ?= model/cards/berlux_tt.spice
+# Record SNR, detection and timing jitter of lidar returns through the model in both gains, with noise from .noise of
+# the transistors, for example make lidar LIDAR_FLAGS=--schematic
+LIDAR_CARDS ?= --card model/cards/berlux_tt.spice --high-card model/cards/berlux_tt_high.spice
+LIDAR_FLAGS ?=
 
 lidar:
-	$(PYTHON) tools/lidar.py --card $(LIDAR_CARD) --jobs 2
+	$(PYTHON) tools/lidar.py $(LIDAR_CARDS) --jobs 2 $(LIDAR_FLAGS)
 
 clean:
 	rm -rf build

@@ -143,3 +143,121 @@ def test_bad_figure_fails(case, name):
     print(f"lidar: {name} in {case} must fail")
     with pytest.raises(lidar.InputError):
         lidar.read_figures(CASES / case, (name,))
+
+
+# Detection amplitudes
+
+def sweep_rows(name="sweep.csv"):
+    return lidar.read_record(CASES / name)
+
+
+def points(rows, gain, ambient):
+    chosen = [row for row in rows if (row["gain"], row["ambient_ua"]) == (gain, ambient)]
+    return [row["amplitude_ua"] for row in chosen], [row["detected"] for row in chosen]
+
+
+@pytest.mark.parametrize("gain, ambient, level, expected, bound", [
+    (0, 0, 0.5, 2 ** 0.5, ""),
+    (0, 0, 0.99, 2 * 2 ** (0.19 / 0.195), ""),
+    (0, 100, 0.5, 2 ** (0.4 / 0.89), ""),
+    (0, 100, 0.99, 2.0, ""),
+    (1, 0, 0.5, 0.2, "below"),
+    (1, 100, 0.5, 0.8 * 2 ** (1 / 6), ""),
+    (1, 100, 0.99, 0.8 * 2 ** (0.59 / 0.6), ""),
+])
+def test_detection_amplitude_known(gain, ambient, level, expected, bound):
+    print(f"lidar: {level:.0%} detection in gain {gain} at {ambient} uA, expected {expected:.5g} uA {bound}")
+    amplitudes, shares = points(sweep_rows(), gain, ambient)
+    for order in (1, -1):
+        amplitude, where = lidar.detection_amplitude(amplitudes[::order], shares[::order], level)
+        assert amplitude == pytest.approx(expected, rel=1e-9)
+        assert where == bound
+
+
+def test_detection_above_the_sweep():
+    print("lidar: a sweep that never reaches 99% gives its highest amplitude, marked above")
+    assert lidar.detection_amplitude([1, 2, 4], [0.1, 0.5, 0.9], 0.99) == (4.0, "above")
+    assert lidar.detection_amplitude([4, 2, 1], [0.9, 0.5, 0.1], 0.99) == (4.0, "above")
+
+
+def test_detection_lines_name_each_gain_and_ambient():
+    print("lidar: one line for each gain and ambient of the record")
+    lines = lidar.detection_lines(sweep_rows())
+    for line in lines:
+        print(f"lidar: {line}")
+    assert len(lines) == 4
+    assert lines[0] == "gain 0 (specified), 0 uA of ambient light: 50% at 1.41 uA, 99% at 3.93 uA"
+    assert lines[2] == "gain 1 (high), 0 uA of ambient light: 50% at or below 0.2 uA, 99% at or below 0.2 uA"
+
+
+@pytest.mark.parametrize("amplitudes, shares, reason", [
+    ([1, 2, 4], [0.1, float("nan"), 1.0], "share"),
+    ([1, float("nan"), 4], [0.1, 0.5, 1.0], "amplitude"),
+    ([1, 2, 2], [0.1, 0.5, 1.0], "twice"),
+    ([0, 2, 4], [0.1, 0.5, 1.0], "amplitude"),
+    ([1, 2, 4], [0.1, 1.5, 1.0], "share"),
+    ([1], [0.5], "two or more"),
+    ([1, 2, 4], [0.1, 0.5], "two or more"),
+])
+def test_bad_detection_input_fails(amplitudes, shares, reason):
+    print(f"lidar: detection from {amplitudes} and {shares} must fail")
+    with pytest.raises(lidar.InputError, match=reason):
+        lidar.detection_amplitude(amplitudes, shares, 0.5)
+
+
+@pytest.mark.parametrize("case, reason", [("sweep_nan.csv", "share"), ("sweep_garbled.csv", "not a number"),
+                                          ("sweep_no_gain.csv", "lacks the columns gain"),
+                                          ("sweep_short_row.csv", "fields"), ("absent.csv", "missing")])
+def test_bad_record_fails(case, reason):
+    print(f"lidar: detection from {case} must fail")
+    with pytest.raises(lidar.InputError, match=reason):
+        lidar.detection_lines(lidar.read_record(CASES / case))
+
+
+# Shot noise of the ambient
+
+def flat_spectrum(model_scale):
+    frequency = np.logspace(6, np.log10(5e9), 301)
+    inoise = np.full_like(frequency, 3e-12)
+    spectrum = {"frequency": frequency, "inoise_spectrum": inoise, "onoise_spectrum": inoise * 1e4}
+    transfer = {"frequency": frequency, "magnitude": np.full_like(frequency, 1e4 * model_scale)}
+    return spectrum, transfer
+
+
+@pytest.mark.parametrize("model_scale", [1, 2])
+def test_ambient_shot_noise_is_injected(model_scale):
+    print(f"lidar: 100 uA of ambient adds 2qI, 89.5 nA in 250 MHz, with the model's gain {model_scale} times the "
+          "transistor's")
+    spectrum, transfer = flat_spectrum(model_scale)
+    frequency, lit, _ = lidar.injected_density(spectrum, transfer, 100)
+    _, dark, _ = lidar.injected_density(spectrum, transfer, 0)
+    assert dark == pytest.approx(9e-24 / model_scale ** 2, rel=1e-9)
+    excess = (lit - dark) * model_scale ** 2
+    assert excess == pytest.approx(2 * lidar.CHARGE * 100e-6, rel=1e-9)
+    band = frequency <= 250e6
+    in_band = lidar.integrated_rms(frequency[band], excess[band])
+    width = frequency[band][-1] - frequency[band][0]
+    print(f"lidar: {in_band * 1e9:.1f} nA over {width / 1e6:.1f} MHz")
+    assert in_band == pytest.approx(np.sqrt(2 * lidar.CHARGE * 100e-6 * width), rel=1e-6)
+    assert 87e-9 < in_band < 90e-9
+
+
+# Model cards
+
+def test_card_gain_is_checked(tmp_path):
+    print("lidar: a card must say the gain it was fitted in")
+    card = tmp_path / "card.spice"
+    card.write_text("* berlux_model at tt, gain=1 (high gain), fitted by model/fit.py\n"
+                    ".model berlux_model berlux\n+ z_tia=3800\n")
+    assert lidar.card_text(card, 1) == ".model berlux_model berlux z_tia=3800"
+    with pytest.raises(lidar.InputError, match="not in gain 0"):
+        lidar.card_text(card, 0)
+    card.write_text("* berlux_model at tt\n.model berlux_model berlux\n+ z_tia=1250\n")
+    with pytest.raises(lidar.InputError, match="gain none"):
+        lidar.card_text(card, 0)
+
+
+@pytest.mark.parametrize("name, gain", [("berlux_tt.spice", 0), ("berlux_tt_high.spice", 1)])
+def test_project_cards_state_their_gain(name, gain):
+    print(f"lidar: model/cards/{name} is the card of gain {gain}")
+    assert lidar.card_text(ROOT / "model" / "cards" / name, gain).startswith(".model berlux_model berlux")
