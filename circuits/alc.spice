@@ -60,6 +60,22 @@ XCF sfilter vdd cap_cmim w=25.82u l=25.82u $ 1 pF to vdd, so the gate follows su
 XRO vdd sstand vss rppd w=2u l=15u b=0 $ 2 kohm, 0.05 V at 25 uA, matches the diode source
 XMO sink sfilter sstand vdd sg13_lv_pmos w=1.5u l=0.75u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u $ half of XMD, 25 uA at tt (18 to 39 uA), covers 3 sigma of offset and the hot sink leakage, saturated so it adds only 2 to 5 fF to the sink node
 
+* high-gain bias scaling
+* In the high gain two more diode units join XMB0, so every unit current falls about threefold and the loop keeps its
+* corner. Their gates stay on ib and only their drains are switched, so the switch drop leaves the ratio alone.
+XMB6 ib_high ib vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ equal to XMB0
+XMB7 ib_high ib vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ equal to XMB0
+XMH1 ib high ib_high vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ under 30 mV at ss_cold, which keeps the units saturated
+
+* cascode headroom in the high gain
+* Four more units draw through XRC in the high gain only, so it keeps at least 0.17 V across each current source
+* while the cascode current falls. The switch also cascodes them, so ctop sees no extra load in the specified gain.
+XMB8 ctop_high ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same unit as the tail
+XMB9 ctop_high ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same unit as the tail
+XMB10 ctop_high ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same unit as the tail
+XMB11 ctop_high ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same unit as the tail
+XMH2 ctop high ctop_high vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.5 uA needs no width, L 1 keeps its off leakage out of XRC
+
 * wire loads, estimated
 Csenp senp vss 10f
 Csenn senn vss 10f
