@@ -10,7 +10,8 @@ Vgain gain_drive 0 {gain*vdd}
 Iph 0 junction pwl(0 0 100n 0 100.2n 1m 110.2n 1m 110.4n 0)
 
 .control
-tran 10p 400n 0 20p
+* Limit steps to 100 ps, which reads recovery within 0.03 ns and stress within 1 mV of 20 ps steps
+tran 10p 400n 0 100p
 let vdiff = v(outp) - v(outn)
 
 * recovery to within 10% of the peak excursion from the settled output
