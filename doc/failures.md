@@ -88,3 +88,18 @@ With `.option interp` the model deck's output showed spikes of about 37 V near t
 
 ## Coarse steps added output noise with the fitted card
 With the fitted card's sharp zero pair (quality factor 1000), a 50 ps maximum step added about 3% of spurious output noise. The sweep holds the step to 10 ps, which matches the model's .noise to 0.1% and is no slower.
+
+## Lengthened feedback resistor alone missed the high gain's bandwidth
+With Rf tripled and the TIA otherwise unchanged, the high gain read 226 MHz at ss_hot on the schematic core, because the overdamped TIA's bandwidth goes as its own loop gain over Rf and the input capacitance. A second PMOS switch now adds load resistance in the high gain (XRLB behind XMLS) and moves its current into the bleed, so the input device keeps its current. The high gain then read 260 MHz at ss_hot on the schematic core.
+
+## An NMOS gain switch is off at ss_cold
+Every node of the feedback network sits at the input device's VGS, 0.6 to 0.68 V, so an NMOS switch with its gate at vdd has about 0.4 V of VGS at ss_cold and does not turn on there. The switches are PMOS with their wells on their sources, 576 to 1177 ohm per 10 um against 1.2 to 2.1 kohm with the well at vdd. The switch sits at the TIA output end of the feedback resistor, and its gate and well are fed from the decoder's quiet supply.
+
+## Switch capacitance lifted the T-coil's peaking at ff_cold
+The gain switches added about 10 fF per 10 um on each terminal to the TIA's nodes, and with the coil of the earlier tuning the specified gain peaked 1.01 dB at ff_cold. The coil was retuned with the switches in place (k 0.2125, Cb 52.5 fF), which gives 0.95 dB of peaking at ff_cold.
+
+## Replica low-pass resistor too close to the post-amplifier ring
+The first drawing of the split resistors put the replica low-pass rhigh 1.0 um from the post-amplifier's guard ring, which broke the kit's pSD.b and EXTB.c spacing rules. It now sits 1.5 um away.
+
+## Pulse measures found no points with long steps
+With its maximum step raised from 1 ns to 20 ns, the pulse bench's measure windows around the returns held too few points and the measures failed. A pulse source for time marks gave no breakpoints. A PWL source with a corner every 0.5 ns across each return now holds the steps short there, and the figures match the 1 ns run to 0.003 dB at about an eighteenth of the time.
