@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -32,10 +33,12 @@ def figure(values):
     return f"{min(values):.4g} to {max(values):.4g}"
 
 
-def render(table, corners):
+def render(table, corners, header=True):
     """Render rows against corners as a Markdown table, with an empty cell where a row has no figure."""
-    lines = ["| Row | Unit | Netlist | " + " | ".join(corners) + " |",
-             "|---|---|---|" + "---|" * len(corners)]
+    lines = []
+    if header:
+        lines = ["| Row | Unit | Netlist | " + " | ".join(corners) + " |",
+                 "|---|---|---|" + "---|" * len(corners)]
     for row, cells in table.items():
         unit = next(iter(cells.values()))[1]
         netlists = sorted(set().union(*(cell[2] for cell in cells.values())))
@@ -48,15 +51,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="values.csv that signoff sim or signoff run left")
     parser.add_argument("--corners", required=True, help="corner names, with commas between them, in column order")
+    parser.add_argument("--no-header", action="store_true", help="leave out the header, to continue a table")
+    parser.add_argument("--rows", default="", help="keep only the rows whose names this regular expression matches from their start")
     arguments = parser.parse_args()
 
-    # read and check that every corner asked for has a figure
-    table = read_values(arguments.values)
+    # read, keep the rows asked for, and check that every corner asked for has a figure
+    table = {row: cells for row, cells in read_values(arguments.values).items() if re.match(arguments.rows, row)}
+    if not table:
+        sys.exit(f"tabulate: no row matches '{arguments.rows}' in {arguments.values}")
     corners = arguments.corners.split(",")
     absent = [corner for corner in corners if not any(corner in cells for cells in table.values())]
     if absent:
         sys.exit(f"tabulate: no figure at {', '.join(absent)} in {arguments.values}")
-    print(render(table, corners))
+    print(render(table, corners, header=not arguments.no_header))
 
 
 if __name__ == "__main__":

@@ -43,17 +43,44 @@ The figures come from the ac testbench (`signoff sim signoff/crossings.toml ac -
 
 ## Estimates against the extraction
 
-The extracted wiring capacitance below is the sum of the capacitors on each net of the extracted core (`signoff extract signoff/core.toml core`, build/extracted/core.spice, capacitance only). The whole core carries 1774 fF of wiring capacitance, most of it on vss, ib_pa and the two tails.
+The extracted wiring capacitance below is the sum of the capacitors on each net of the extracted core (`signoff extract signoff/core.toml core`, build/extracted/core.spice, capacitance only). The first column of extracted figures is the drawing before the gain switches, and the second is today's, with the switches and the split resistors. Today's core carries 1856 fF of wiring capacitance (1774 fF before the switches), most of it on vss, ib_pa and the two tails.
 
-| Net | Estimated (fF) | Extracted (fF) |
+| Net | Estimated (fF) | Extracted before the switches (fF) | Extracted today (fF) |
+|---|---|---|---|
+| gate | 15 (10 in the core, 5 for the wire to the coil) | 8.4 | 7.0 |
+| fb | none | 6.3 | 5.3 |
+| tia_out | 25 | 52.6 | 61.4 |
+| rgate | 15 | 11.1 | 11.1 |
+| rfb | none | 6.8 | 7.9 |
+| replica_out | 15 | 49.5 | 58.6 |
+| midp, midn | 15 | 24.8, 24.5 | 24.6, 24.3 |
+| outp, outn | 20 | 12.5, 12.4 | 11.9, 12.1 |
+| branch, main and replica | none | | 4.6, 4.6 |
+| load branch, main and replica | none | | 5.7, 5.6 |
+| high | none | | 4.9 |
+
+The estimate missed the coupling between the full-length Metal1 strips inside each fingered device, which puts about 20 fF from tia_out to vdd in the bleed device and about 15 fF from each middle net to its tail. The switches' wells and wires add about 9 fF to each TIA output. The replica nets carry no signal, so their excess costs no bandwidth. The gate couples 0.11 fF to replica_out and rgate 0.145 fF to tia_out, since the replica's output rises outside the span of the main gate line.
+
+## Wires outside the core
+
+The extraction holds only the wiring inside the core. The wires from the core to the blocks beside it are loaded in berlux_open (`circuits/berlux.spice`) with these values, which at the floorplan's 0.15 fF/um with its vias stand for about 60 um from the coil's centre to the core's fb pin and about 130 um from each core output to the buffer.
+
+| Net | Wire (fF) |
+|---|---|
+| gate, from the coil's terminal | 5 |
+| tap, from the coil's centre to fb | 10 |
+| post_p, post_n, from the core to the buffer | 20 each |
+| sink | 20 |
+| outp, outn | 30 each |
+
+The tap and post-amplifier loads were added last. On the receiver as signed off before the gain switches (extracted core, `signoff sim signoff/berlux.toml ac` at the five corners), they cost 4 to 23 MHz of bandwidth.
+
+| Corner | Without the tap and post-amplifier wires (MHz) | With them (MHz) |
 |---|---|---|
-| gate | 15 (10 in the core, 5 for the wire to the coil) | 8.4 in the core, 5 for the wire to the coil |
-| fb | none | 6.3 |
-| tia_out | 25 | 52.6 |
-| rgate | 15 | 11.1 |
-| rfb | none | 6.8 |
-| replica_out | 15 | 49.5 |
-| midp, midn | 15 | 24.8, 24.5 |
-| outp, outn | 20 | 12.5, 12.4 |
+| tt | 1306.5 | 1298.5 |
+| ss_hot | 983.1 | 960.5 |
+| ss_hot_lowres | 1268.2 | 1261.0 |
+| ss_cold | 1326.8 | 1322.1 |
+| ff_cold | 1428.5 | 1424.7 |
 
-The estimate missed the coupling between the full-length Metal1 strips inside each fingered device, which puts about 20 fF from tia_out to vdd in the bleed device and about 15 fF from each middle net to its tail. The replica nets carry no signal, so their excess costs no bandwidth. With the extracted core the receiver reaches 996.5 MHz at ss_hot, against 1051 MHz on the schematic with the estimates, and at least 1023.8 MHz at every crossing corner (`signoff sim signoff/berlux.toml ac` and `signoff sim signoff/crossings.toml ac` at those corners).
+With the gain switches and the coil retuned for them, the receiver reads 1277, 944.8, 1207, 1232 and 1427 MHz at these corners (`signoff run signoff/berlux.toml` on commit 17ac110).
