@@ -1,7 +1,7 @@
 Design review
 =============
 
-The receiver plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names its failing case, how severe it is, the fix that went into the plan or the circuits, and the test or run that covers it. A second review of the plan added the cases I1 and I2. The receiver was then reviewed on the schematic, at the five locked corners and nine more, which added R12 to R18. Status is as of the runs named in the README's results table, on the extracted core unless it says otherwise.
+The receiver plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names its failing case, how severe it is, the fix that went into the plan or the circuits, and the test or run that covers it. A second review of the plan added the cases I1 and I2. The receiver was then reviewed on the schematic, at the five locked corners and nine more, which added R12 to R18. The receiver with its core drawn was reviewed on a clean clone and on the extracted core, which added R19 to R23, and the plan of the high gain was reviewed before it was built, which added M1 to M5. Status is as of the runs named in the README's results table, on the extracted core unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +133,63 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - The tables add cgdol and cgsol to cgg and write Cgd per um. At gm/ID 9 and L 0.13 the nmos fT falls from 120 to 29 GHz at tt. The comments beside the TIA input device, the post-amplifier pairs and the buffer pair were corrected.
      - the sizing tables (make tables)
      - Done.
+   * - R19
+     - The wires from the drawn core to the blocks beside it carried no load. post_p and post_n (the core's outputs to the schematic buffer) and tap (the coil's centre to the core's fb) had none, and the extraction holds only the part inside the core. With 20 fF on each post-amplifier output and 10 fF on tap, ss_hot fell from 983.1 to 960.5 MHz.
+     - medium
+     - berlux_open loads tap with 10 fF and post_p and post_n with 20 fF each, from the floorplan distances (note on estimated wire loads, section Wires outside the core).
+     - bandwidth row at every corner. The crossings run (make crossings).
+     - {{R19}}
+   * - R20
+     - The pending row figure-labels was not a tool fault. signoff labels a run "schematic" when any listed block is a schematic, and the same deck on the same extracted core under signoff/core.toml prints netlist "layout".
+     - medium
+     - The row is gone from signoff/pending. The README and the datasheet say that their figures come from the receiver with its core extracted and the other blocks as schematics.
+     - signoff/pending, read whole
+     - Done. signoff/pending holds no figure-labels row.
+   * - R21
+     - The resistor row was mirror-symmetric, not common-centroid, with the Rf centres 13.6 um apart and the RL centres 5.2 um apart. The replica_out riser crossed the main gate line, which coupled 2.12 fF from gate to replica_out.
+     - low
+     - Each resistor is drawn as two parallel halves placed A B B A, with the main TIA's halves outside, and LVS merges the halves. The replica_out riser rises outside the span of the main gate line.
+     - LVS in signoff/core.toml. The extracted coupling of gate and rgate (signoff extract signoff/core.toml core).
+     - {{R21}}
+   * - R22
+     - On a clean clone, make sim stopped with "there is no file build/gds/core.gds", and make test could not import gdstk unless .ci/run had made its virtual environment.
+     - high
+     - The Makefile makes build/venv from requirements.txt before any target that needs it, and make sim and make test make the layout (make test the tables too). .ci/run calls make test. The README's Use section opens with the two commands.
+     - make sim and then make test on a clean clone with an empty HOME
+     - {{R22}}
+   * - R23
+     - The group-delay spread was not stated. From 10 MHz to 1 GHz it spread by 34 to 266 ps over the corners, which moves the lidar walk.
+     - low
+     - The curve benches write the group delay and print its spread from 10 MHz to 1 GHz and within the band. The datasheet plots it at each corner in both gains.
+     - make curves
+     - {{R23}}
+   * - M1
+     - No value of Rf alone met both the gain and the bandwidth row of the high gain. Bandwidth went as Rf to the power -1.08 and gain as Rf to the power 1.04, so 250 MHz at ss_hot needed Rf at most 2.81 times the specified gain's and 76 dBohm at ss_cold at least 2.81 times.
+     - high
+     - Targets of at least 75 dBohm and 225 MHz. In the high gain a second PMOS switch adds load resistance and moves its current into the bleed, which raises the TIA's own loop gain with the same input-device current.
+     - high_gain_transimpedance and high_gain_bandwidth at every corner on the extracted core
+     - Met at every corner: 76.71 dBohm (ss_cold) to 81.82 dBohm (ss_hot), and 245.0 MHz (ss_hot) to 337.5 MHz (ss_cold). With Rf tripled and no load switch, ss_hot read 226 MHz on the schematic core. The 5.1 dB spread of gain from ss_cold to ss_hot was not narrowed.
+   * - M2
+     - The switch is either large or resistive at nodes that sit at the input device's VGS, 0.6 to 0.68 V. An NMOS with its gate at vdd is nearly off at ss_cold, and about 200 fF on each side would take the specified gain under 900 MHz at ss_hot.
+     - high
+     - PMOS switches (20 um at L 0.13, two fingers) at the TIA output end of the feedback and load resistors, with their wells on their sources. The T-coil was retuned with the switches in place (k 0.2125, Cb 52.5 fF). The specified gain's ac, noise and tia_loop rows were run with the switches on the schematic core before the switches were drawn.
+     - every locked row on the extracted core, before and after the switch
+     - Every locked row met at every corner. In the specified gain the bandwidth at ss_hot went from 960.5 MHz (after R19, before the switch) to 944.8 MHz, the transimpedance at ss_cold from 66.85 to 67.66 dBohm, and the noise at tt from 168.3 to 173.8 nA.
+   * - M3
+     - Scaling the cancellation loop through the OTA breaks its offset or its speed. Cutting only the tail drops the OTA's DC gain about fivefold and leaves about 22 mV of offset at 3 sigma at ff_cold, while scaling every current together slews about three times slower.
+     - high
+     - In the high gain two more diode units join the bias input through an NMOS switch on the decoded line, so the tail, folding sources, cascodes, mirror and standing current all fall about threefold together. Four more units draw through the cascode gate resistor in the high gain only, so each current source keeps its headroom. The integrating capacitor is never switched.
+     - high_gain_offset and high_gain_dark_offset. high_gain_alc_corner and high_gain_alc_phase_margin. make ambient-step in both gains. The planted fault alc_scaling_left_out removes the scaling and must fail high_gain_alc_corner. The ambient_recovery rows of the quiet receiver are not built yet.
+     - {{M3}}
+   * - M4
+     - CI passes 30 minutes, because the high gain adds about 110 core-minutes of pulse, toggle, mismatch and overload runs.
+     - medium
+     - Each bench's time was measured first. The offset bench reads both gains in each mismatch sample with alterparam. The gain_switch bench starts from a settled operating point and toggles both ways in one run. The pulse bench takes steps of up to 20 ns outside the returns, held short across them by time marks, and the overload bench steps at 100 ps. The mode's fault is aimed at the short ambient bench.
+     - the wall time of .ci/run and each bench's time
+     - {{M4}}
+   * - M5
+     - Supply ripple reaches the TIA input through the off switch, whose gate and well at vdd put 50 to 115 fF from vdd onto the branch node behind Rf.
+     - medium
+     - The switches sit at the TIA output end, their wells on their sources, and their gates on the decoder's line, which comes from a quiet supply (100 kohm and 2 pF) in the high gain. The replica's switches are identical.
+     - make supply-rejection in both gains. The high_gain_supply_rejection_band row of the quiet receiver is not built yet.
+     - {{M5}}

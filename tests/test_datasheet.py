@@ -114,11 +114,16 @@ def test_device_noise_drops_the_parts_and_groups_the_devices(noise_raw):
     total, devices = tables.device_noise(tables.read_raw(noise_raw))
     assert total == 5e-7
     assert devices == {"n.xdut.xopen.xcore.xmain.xrf.nr1": 3e-7, "r.xpd.rseries": 4e-7}
-    assert tables.group_of("n.xdut.xopen.xcore.xmain.xrf.nr1") == "Rf"
+    assert tables.group_of("n.xdut.xopen.xcore.xmain.xrf.nr1").startswith("Rf")
+    assert tables.group_of("n.xdut.xopen.xcore.xmain.xrf2.nr1").startswith("Rf")
+    assert tables.group_of("n.xdut.xopen.xcore.xmain.xms.nsg13_lv_pmos").startswith("Rf")
+    assert tables.group_of("n.xdut.xopen.xcore.xmain.xmls.nsg13_lv_pmos").startswith("Load and bleed")
+    assert tables.group_of("n.xdut.xopen.xdecoder.xmhigh_n.nsg13_lv_nmos") == "Gain decoder"
     assert tables.group_of("r.xpd.rseries") == "Photodiode 20 ohm"
     assert tables.group_of("n.xdut.xopen.xcore.xmain.xm1.nsg13_lv_nmos").startswith("Input device")
     assert tables.group_of("n.xdut.xopen.xcore.xmain.xm2.nsg13_lv_pmos").startswith("Load and bleed")
     assert tables.group_of("rload") == "Bench load, 100 ohm"
+    assert tables.group_of("rgain") == "Bench gain source, 1 kohm"
     with pytest.raises(records.RecordError, match="no noise group"):
         tables.group_of("n.xdut.xopen.xspare.xm1.nsg13_lv_nmos")
 

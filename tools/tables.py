@@ -46,9 +46,10 @@ HEADROOM = (
 
 # group, path prefixes below the top level; the first group that matches a device takes it
 NOISE_GROUPS = (
-    ("Rf", ("xdut.xopen.xcore.xmain.xrf.",)),
+    ("Rf (XRF, with XRF2 and its switch XMS)", ("xdut.xopen.xcore.xmain.xrf.", "xdut.xopen.xcore.xmain.xrf2.",
+                                                "xdut.xopen.xcore.xmain.xms.")),
     ("Input device (XM1, with the clamp XM6)", ("xdut.xopen.xcore.xmain.xm1.", "xdut.xopen.xcore.xmain.xm6.")),
-    ("Load and bleed (XRL, XM2 and its bias XM3 to XM5, XRG, XCG)", ("xdut.xopen.xcore.xmain.",)),
+    ("Load and bleed (XRL, XRLB and its switch XMLS, XM2 and its bias XM3 to XM5, XRG, XCG)", ("xdut.xopen.xcore.xmain.",)),
     ("Photodiode 20 ohm", ("xpd.",)),
     ("Coil resistances (and Cb's series resistance)", ("xdut.xopen.xcoil.",)),
     ("Replica and low-pass", ("xdut.xopen.xcore.xreplica.", "xdut.xopen.xcore.xrlowpass.",
@@ -57,7 +58,9 @@ NOISE_GROUPS = (
     ("Buffer", ("xdut.xopen.xbuffer.",)),
     ("Cancellation loop", ("xdut.xopen.xalc.",)),
     ("Bias", ("xdut.xopen.xbias.",)),
+    ("Gain decoder", ("xdut.xopen.xdecoder.",)),
     ("Bench load, 100 ohm", ("rload",)),
+    ("Bench gain source, 1 kohm", ("rgain",)),
 )
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -198,9 +201,9 @@ def noise(arguments):
     summed = math.sqrt(sum(value ** 2 for value in devices.values()))
     if abs(summed / total - 1) > 0.01:
         raise RecordError(f"the devices sum to {summed * 1e9:.2f} nA rss against inoise_total {total * 1e9:.2f} nA")
-    row_figure = read_values(arguments.values).get(("noise", "tt"))
+    row_figure = read_values(arguments.values).get((arguments.row, "tt"))
     if not row_figure:
-        raise RecordError(f"{arguments.values}: no noise row at tt")
+        raise RecordError(f"{arguments.values}: no {arguments.row} row at tt")
 
     rows = []
     for group, members in groups.items():
@@ -211,10 +214,12 @@ def noise(arguments):
         print(f"tables: noise {group}: {rms * 1e9:.1f} nA", flush=True)
     rows.append(["Sum of the groups, rss (schematic core)", len(devices), f"{summed * 1e9:.1f}", "100.0", "", ""])
     rows.append(["inoise_total of the same run (schematic core)", "", f"{total * 1e9:.1f}", "", "", ""])
-    rows.append(["noise row at tt (noise.in_rms_na, extracted core)", "", f"{row_figure[0]:.1f}", "", "", ""])
+    rows.append([f"{arguments.row} row at tt (noise.in_rms_na, extracted core)", "", f"{row_figure[0]:.1f}",
+                 "", "", ""])
     header = provenance(arguments.command,
-                        "input-referred noise integrated from 1 MHz to 1 GHz with no light at tt, from ngspice's "
-                        "per-device inoise_total vectors, on the schematic core so that its devices keep their names",
+                        f"input-referred noise integrated from 1 MHz to {arguments.band} with no light at tt in the "
+                        f"{arguments.gain} gain, from ngspice's per-device inoise_total vectors, on the schematic core "
+                        "so that its devices keep their names",
                         "share is each group's part of the total noise power")
     write_table(arguments.output, header,
                 ("group", "devices", "in_rms_na", "share_pct", "largest_device", "largest_in_rms_na"), rows)
@@ -274,6 +279,9 @@ def main():
     table.add_argument("raw", help="noise_devices.raw of the noise_devices run")
     table.add_argument("values", help="values.csv of the noise row's run at tt")
     table.add_argument("output")
+    table.add_argument("--row", default="noise", help="the noise row to set beside the sum")
+    table.add_argument("--band", default="1 GHz", help="the top of the integrated band, for the header")
+    table.add_argument("--gain", default="specified", choices=("specified", "high"))
     table = commands.add_parser("versions", help="tool and kit versions")
     table.add_argument("output")
     for table in commands.choices.values():

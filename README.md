@@ -1,6 +1,6 @@
 # berlux
 
-berlux is a low-noise optical receiver front end for automotive and industrial lidar on IHP SG13G2. It turns the current of a 0.5 pF photodiode into a differential voltage across a 100 ohm load, with about 72 dBohm of transimpedance and 1.3 GHz of bandwidth at the typical corner. A shunt-feedback TIA takes the photocurrent through a bridged T-coil, which keeps the photodiode capacitance off the amplifier's gate. A matched replica TIA gives the DC reference, two resistively loaded differential pairs add gain, and a 50 ohm back-terminated buffer drives the output. An ambient-light cancellation loop integrates the output and sinks the DC photocurrent at the photodiode, and a self-biased reference feeds every block. The core (both TIAs, the replica's dummy and low-pass, and the post-amplifier) is drawn, and every testbench simulates its extracted netlist. Everything runs on 1.2 V sg13_lv devices from one supply of 1.08 to 1.32 V, over -40 to 105 C.
+berlux is a low-noise optical receiver front end for automotive and industrial lidar on IHP SG13G2. It turns the current of a 0.5 pF photodiode into a differential voltage across a 100 ohm load, with about 72 dBohm of transimpedance and 1.3 GHz of bandwidth at the typical corner in the specified gain. A gain pin selects a high gain for long range, with about 81.5 dBohm, 290 MHz and a quarter of the input noise. A shunt-feedback TIA takes the photocurrent through a bridged T-coil, which keeps the photodiode capacitance off the amplifier's gate. A matched replica TIA gives the DC reference, two resistively loaded differential pairs add gain, and a 50 ohm back-terminated buffer drives the output. An ambient-light cancellation loop integrates the output and sinks the DC photocurrent at the photodiode, and a self-biased reference feeds every block. One decoder turns the gain pin into the line that switches the feedback and load resistors of both TIAs and scales the cancellation loop's currents. The core (both TIAs, the replica's dummy and low-pass, and the post-amplifier) is drawn, and every testbench simulates its extracted netlist. Everything runs on 1.2 V sg13_lv devices from one supply of 1.08 to 1.32 V, over -40 to 105 C.
 
 ```
  photodiode          tcoil                    core (drawn)
@@ -12,67 +12,87 @@ berlux is a low-noise optical receiver front end for automotive and industrial l
                      +-- sink <-- alc: sense low-pass, folded OTA, 10 pF, 1.5 kohm degenerated sink,
                                   standing current of 15 to 39 uA that the sink always cancels
  bias --> ib_tia, ib_rep, ib_pa, ib_buf, ib_alc (55 uA each at tt)
+ gain --> decoder --> high (quiet supply) --> switches of both TIAs, bias scaling of alc
 ```
 
 A positive photocurrent flows into pd, pulls the main TIA output down and makes v(outp) - v(outn) positive. The cancellation loop then raises its sink current until the differential output is back at zero. A small standing current flows into the sink node at all times, so the loop also regulates with no light and nulls an offset of either sign.
 
+With the gain pin at vdd, a PMOS switch in each TIA opens and puts a second section in series with Rf, and a second switch adds load resistance and moves its current into the bleed, which raises the TIA's own loop gain for the longer Rf. The replica switches identically. The switches' gates and wells do not see vdd, because the decoder drives them from a quiet supply (100 kohm and 2 pF) and each well sits on its switch's source. The cancellation loop's bias falls threefold in the high gain, so its corner stays where it was. A weak pull-down holds a floating pin at the specified gain.
+
 ## Results
 
-The table below is the sign-off of the receiver with the drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop and bias as schematics. It comes from `signoff run signoff/berlux.toml` on commit 7bf3886, which ended in SIGNOFF PASS (build/signoff/berlux/spec/values.csv, recorded in doc/records/signoff_values.csv). signoff's status text reads "met on the schematic" for these rows although the runs simulate the extracted core or the model, which is listed in signoff/pending. The offsets are mean minus and plus 3 sigma over 30 fixed-seed mismatch samples, mismatch of the extracted core included. Limits are the specification's, and power is judged at tt only. The last column gives the Verilog-A model's own figure at tt, fitted from block simulations in the same run (its model testbench's log). You can repeat one figure with `make bench BENCH=... CORNER=...`.
+The tables below are the sign-off of the receiver with the drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop, decoder and bias as schematics. They come from `signoff run signoff/berlux.toml` on commit 17ac110 ({{SIGNOFF}}, build/signoff/berlux/spec/values.csv, recorded in doc/records/signoff_values.csv). signoff names the netlist of these runs "schematic", because the other blocks are schematics. The offsets are mean minus and plus 3 sigma over 30 fixed-seed mismatch samples, mismatch of the extracted core included. Limits are the specification's for the specified gain and the project's own for the high gain, and power is judged at tt only. The last column gives the Verilog-A model's own figure at tt, fitted from block simulations in the same run (its model testbench's log). You can repeat one figure with `make bench BENCH=... CORNER=... GAIN=...`.
+
+### Specified gain (gain pin at vss)
 
 | Row | Bench | Limit | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold | Model, tt |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance (dBohm) | ac | at least 66 | 71.72 | 72.00 | 70.31 | 66.85 | 71.30 | 71.73 |
-| bandwidth (MHz) | ac | at least 900 | 1307 | 983.1 | 1268 | 1327 | 1428 | 1311 |
-| noise, 1 MHz to 1 GHz (nA) | noise | at most 250 | 168.3 | 186.6 | 196.9 | 160.5 | 153.4 | 163.1 |
-| TIA loop phase margin (deg) | tia_loop | at least 50 | 92.9 | 95.6 | 97.5 | 93.9 | 90.2 | |
-| cancellation loop phase margin (deg) | alc_loop | at least 50 | 81.2 | 82.9 | 83.2 | 84.9 | 78.9 | |
-| cancellation corner at 100 uA (kHz) | ambient | at most 1000 | 399 | 274 | 329 | 263 | 609 | 410 |
-| gain loss at 100 uA (dB) | ambient | at most 1 | -0.005 | 0.020 | 0.004 | 0.001 | -0.040 | |
-| offset at 100 uA, 3 sigma (mV) | offset | within 20 | -3.96 to 4.79 | -4.02 to 4.80 | -4.32 to 4.33 | -3.83 to 4.87 | -3.96 to 4.66 | |
-| offset with no light, 3 sigma (mV) | offset | within 20 | -4.94 to 3.71 | -5.33 to 3.28 | -5.53 to 2.73 | -4.56 to 4.02 | -4.73 to 3.81 | |
-| power (mW) | power | at most 24 at tt | 22.71 | | | | | |
-| start-up settling (us) | startup | at most 10 | 0.141 | 0.150 | 0.142 | 0.235 | 0.101 | |
-| pulse transimpedance from power-up (dBohm) | pulse | at least 64 | 71.47 | 71.75 | 70.09 | 66.65 | 70.98 | |
-| overload recovery, stretch (ns) | overload | at most 10 | 1.74 | 1.12 | 1.10 | 1.36 | 1.84 | |
-| overload stress (V) | overload | at most 1.6 | 0.897 | 0.916 | 0.935 | 0.942 | 0.881 | |
-| model bandwidth error against the extracted receiver (%) | model | within 10 | 0.306 | 0.328 | 0.249 | -0.012 | 0.272 | |
-| model bandwidth (MHz) | model | at least 900 | 1311 | 986.4 | 1271 | 1327 | 1432 | |
+| transimpedance (dBohm) | ac | at least 66 | 71.62 | 72.12 | 70.58 | 67.66 | 70.89 | 71.63 |
+| bandwidth (MHz) | ac | at least 900 | 1277 | 944.8 | 1207 | 1232 | 1427 | 1280 |
+| noise, 1 MHz to 1 GHz (nA) | noise | at most 250 | 173.8 | 191.5 | 201.4 | 161.3 | 159.7 | 169.8 |
+| TIA loop phase margin (deg) | tia_loop | at least 50 | 92.3 | 93.7 | 95.6 | 92.0 | 90.5 | |
+| cancellation loop phase margin (deg) | alc_loop | at least 50 | 81.3 | 82.8 | 82.9 | 84.4 | 79.4 | |
+| cancellation corner at 100 uA (kHz) | ambient | at most 1000 | 395 | 277 | 339 | 286 | 585 | 407 |
+| gain loss at 100 uA (dB) | ambient | at most 1 | -0.010 | 0.012 | -0.004 | -0.011 | -0.042 | |
+| offset at 100 uA, 3 sigma (mV) | offset | within 20 | -3.64 to 4.98 | -3.75 to 5.00 | -4.09 to 4.54 | -3.47 to 5.05 | -3.61 to 4.85 | |
+| offset with no light, 3 sigma (mV) | offset | within 20 | -4.62 to 3.93 | -5.07 to 3.52 | -5.30 to 3.03 | -4.23 to 4.24 | -4.38 to 4.02 | |
+| power (mW) | power | at most 24 at tt | 22.63 | | | | | |
+| start-up settling (us) | startup | at most 10 | 0.140 | 0.150 | 0.142 | 0.235 | 0.101 | |
+| pulse transimpedance from power-up (dBohm) | pulse | at least 64 | 71.48 | 72.00 | 70.45 | 67.62 | 70.69 | |
+| overload recovery, stretch (ns) | overload | at most 10 | 1.67 | 1.14 | 1.09 | 1.32 | 1.81 | |
+| overload stress (V) | overload | at most 1.6 | 0.902 | 0.922 | 0.941 | 0.951 | 0.886 | |
+| model bandwidth error against the extracted receiver (%) | model | within 10 | 0.261 | -0.138 | 0.545 | 0.151 | 0.158 | |
+| model bandwidth (MHz) | model | at least 900 | 1280 | 943.5 | 1214 | 1234 | 1429 | |
 
-Through the model, a 10 uA lidar return at tt gives an SNR of 44.9 and 27.8 ps of timing jitter on a fixed 5 mV threshold with no light, and 32.7 and 38.6 ps on 100 uA of ambient light (`make lidar` on commit 3a8eab6, noise estimated from .noise of the extracted receiver, recorded in doc/records/lidar.csv).
+The gain switches and the wires from the core to the blocks beside it cost the specified gain some bandwidth. Before them the same rows read 1307, 983.1, 1268, 1327 and 1428 MHz, 71.72 to 66.85 dBohm (ss_cold the lowest) and 168.3 nA of noise at tt (`signoff run signoff/berlux.toml` on commit 7bf3886). The note on estimated wire loads gives each step.
 
-The datasheet (doc/datasheet.md) is the user guide: pins, operating conditions, every row with its minimum, typical and maximum, the main curves at each corner, headroom, noise contributions by device, ambient light, supply rejection, the T-coil against the conventional TIA, the model and the lidar sweep, each naming the run that made it.
+### High gain (gain pin at vdd)
 
-The same testbenches on the schematic core, which carries no wire load since the core was drawn, give the figures below (`signoff sim signoff/berlux.toml ac ambient noise tia_loop alc_loop offset power startup pulse overload --corner tt,ss_hot,ss_hot_lowres,ss_cold,ff_cold --schematic` on commit 2bd1a4c). The extraction costs 41 to 95 MHz of bandwidth and about 0.2 dB of transimpedance.
+| Row | Bench | Limit | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold | Model, tt |
+|---|---|---|---|---|---|---|---|---|
+| transimpedance (dBohm) | ac | at least 75 | 81.51 | 81.82 | 80.15 | 76.71 | 81.01 | 81.51 |
+| bandwidth (MHz) | ac | at least 225 | 291.9 | 245.0 | 287.1 | 337.5 | 332.1 | 291.9 |
+| noise, 1 MHz to 225 MHz (nA) | noise | at most 70 | 45.4 | 47.9 | 53.6 | 42.0 | 43.7 | |
+| TIA loop phase margin (deg) | tia_loop | at least 50 | 89.5 | 92.1 | 92.4 | 93.1 | 86.5 | |
+| cancellation loop phase margin (deg) | alc_loop | at least 50 | 74.6 | 77.1 | 77.1 | 80.3 | 71.3 | |
+| cancellation corner at 100 uA (kHz) | ambient | at most 1000 | 458 | 323 | 392 | 319 | 682 | 481 |
+| gain loss at 100 uA (dB) | ambient | at most 1 | 0.025 | 0.085 | 0.055 | 0.031 | -0.050 | |
+| offset at 100 uA, 3 sigma (mV) | offset | within 20 | -3.35 to 6.01 | -3.23 to 6.22 | -3.59 to 5.68 | -3.31 to 5.95 | -3.46 to 5.75 | |
+| offset with no light, 3 sigma (mV) | offset | within 20 | -4.78 to 4.49 | -5.01 to 4.34 | -5.04 to 4.13 | -4.36 to 4.81 | -4.60 to 4.53 | |
+| power (mW) | power | at most 24 at tt | 21.28 | | | | | |
+| pulse transimpedance from power-up (dBohm) | pulse | at least 73 | 80.36 | 80.59 | 79.35 | 75.81 | 79.98 | |
+| overload recovery, stretch (ns) | overload | at most 10 | 2.55 | 3.03 | 2.45 | 2.38 | 2.46 | |
+| overload stress (V) | overload | at most 1.6 | 0.896 | 0.921 | 0.940 | 0.946 | 0.876 | |
+| gain switching, to the high gain and back (us) | gain_switch | at most 5 | 0.82, 0.55 | 0.85, 0.48 | 0.51, 0.02 | 0.72, 0.02 | 0.63, 0.41 | |
+| gain switching stress (V) | gain_switch | at most 1.6 | 0.636 | 0.643 | 0.668 | 0.679 | 0.630 | |
+| model bandwidth error against the extracted receiver (%) | model | within 10 | -0.025 | 0.110 | 0.277 | -0.040 | -0.034 | |
+| model bandwidth (MHz) | model | at least 225 | 291.9 | 245.3 | 287.9 | 337.4 | 332.0 | |
 
-| Row | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| transimpedance (dBohm) | 71.92 | 72.18 | 70.47 | 67.04 | 71.49 |
-| bandwidth (MHz) | 1363 | 1078 | 1320 | 1377 | 1469 |
-| noise (nA) | 167.4 | 185.2 | 195.7 | 159.6 | 152.7 |
-| TIA loop phase margin (deg) | 92.8 | 96.2 | 97.8 | 95.3 | 90.0 |
-| cancellation loop phase margin (deg) | 81.0 | 82.8 | 83.0 | 84.8 | 78.7 |
-| cancellation corner (kHz) | 408 | 279 | 335 | 268 | 620 |
-| gain loss (dB) | -0.006 | 0.020 | 0.003 | 0.000 | -0.042 |
-| offset at 100 uA, 3 sigma (mV) | -3.50 to 4.57 | -3.56 to 4.58 | -3.95 to 4.19 | -3.35 to 4.63 | -3.52 to 4.49 |
-| offset with no light, 3 sigma (mV) | -4.57 to 3.60 | -5.09 to 3.27 | -5.59 to 3.02 | -4.18 to 3.88 | -4.38 to 3.72 |
-| power (mW) | 22.72 | 19.33 | 23.92 | 15.32 | 27.29 |
-| start-up settling (us) | 0.141 | 0.150 | 0.142 | 0.235 | 0.101 |
-| pulse transimpedance (dBohm) | 71.66 | 71.92 | 70.25 | 66.85 | 71.17 |
-| overload recovery (ns) | 1.71 | 1.25 | 1.06 | 1.33 | 1.80 |
-| overload stress (V) | 0.897 | 0.917 | 0.935 | 0.941 | 0.881 |
+The offset bench reads both gains in each mismatch sample, so the high gain's offsets come from the same 30 draws as the specified gain's. The gain switching time counts from each edge of the pin, with 100 uA of light and from a settled state, until the differential output stays within 20 mV of its new level. One run toggles the pin to the high gain and back, so those rows are judged on the specified gain's run. The high gain's noise is the high gain's own band, 1 MHz to 225 MHz, and its model column reads 125.6 nA from 1 MHz to 1 GHz. The spread of the high gain's transimpedance over the corners is 5.1 dB (ss_cold against ss_hot), as in the specified gain.
 
-The no-light offset, overload stress and model bandwidth rows belong to this project's own configuration. The model bandwidth row holds the fitted model to the receiver's bandwidth limit, so that a circuit slip that narrows the receiver also fails the model. A planted fault, the T-coil's coupling entered with the wrong sign, must fail it, and does (822.66 MHz at ss_hot in the run above). The no-light offset row holds the differential output with no light within 20 mV at 3 sigma of 30 samples. The standing current that lets the loop regulate with no light costs about 20 nA of input noise (149.4 to 169.8 nA at tt on the schematic, measured by the noise testbench before and after the change). The overload stress row holds the highest voltage at the TIA gate, across its gate and drain and at the photodiode node during a 1 mA, 10 ns overload to the kit's 1.6 V limit for lv devices. Overload recovery counts from the end of the overload until the output stays within 10% of its peak excursion from the settled level. The startup row also fails unless the start-up branch drives at least 10% of the working reference current into the reference while the testbench holds both mirror gates off, so a missing start-up branch cannot pass.
+### Lidar returns
 
-Each block's shortest testbench (ac, noise, tia_loop, alc_loop, ambient, offset with both light levels, startup) was also run at twelve crossings of the ranges: ss at -40 C with 1.08 and 1.32 V and both poly corners, ff at 105 C with both supplies and both poly corners, fs and sf at -40 and 105 C, and tt at 105 C (`make crossings`, extracted core, recorded in doc/records/crossings.txt). Every row holds at every crossing. The narrowest is ff_hot_low_wcs (ff, 1.08 V, 105 C, high-resistance poly) at 997.2 MHz, the lowest transimpedance is 68.15 dBohm at ss_cold_wcs, and the largest no-light offset is -8.8 mV at 3 sigma at ff_hot_low. The pulse, overload and power testbenches were not run at the crossings.
+{{LIDAR}}
 
-The cancellation loop holds the offset and gain-loss rows up to the ambient currents below (`make cancellation-range`, extracted core, 25 uA steps from 100 to 400 uA, recorded in doc/records/cancellation_range.txt). The offset row is the first to miss at every corner but ff_cold, which holds both rows up to the last step. With the first sink (3 kohm of degeneration and no standing current) the same steps gave 150, 125, 150, 150 and 200 uA on the schematic.
+### Further runs
+
+The datasheet (doc/datasheet.md) is the user guide: pins, operating conditions, every row with its minimum, typical and maximum in both gains, the main curves at each corner, headroom, noise contributions by device, ambient light, supply rejection, group delay, the T-coil against the conventional TIA, the model and the lidar sweep, each naming the run that made it.
+
+{{SCHEMATIC}}
+
+The no-light offset, overload stress, model bandwidth and every high-gain row belong to this project's own configuration. The model bandwidth rows hold the fitted model to the receiver's bandwidth limit in each gain, so that a circuit slip that narrows the receiver also fails the model. A planted fault, the T-coil's coupling entered with the wrong sign, must fail the specified gain's model row, and does. A second, the cancellation loop's scaling left out, must fail high_gain_alc_corner, and does (1514.5 kHz at ff_cold in the high gain). The no-light offset rows hold the differential output with no light within 20 mV at 3 sigma of 30 samples. The overload stress rows hold the highest voltage at the TIA gate, across its gate and drain and at the photodiode node during a 1 mA, 10 ns overload to the kit's 1.6 V limit for lv devices. Overload recovery counts from the end of the overload until the output stays within 10% of its peak excursion from the settled level. The startup row also fails unless the start-up branch drives at least 10% of the working reference current into the reference while the testbench holds both mirror gates off, so a missing start-up branch cannot pass.
+
+{{CROSSINGS}}
+
+The cancellation loop holds the offset and gain-loss rows up to the ambient currents below in the specified gain (`make cancellation-range`, extracted core, 25 uA steps from 100 to 400 uA, recorded in doc/records/cancellation_range.txt). That record is from commit 2bd1a4c, before the gain switches, and was not rerun for them. The offset row is the first to miss at every corner but ff_cold, which holds both rows up to the last step.
 
 | | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | cancellation range (uA) | 300 | 200 | 250 | 250 | at least 400 |
 
-With 100 uA of ambient light the input-referred noise rises to 179.4, 199.9, 211.9, 171.7 and 163.1 nA at tt, ss_hot, ss_hot_lowres, ss_cold and ff_cold (`make noise-ambient`, extracted core, recorded in doc/records/noise_ambient.txt). The conventional TIA of benches/conventional.sp, the same TIA with the photodiode on its gate, reaches 872 MHz at tt (ngspice run by hand on that deck), where the TIA with its T-coil reaches 1471 MHz (`python3 sizing/tcoil.py --check`, T-coil input network, section Results).
+{{NOISEAMBIENT}}
+
+After a 100 uA ambient step in 200 ps, the output stays more than 20 mV from its baseline for 1.6 to 3.0 us (up) and 1.7 to 3.2 us (down) at the five corners in the specified gain, and for 4.6 to 7.6 us and 4.6 to 7.9 us in the high gain, whose loop runs on a third of the current. At ss_cold_wcs it reads 4.0 us both ways in the specified gain and 10.7 and 10.5 us in the high gain (`make ambient-step`, recorded in doc/records/ambient_step.txt).
 
 ## Drawn core
 
@@ -92,6 +112,7 @@ Items that are not built or not met yet are listed in signoff/pending, which CI 
 | outp, outn | output | differential output, 50 ohm back terminated, for a 100 ohm load |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
+| gain | input | gain select, 1.2 V CMOS: vss (or open, through a weak pull-down of about 1 uA at vdd) for the specified gain, vdd for the high gain |
 
 ## Use
 
@@ -103,16 +124,18 @@ Run the project's own tests and then the whole sign-off:
 
     make test
 
-`make tables` writes the gm/ID tables that the circuits are sized from (build/sizing), and `python3 sizing/tcoil.py` tunes the T-coil. `make layout` draws the core. `make model` compiles the Verilog-A model, and `make model-cards` fits it at the five corners and writes model/cards. These targets record runs that are too long for CI in doc/records, misses included:
+Both commands set themselves up on a fresh clone. They make the virtual environment build/venv from requirements.txt, and draw the core into build/gds (make test also writes the sizing tables). `make sim GAIN=1` runs the main job in the high gain, and `make sim CORNER=ss_hot` at another corner.
+
+`make tables` writes the gm/ID tables that the circuits are sized from (build/sizing), and `python3 sizing/tcoil.py` tunes the T-coil. `make layout` draws the core. `make model` compiles the Verilog-A model, and `make model-cards` fits it at the five corners in both gains and writes model/cards. These targets record runs that are too long for CI in doc/records, misses included:
 
 | Target | Records |
 |---|---|
 | `make noise-ambient` | .noise with 100 uA of ambient light at every corner |
 | `make cancellation-range` | the highest ambient current at which the offset and gain-loss rows still hold |
-| `make ambient-step` | the recovery from a 100 uA ambient step up and down |
-| `make supply-rejection` | the supply rejection from 1 MHz to 3 GHz, with its curves |
-| `make crossings` | each block's shortest testbench at the crossings of the ranges, through signoff/crossings.toml |
-| `make lidar` | SNR and timing jitter of lidar returns through the model, and the model's pulse against the transistors |
+| `make ambient-step` | the recovery from a 100 uA ambient step up and down, in both gains |
+| `make supply-rejection` | the supply rejection from 1 MHz to 3 GHz, with its curves, in both gains |
+| `make crossings` | each block's shortest testbench at the crossings of the ranges, through signoff/crossings.toml, and the high gain's rows there |
+| `make lidar` | SNR, detected share and timing jitter of lidar returns through the model in both gains, the detection amplitudes, and the model's pulse against the transistors |
 | `make curves`, `make headroom`, `make noise-contributions`, `make tool-versions` | the datasheet's curves and tables |
 | `make signoff-values` | the figures of the last `signoff run signoff/berlux.toml` |
 
@@ -126,10 +149,10 @@ You need ngspice (version 45 was used, with OSDI), OpenVAF for the Verilog-A mod
 
 | Folder | Contents |
 |---|---|
-| circuits | one SPICE subcircuit a block: berlux, tcoil, core, tia, postamp, buffer, alc, bias |
+| circuits | one SPICE subcircuit a block: berlux, tcoil, core, tia, postamp, buffer, alc, decoder, bias |
 | layout | the core's layout script and its plot |
-| benches | the ngspice testbenches of the sign-off and of the recorded runs, the photodiode model, the measures loopgain.py and settle.py, and the model's fit (model.py, model_fit.py) |
-| model | the Verilog-A model of the receiver and its fitted cards, one a corner |
+| benches | the ngspice testbenches of the sign-off and of the recorded runs, the photodiode model, and the measures loopgain.py and settle.py |
+| model | the Verilog-A model of the receiver, its fit (fit.py, fit_shapes.py) with the fit's own decks, and its fitted cards, one a corner and gain |
 | sizing | gm/ID tables, junction sizes and the T-coil search |
 | signoff | the sign-off configurations of the receiver and the drawn core, the crossings configuration, the locked limits and the pending list |
 | tools | the table of a run's figures by corner, the lidar sweep, and the datasheet's curves, tables and plots |
