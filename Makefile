@@ -165,15 +165,22 @@ model-cards:
 	  done; \
 	done
 
-# Datasheet curves at every corner, and the conventional TIA beside berlux from the same runs
-CURVE_BENCHES := receiver_curves coil_comparison return_small overload_curve
-CURVE_COMMAND := signoff sim signoff/curves.toml $(CURVE_BENCHES) --corner $(CORNER_LIST) -j 2 --out build/signoff/datasheet-curves
+# Datasheet curves at every corner in both gains, and the conventional TIA beside berlux in the specified gain
+# The conventional table reads receiver_curves from CORNER/ folders, which a run with --at does not write, so the
+# second command repeats receiver_curves without --at beside coil_comparison.
+CURVE_BENCHES := receiver_curves return_small overload_curve
+CURVE_GAINS := 0,1
+CURVE_COMMAND := signoff sim signoff/curves.toml $(CURVE_BENCHES) --corner $(CORNER_LIST) --at gain=$(CURVE_GAINS) -j 2 --out build/signoff/datasheet-curves
+CURVE_COIL_COMMAND := signoff sim signoff/curves.toml receiver_curves coil_comparison --corner $(CORNER_LIST) -j 2 --out build/signoff/datasheet-coil
 
 curves:
 	mkdir -p build doc/records/curves
 	$(CURVE_COMMAND) > build/curves.log 2>&1 || { cat build/curves.log; exit 1; }
-	$(PYTHON) tools/curves.py build/signoff/datasheet-curves doc/records/curves --command "make curves: $(CURVE_COMMAND)"
-	$(PYTHON) tools/tables.py conventional build/signoff/datasheet-curves/spec/values.csv doc/records/conventional.csv --command "make curves: $(CURVE_COMMAND)"
+	$(CURVE_COIL_COMMAND) > build/curves_coil.log 2>&1 || { cat build/curves_coil.log; exit 1; }
+	grep -E '^receiver_curves ' build/curves.log
+	$(PYTHON) tools/curves.py build/signoff/datasheet-curves doc/records/curves --command "make curves: $(CURVE_COMMAND)" \
+	  --coil-runs build/signoff/datasheet-coil --coil-command "make curves: $(CURVE_COIL_COMMAND)"
+	$(PYTHON) tools/tables.py conventional build/signoff/datasheet-coil/spec/values.csv doc/records/conventional.csv --command "make curves: $(CURVE_COIL_COMMAND)"
 
 # Headroom at the operating point, extracted core
 HEADROOM_COMMAND := signoff sim signoff/curves.toml headroom --corner ss_cold,tt,ff_cold --out build/signoff/datasheet-headroom

@@ -2,29 +2,37 @@
 """Datasheet plots from recorded runs"""
 
 import argparse
+import io
 import math
 import sys
 from pathlib import Path
 
 import matplotlib
+from PIL import Image
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from records import CORNERS, ROOT, RecordError, read_table, read_values  # noqa: E402
+from records import (CORNERS, DELAY_BAND_HZ, GAINS, ROOT, RecordError, delay_spread, read_sign_off,  # noqa: E402
+                     read_table, sign_off_figure)
 
 SIZE_LIMIT = 100_000
-COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_hot_lowres": "tab:orange", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
+SUPPLY_CORNERS = CORNERS + ("ff_hot_high",)
+COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_hot_lowres": "tab:orange", "ss_cold": "tab:purple",
+           "ff_cold": "tab:green", "ff_hot_high": "tab:brown"}
+GAIN_TITLES = {0: "Specified gain (gain=0)", 1: "High gain (gain=1)"}
+GAIN_NAMES = {0: "specified gain", 1: "high gain"}
+GAIN_STYLES = {0: "-", 1: "--"}
 LIMIT = {"color": "black", "linestyle": ":", "linewidth": 1.2}
 
-# Limits of the specification's rows, and the architecture's T-coil budget
-ZT_MIN_DBOHM = 66
-BANDWIDTH_MIN_HZ = 900e6
+# Limits of the specification's rows in each gain, and the architecture's T-coil budget
+ZT_MIN_DBOHM = {0: 66, 1: 75}
+BANDWIDTH_MIN_HZ = {0: 900e6, 1: 225e6}
 COIL_BANDWIDTH_HZ = 1.5e9
-NOISE_MAX_A = 250e-9
-NOISE_BAND_HZ = (1e6, 1e9)
-FUNCTION_MIN_DBOHM = 64
+NOISE_MAX_A = {0: 250e-9, 1: 70e-9}
+NOISE_BAND_HZ = {0: (1e6, 1e9), 1: (1e6, 225e6)}
+FUNCTION_MIN_DBOHM = {0: 64, 1: 73}
 RETURN_A = 10e-6
 OVERLOAD_END_NS = 110.4
 RECOVERY_MAX_NS = 10
@@ -34,87 +42,138 @@ PSRR_REFERENCE_DB = 0
 SNR_REFERENCE = 1
 RETURN_EDGE_PS = 200
 
+# Scale the group delay axis from 10 MHz up, because the cancellation loop's high-pass corner puts tens of ns of
+# delay at 1 MHz
+DELAY_VIEW_HZ = (3e6, 1e10)
+DELAY_SCALE_FROM_HZ = 10e6
 
-def by_corner(rows, key):
-    """Split rows by corner, in the usual corner order, and fail on a corner that is missing."""
-    corners = {}
+
+def figure_at(values, quantity, corner, gain, many=None):
+    """Return a sign-off figure, from the high_gain_ row in the high gain."""
+    row = quantity if gain == 0 else f"high_gain_{quantity}"
+    return sign_off_figure(values, row, corner, gain, many)
+
+
+def by_corner(rows, key, corners=CORNERS):
+    """Split rows by corner, in the usual corner order, and fail on a corner that is missing or not plotted."""
+    found = {}
     for row in rows:
-        corners.setdefault(row["corner"], []).append(row)
-    missing = [corner for corner in CORNERS if corner not in corners]
+        found.setdefault(row["corner"], []).append(row)
+    missing = [corner for corner in corners if corner not in found]
     if missing:
         raise RecordError(f"{key}: no rows at {', '.join(missing)}")
-    return {corner: corners[corner] for corner in CORNERS}
+    extra = sorted(set(found) - set(corners))
+    if extra:
+        raise RecordError(f"{key}: rows at {', '.join(extra)}, which no plot shows")
+    return {corner: found[corner] for corner in corners}
 
 
-def figure_at(values, row, corner):
-    found = values.get((row, corner))
-    if not found:
-        raise RecordError(f"sign-off values: no {row} row at {corner}")
-    return found[0]
+def split_gains(rows, key):
+    """Split rows by gain, and fail on a gain that is missing or not plotted."""
+    found = {}
+    for row in rows:
+        found.setdefault(row["gain"], []).append(row)
+    missing = [gain for gain in GAINS if gain not in found]
+    if missing:
+        raise RecordError(f"{key}: no rows in gain {', '.join(map(str, missing))}")
+    extra = sorted(set(found) - set(GAINS))
+    if extra:
+        raise RecordError(f"{key}: rows in gain {', '.join(f'{gain:g}' for gain in extra)}, which no plot shows")
+    return {gain: found[gain] for gain in GAINS}
 
 
-def start(path, columns):
-    """Read a curve file by corner and open a plot for it."""
-    rows = by_corner(read_table(path, columns, ("corner",)), Path(path).name)
-    figure, axes = plt.subplots(figsize=(6.4, 4))
-    return rows, figure, axes
+def by_gain(rows, key, corners=CORNERS):
+    """Split rows into {gain: {corner: points}}, and fail on any gain or corner that is missing."""
+    return {gain: by_corner(points, f"{key}, gain {gain}", corners) for gain, points in split_gains(rows, key).items()}
+
+
+def read_curves(path, columns, corners=CORNERS):
+    """Read a curve file with a gain column into {gain: {corner: points}}."""
+    return by_gain(read_table(path, ("gain",) + columns, ("corner",)), Path(path).name, corners)
 
 
 def column(points, name):
     return [point[name] for point in points]
 
 
-def save(figure, axes, labels, path, title):
-    """Label, write and size-check one plot."""
-    axes.set_xlabel(labels[0])
-    axes.set_ylabel(labels[1])
-    axes.set_title(title, fontsize=10)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
+def gain_panels():
+    figure, axes = plt.subplots(len(GAINS), 1, figsize=(6.4, 7), sharex=True)
+    return figure, dict(zip(GAINS, axes))
+
+
+def save(figure, panels, labels, path, title):
+    """Label, write and size-check one plot of one or more panels."""
+    for axes in panels:
+        axes.set_ylabel(labels[1])
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=6.5)
+    panels[-1].set_xlabel(labels[0])
+    if len(panels) == 1:
+        panels[0].set_title(title, fontsize=10)
+    else:
+        figure.suptitle(title, fontsize=10)
     figure.tight_layout()
-    figure.savefig(path, dpi=90)
+
+    # Write a 256-colour palette image, because the antialiased traces of two panels pass 100 kB in full colour
+    image = io.BytesIO()
+    figure.savefig(image, dpi=90)
     plt.close(figure)
+    Image.open(image).convert("RGB").quantize(colors=256).save(path, optimize=True)
     size = Path(path).stat().st_size
     if size > SIZE_LIMIT:
         raise RecordError(f"{path}: {size} bytes, over the {SIZE_LIMIT} byte limit")
     print(f"datasheet: wrote {path} ({size // 1000} kB)", flush=True)
 
 
-def corner_plot(path, axes_names, legend, labels, target, title, limits, view=None, logarithmic=True, extra=None):
-    """Plot one trace a corner, labelled by legend(corner), with limits as (axis, value, label) dotted lines."""
-    rows, figure, axes = start(path, axes_names)
-    draw = axes.semilogx if logarithmic else axes.plot
-    for corner, points in rows.items():
-        draw(column(points, axes_names[0]), column(points, axes_names[1]), color=COLOURS[corner], label=legend(corner))
-    for axis, value, label in limits:
-        (axes.axhline if axis == "y" else axes.axvline)(value, **LIMIT, label=label)
-    if view:
-        axes.set(**view)
-    if extra:
-        extra(axes)
-    save(figure, axes, labels, target, title)
+def gain_plot(curves, axes_names, legend, labels, target, title, limits, view=None, logarithmic=True, extra=None,
+              corners=CORNERS):
+    """Plot one panel a gain and one trace a corner, labelled by legend(corner, gain).
+
+    limits(gain) gives (axis, value, label) dotted lines, and extra(axes, gain) draws more.
+    """
+    rows = read_curves(curves, axes_names, corners)
+    figure, panels = gain_panels()
+    for gain, axes in panels.items():
+        draw = axes.semilogx if logarithmic else axes.plot
+        for corner, points in rows[gain].items():
+            draw(column(points, axes_names[0]), column(points, axes_names[1]), color=COLOURS[corner],
+                 label=legend(corner, gain))
+        for axis, value, label in limits(gain):
+            (axes.axhline if axis == "y" else axes.axvline)(value, **LIMIT, label=label)
+        if view:
+            axes.set(**view(gain))
+        if extra:
+            extra(axes, gain)
+        axes.set_title(GAIN_TITLES[gain], fontsize=9)
+    save(figure, list(panels.values()), labels, target, title)
 
 
 def plot_transimpedance(curves, values, out):
-    def legend(corner):
-        return (f"{corner}: {figure_at(values, 'transimpedance', corner):.1f} dBohm, "
-                f"{figure_at(values, 'bandwidth', corner):.0f} MHz")
+    def legend(corner, gain):
+        return (f"{corner}: {figure_at(values, 'transimpedance', corner, gain):.1f} dBohm, "
+                f"{figure_at(values, 'bandwidth', corner, gain):.0f} MHz")
 
-    def mark(axes):
+    def limits(gain):
+        least = ZT_MIN_DBOHM[gain]
+        return [("y", least, f"{least} dBohm, least transimpedance"),
+                ("x", BANDWIDTH_MIN_HZ[gain], f"{BANDWIDTH_MIN_HZ[gain] / 1e6:.0f} MHz, least bandwidth")]
+
+    def mark(axes, gain):
         for corner in CORNERS:
-            edge = figure_at(values, "transimpedance", corner) - 3
-            axes.plot(figure_at(values, "bandwidth", corner) * 1e6, edge, "o", color=COLOURS[corner], markersize=4)
-        axes.text(BANDWIDTH_MIN_HZ * 0.95, ZT_MIN_DBOHM - 14, "900 MHz", rotation=90, ha="right", fontsize=7)
+            edge = figure_at(values, "transimpedance", corner, gain) - 3
+            axes.plot(figure_at(values, "bandwidth", corner, gain) * 1e6, edge, "o", color=COLOURS[corner],
+                      markersize=4)
 
-    corner_plot(curves / "transimpedance.csv", ("freq_hz", "zt_dbohm"), legend,
-                ("Frequency (Hz)", "Transimpedance (dBohm)"), out / "transimpedance.png",
-                "Transimpedance, extracted core (dots: sign-off -3 dB points)",
-                [("y", ZT_MIN_DBOHM, f"{ZT_MIN_DBOHM} dBohm, least transimpedance"), ("x", BANDWIDTH_MIN_HZ, None)],
-                {"ylim": (ZT_MIN_DBOHM - 20, None)}, extra=mark)
+    gain_plot(curves / "transimpedance.csv", ("freq_hz", "zt_dbohm"), legend,
+              ("Frequency (Hz)", "Transimpedance (dBohm)"), out / "transimpedance.png",
+              "Transimpedance, extracted core (dots: sign-off -3 dB points)", limits,
+              lambda gain: {"ylim": (ZT_MIN_DBOHM[gain] - 20, None)}, extra=mark)
 
 
 def plot_coil(curves, out):
-    rows, figure, axes = start(curves / "coil_comparison.csv", ("freq_hz", "conventional_dbohm", "coil_dbohm"))
+    rows = by_corner(read_table(curves / "coil_comparison.csv", ("freq_hz", "conventional_dbohm", "coil_dbohm"),
+                                ("corner",)), "coil_comparison.csv")
+    figure, axes = plt.subplots(figsize=(6.4, 4))
     for corner, points in rows.items():
         frequency = column(points, "freq_hz")
         axes.semilogx(frequency, column(points, "coil_dbohm"), color=COLOURS[corner], label=f"{corner}, T-coil")
@@ -122,82 +181,130 @@ def plot_coil(curves, out):
                       linewidth=0.9, label=f"{corner}, conventional")
     axes.axvline(COIL_BANDWIDTH_HZ, **LIMIT, label="1.5 GHz, T-coil TIA budget")
     axes.set_ylim(40, None)
-    save(figure, axes, ("Frequency (Hz)", "TIA transimpedance (dBohm)"), out / "coil_comparison.png",
-         "TIA with its T-coil (solid) against the conventional TIA (dashed)")
+    save(figure, [axes], ("Frequency (Hz)", "TIA transimpedance (dBohm)"), out / "coil_comparison.png",
+         "TIA with its T-coil (solid) against the conventional TIA (dashed), specified gain")
 
 
 def plot_noise(curves, values, out):
-    flat = NOISE_MAX_A / math.sqrt(NOISE_BAND_HZ[1] - NOISE_BAND_HZ[0]) * 1e12
-    corner_plot(curves / "noise_density.csv", ("freq_hz", "in_pa_per_rthz"),
-                lambda corner: f"{corner}: {figure_at(values, 'noise', corner):.0f} nA rms",
-                ("Frequency (Hz)", "Input noise density (pA/rtHz)"), out / "noise_density.png",
-                "Input-referred noise density, extracted core",
-                [("y", flat, f"{flat:.1f} pA/rtHz, 250 nA if flat to 1 GHz")], {"ylim": (0, None)})
+    def legend(corner, gain):
+        stop = NOISE_BAND_HZ[gain][1]
+        return f"{corner}: {figure_at(values, 'noise', corner, gain):.0f} nA rms to {stop / 1e6:.0f} MHz"
+
+    def limits(gain):
+        start, stop = NOISE_BAND_HZ[gain]
+        flat = NOISE_MAX_A[gain] / math.sqrt(stop - start) * 1e12
+        return [("y", flat, f"{flat:.1f} pA/rtHz, {NOISE_MAX_A[gain] * 1e9:.0f} nA if flat to {stop / 1e6:.0f} MHz")]
+
+    gain_plot(curves / "noise_density.csv", ("freq_hz", "in_pa_per_rthz"), legend,
+              ("Frequency (Hz)", "Input noise density (pA/rtHz)"), out / "noise_density.png",
+              "Input-referred noise density, extracted core", limits, lambda gain: {"ylim": (0, None)})
+
+
+def plot_group_delay(curves, out):
+    rows = read_curves(curves / "group_delay.csv", ("freq_hz", "delay_ps"))
+    start, stop = DELAY_BAND_HZ
+    figure, panels = gain_panels()
+    for gain, axes in panels.items():
+        shown = []
+        for corner, points in rows[gain].items():
+            frequency, delay = column(points, "freq_hz"), column(points, "delay_ps")
+            spread = delay_spread(frequency, delay)
+            axes.semilogx(frequency, delay, color=COLOURS[corner],
+                          label=f"{corner}: {spread:.0f} ps spread")
+            shown += [value for f, value in zip(frequency, delay) if f >= DELAY_SCALE_FROM_HZ * (1 - 1e-5)]
+        if not shown:
+            raise RecordError(f"group_delay.csv: no points above {DELAY_SCALE_FROM_HZ:g} Hz in gain {gain}")
+        axes.axvspan(start, stop, color="0.9", zorder=0, label="10 MHz to 1 GHz, where the spread is read")
+        margin = 0.08 * (max(shown) - min(shown))
+        axes.set(xlim=DELAY_VIEW_HZ, ylim=(min(0, min(shown)) - margin, max(shown) + margin))
+        axes.set_title(GAIN_TITLES[gain], fontsize=9)
+    save(figure, list(panels.values()), ("Frequency (Hz)", "Group delay (ps)"), out / "group_delay.png",
+         "Group delay of the differential output, extracted core")
 
 
 def plot_return(curves, values, out):
-    rows, figure, axes = start(curves / "return_small.csv", ("time_ns", "vdiff_mv"))
-    for corner, points in rows.items():
-        before = [p["vdiff_mv"] for p in points if 3 <= p["time_ns"] <= 5]
-        if not before:
-            raise RecordError(f"return_small.csv: no points before the return at {corner}")
-        baseline = sum(before) / len(before)
-        zt = figure_at(values, "function", corner)
-        axes.plot(column(points, "time_ns"), [p["vdiff_mv"] - baseline for p in points], color=COLOURS[corner],
-                  label=f"{corner} (power-up bench: {zt:.1f} dBohm)")
-    step = RETURN_A * 10 ** (FUNCTION_MIN_DBOHM / 20) * 1e3
-    axes.axhline(step, **LIMIT, label=f"{step:.1f} mV, {FUNCTION_MIN_DBOHM} dBohm for 10 uA")
-    save(figure, axes, ("Time (ns)", "Output step (mV)"), out / "return_small.png",
+    rows = read_curves(curves / "return_small.csv", ("time_ns", "vdiff_mv"))
+    figure, panels = gain_panels()
+    for gain, axes in panels.items():
+        for corner, points in rows[gain].items():
+            before = [p["vdiff_mv"] for p in points if 3 <= p["time_ns"] <= 5]
+            if not before:
+                raise RecordError(f"return_small.csv: no points before the return at {corner} in gain {gain}")
+            baseline = sum(before) / len(before)
+            # quote the lower of the power-up bench's returns, each of which the row judges
+            zt = figure_at(values, "function", corner, gain, min)
+            axes.plot(column(points, "time_ns"), [p["vdiff_mv"] - baseline for p in points], color=COLOURS[corner],
+                      label=f"{corner} (power-up bench, lower return: {zt:.1f} dBohm)")
+        least = FUNCTION_MIN_DBOHM[gain]
+        step = RETURN_A * 10 ** (least / 20) * 1e3
+        axes.axhline(step, **LIMIT, label=f"{step:.1f} mV, {least} dBohm for 10 uA")
+        axes.set_title(GAIN_TITLES[gain], fontsize=9)
+    save(figure, list(panels.values()), ("Time (ns)", "Output step (mV)"), out / "return_small.png",
          "10 uA, 5 ns return on 100 uA of ambient light, extracted core")
 
 
 def plot_overload(curves, values, out):
-    corner_plot(curves / "overload.csv", ("time_ns", "vdiff_mv"),
-                lambda corner: f"{corner}: recovered in {figure_at(values, 'overload_recovery', corner):.1f} ns",
-                ("Time (ns)", "Differential output (mV)"), out / "overload.png", "1 mA, 10 ns overload, extracted core",
-                [("x", OVERLOAD_END_NS + RECOVERY_MAX_NS, "10 ns after the pulse, stretch limit")],
-                {"xlim": (80, 250)}, logarithmic=False)
+    gain_plot(curves / "overload.csv", ("time_ns", "vdiff_mv"),
+              lambda corner, gain: f"{corner}: recovered in {figure_at(values, 'overload_recovery', corner, gain):.1f} ns",
+              ("Time (ns)", "Differential output (mV)"), out / "overload.png", "1 mA, 10 ns overload, extracted core",
+              lambda gain: [("x", OVERLOAD_END_NS + RECOVERY_MAX_NS, "10 ns after the pulse, stretch limit")],
+              lambda gain: {"xlim": (80, 250)}, logarithmic=False)
 
 
 def plot_supply(path, out):
-    corner_plot(path, ("freq_hz", "psrr_db"), str, ("Frequency (Hz)", "Supply rejection (dB)"),
-                out / "supply_rejection.png", "Supply to differential output rejection",
-                [("y", PSRR_REFERENCE_DB, "0 dB, no limit specified")])
+    gain_plot(path, ("freq_hz", "psrr_db"), lambda corner, gain: corner, ("Frequency (Hz)", "Supply rejection (dB)"),
+              out / "supply_rejection.png", "Supply to differential output rejection",
+              lambda gain: [("y", PSRR_REFERENCE_DB, "0 dB, no limit specified")], corners=SUPPLY_CORNERS)
 
 
 def lidar_sets(path):
-    rows = read_table(path, ("ambient_ua", "amplitude_ua", "returns", "snr", "detected",
-                             "jitter_fixed_ps", "jitter_cfd_ps", "walk_ps"), allow_nan=("jitter_fixed_ps", "jitter_cfd_ps", "walk_ps"))
+    """Read the lidar sweep into {gain: {ambient: points}}, each set in order of amplitude."""
+    rows = read_table(path, ("gain", "ambient_ua", "amplitude_ua", "returns", "snr", "detected",
+                             "jitter_fixed_ps", "jitter_cfd_ps", "walk_ps"),
+                      allow_nan=("jitter_fixed_ps", "jitter_cfd_ps", "walk_ps"))
     sets = {}
-    for row in sorted(rows, key=lambda row: row["amplitude_ua"]):
-        sets.setdefault(row["ambient_ua"], []).append(row)
+    for gain, points in split_gains(rows, Path(path).name).items():
+        sets[gain] = {}
+        for row in sorted(points, key=lambda row: row["amplitude_ua"]):
+            sets[gain].setdefault(row["ambient_ua"], []).append(row)
+    ambients = {gain: sorted(found) for gain, found in sets.items()}
+    if len({tuple(found) for found in ambients.values()}) != 1:
+        raise RecordError(f"{Path(path).name}: the gains have different ambients, "
+                          + "; ".join(f"gain {gain}: {', '.join(f'{a:g}' for a in found)} uA"
+                                      for gain, found in ambients.items()))
     return sets
 
 
 def plot_lidar(path, out):
     sets = lidar_sets(path)
-    colours = plt.cm.viridis([n / max(len(sets) - 1, 1) for n in range(len(sets))])
+    ambients = sorted(sets[GAINS[0]])
+    colours = dict(zip(ambients, plt.cm.viridis([n / max(len(ambients) - 1, 1) for n in range(len(ambients))])))
 
-    # SNR against amplitude
+    # plot SNR against amplitude
     figure, axes = plt.subplots(figsize=(6.4, 4))
-    for colour, (ambient, points) in zip(colours, sorted(sets.items())):
-        axes.loglog(column(points, "amplitude_ua"), column(points, "snr"), "o-", color=colour,
-                    markersize=3, label=f"{ambient:g} uA ambient")
+    for gain in GAINS:
+        for ambient in ambients:
+            points = sets[gain][ambient]
+            axes.loglog(column(points, "amplitude_ua"), column(points, "snr"), "o", linestyle=GAIN_STYLES[gain],
+                        color=colours[ambient], markersize=3, label=f"{GAIN_NAMES[gain]}, {ambient:g} uA ambient")
     axes.axhline(SNR_REFERENCE, **LIMIT, label="SNR 1, no limit specified")
-    save(figure, axes, ("Return amplitude (uA)", "SNR"), out / "lidar_snr.png",
+    save(figure, [axes], ("Return amplitude (uA)", "SNR"), out / "lidar_snr.png",
          "SNR against return amplitude, behavioural model")
 
-    # jitter against amplitude
-    figure, axes = plt.subplots(figsize=(6.4, 4))
-    for colour, (ambient, points) in zip(colours, sorted(sets.items())):
-        fixed = [p for p in points if math.isfinite(p["jitter_fixed_ps"])]
-        fraction = [p for p in points if math.isfinite(p["jitter_cfd_ps"])]
-        axes.loglog(column(fixed, "amplitude_ua"), column(fixed, "jitter_fixed_ps"), "o-", color=colour,
-                    markersize=3, label=f"{ambient:g} uA, fixed threshold")
-        axes.loglog(column(fraction, "amplitude_ua"), column(fraction, "jitter_cfd_ps"), "s--", color=colour,
-                    markersize=3, label=f"{ambient:g} uA, constant fraction")
-    axes.axhline(RETURN_EDGE_PS, **LIMIT, label="200 ps return edge, no limit specified")
-    save(figure, axes, ("Return amplitude (uA)", "Timing jitter (ps rms)"), out / "lidar_jitter.png",
+    # plot jitter against amplitude, one panel a gain
+    figure, panels = gain_panels()
+    for gain, axes in panels.items():
+        for ambient in ambients:
+            points = sets[gain][ambient]
+            fixed = [p for p in points if math.isfinite(p["jitter_fixed_ps"])]
+            fraction = [p for p in points if math.isfinite(p["jitter_cfd_ps"])]
+            axes.loglog(column(fixed, "amplitude_ua"), column(fixed, "jitter_fixed_ps"), "o-", color=colours[ambient],
+                        markersize=3, label=f"{ambient:g} uA, fixed threshold")
+            axes.loglog(column(fraction, "amplitude_ua"), column(fraction, "jitter_cfd_ps"), "s--",
+                        color=colours[ambient], markersize=3, label=f"{ambient:g} uA, constant fraction")
+        axes.axhline(RETURN_EDGE_PS, **LIMIT, label="200 ps return edge, no limit specified")
+        axes.set_title(GAIN_TITLES[gain], fontsize=9)
+    save(figure, list(panels.values()), ("Return amplitude (uA)", "Timing jitter (ps rms)"), out / "lidar_jitter.png",
          "Timing jitter against return amplitude, behavioural model")
 
 
@@ -213,10 +320,11 @@ def main():
 
     try:
         arguments.plots.mkdir(parents=True, exist_ok=True)
-        values = read_values(arguments.values)
+        values = read_sign_off(arguments.values)
         plot_transimpedance(arguments.curves, values, arguments.plots)
         plot_coil(arguments.curves, arguments.plots)
         plot_noise(arguments.curves, values, arguments.plots)
+        plot_group_delay(arguments.curves, arguments.plots)
         plot_return(arguments.curves, values, arguments.plots)
         plot_overload(arguments.curves, values, arguments.plots)
         plot_supply(arguments.supply, arguments.plots)

@@ -7,6 +7,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ss_hot_lowres", "ss_cold", "ff_cold")
+GAINS = (0, 1)
+DELAY_BAND_HZ = (10e6, 1e9)
+
+# Frequencies written with six digits miss the band's ends by rounding alone
+BAND_EDGE = 1e-5
 
 
 class RecordError(ValueError):
@@ -86,6 +91,47 @@ def read_values(path):
     return values
 
 
+def read_sign_off(path):
+    """Read signoff's values.csv into {row: [(where, value)]}, keeping where whole."""
+    values = {}
+    for record in read_table(path, ("value",), ("row", "where")):
+        values.setdefault(record["row"], []).append((record["where"], record["value"]))
+    return values
+
+
+def parse_where(where):
+    """Split a where such as 'tt gain=1.0, 3sigma of 30 samples' into its corner and its parameters."""
+    point = where.split(",")[0].split()
+    if not point:
+        raise RecordError(f"sign-off values: where '{where}' names no corner")
+    parameters = {}
+    for term in point[1:]:
+        name, equals, text = term.partition("=")
+        if not equals or not name:
+            raise RecordError(f"sign-off values: where '{where}' has '{term}', not NAME=VALUE")
+        parameters[name] = number(text, f"sign-off values: where '{where}', {name}")
+    return point[0], parameters
+
+
+def sign_off_figure(values, row, corner, gain, many=None):
+    """Return the value of row at corner in gain, where a where without gain is the specified gain 0.
+
+    A row must have one value unless many is min or max, for a bench that prints its figure once for each event.
+    """
+    found = []
+    for where, value in values.get(row, ()):
+        at, parameters = parse_where(where)
+        if at == corner and parameters.get("gain", 0) == gain:
+            found.append(value)
+    if not found:
+        raise RecordError(f"sign-off values: no {row} row at {corner} in gain {gain}")
+    if many:
+        return many(found)
+    if len(found) > 1:
+        raise RecordError(f"sign-off values: {len(found)} values of {row} at {corner} in gain {gain}, not one")
+    return found[0]
+
+
 def read_columns(path, columns):
     """Read an ngspice wrdata file of real vectors, returning the scale and each vector."""
     path = Path(path)
@@ -103,3 +149,12 @@ def read_columns(path, columns):
         raise RecordError(f"{path}: fewer than two points")
     scale = [row[0] for row in data]
     return scale, [[row[2 * n + 1] for row in data] for n in range(columns)]
+
+
+def delay_spread(frequency, delay, band=DELAY_BAND_HZ):
+    """Return the group delay's peak-to-peak over band, from the points within it."""
+    inside = [value for f, value in zip(frequency, delay)
+              if band[0] * (1 - BAND_EDGE) <= f <= band[1] * (1 + BAND_EDGE)]
+    if len(inside) < 2:
+        raise RecordError(f"fewer than two group delay points from {band[0]:g} to {band[1]:g} Hz")
+    return max(inside) - min(inside)
