@@ -19,9 +19,10 @@ print bw_mhz
 wrdata transimpedance.txt zt
 
 * write the group delay, and its spread from 10 MHz to 1 GHz
+* The sweep's 1 GHz point can round to just above 1e9, so the window ends at 1.001 GHz to keep it.
 let delay = -deriv(cph(v(outp, outn))) / (2 * pi)
-meas ac delay_max max delay from=10e6 to=1e9
-meas ac delay_min min delay from=10e6 to=1e9
+meas ac delay_max max delay from=10e6 to=1.001e9
+meas ac delay_min min delay from=10e6 to=1.001e9
 let delay_spread_ps = (delay_max - delay_min) * 1e12
 print delay_spread_ps
 
