@@ -19,13 +19,13 @@ class RecordError(ValueError):
 
 
 def commit():
-    """Return the short commit of the worktree, marked when tracked files outside doc/ differ from it.
+    """Return the short commit of the worktree, marked when tracked files other than the documents differ from it.
 
-    The documents and records under doc/ feed no simulation, so editing them while a run goes on leaves its
-    figures those of the commit.
+    The README and the documents and records under doc/ feed no simulation, so editing them while a run goes on
+    leaves its figures those of the commit.
     """
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"], cwd=ROOT,
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc", ":!README.md"], cwd=ROOT,
                              capture_output=True, text=True, check=True)
     return head.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
 
