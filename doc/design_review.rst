@@ -138,7 +138,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - medium
      - berlux_open loads tap with 10 fF and post_p and post_n with 20 fF each, from the floorplan distances (note on estimated wire loads, section Wires outside the core).
      - bandwidth row at every corner. The crossings run (make crossings).
-     - {{R19}}
+     - Done. Before the gain switches these loads took ss_hot from 983.1 to 960.5 MHz. With the switches and the coil retuned for them, the bandwidth row reads 944.8 MHz at ss_hot (signoff run signoff/berlux.toml), and the crossings run gives at least 952 MHz at every crossing (ss_cold_wcs the narrowest, ff_hot_low_wcs at 1073 MHz, make crossings, recorded in doc/records/crossings.txt).
    * - R20
      - The pending row figure-labels was not a tool fault. signoff labels a run "schematic" when any listed block is a schematic, and the same deck on the same extracted core under signoff/core.toml prints netlist "layout".
      - medium
@@ -150,7 +150,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - low
      - Each resistor is drawn as two parallel halves placed A B B A, with the main TIA's halves outside, and LVS merges the halves. The replica_out riser rises outside the span of the main gate line.
      - LVS in signoff/core.toml. The extracted coupling of gate and rgate (signoff extract signoff/core.toml core).
-     - {{R21}}
+     - Done. LVS matches 42 devices and 12 ports, and DRC is clean (signoff run signoff/core.toml, SIGNOFF PASS). gate couples 0.11 fF to replica_out, against 2.12 fF before, and rgate 0.145 fF to tia_out. In the kit's models two parallel halves of half the width have 0.3% (load, 4 um) to 0.6% (feedback, 2 um) less resistance than one device of the full width (an ngspice operating point of each pair at tt), and the extracted figures carry that.
    * - R22
      - On a clean clone, make sim stopped with "there is no file build/gds/core.gds", and make test could not import gdstk unless .ci/run had made its virtual environment.
      - high
@@ -162,13 +162,13 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - low
      - The curve benches write the group delay and print its spread from 10 MHz to 1 GHz and within the band. The datasheet plots it at each corner in both gains.
      - make curves
-     - {{R23}}
+     - Done (make curves, recorded in doc/records/curves/group_delay.csv). From 10 MHz to 1 GHz the group delay spreads by 28.9 to 222.9 ps in the specified gain (ff_cold the widest) and by 338.8 to 531.6 ps in the high gain (ss_hot the widest), whose band ends near 300 MHz. The low end of the window sits on the cancellation loop's high-pass tail.
    * - M1
      - No value of Rf alone met both the gain and the bandwidth row of the high gain. Bandwidth went as Rf to the power -1.08 and gain as Rf to the power 1.04, so 250 MHz at ss_hot needed Rf at most 2.81 times the specified gain's and 76 dBohm at ss_cold at least 2.81 times.
      - high
      - Targets of at least 75 dBohm and 225 MHz. In the high gain a second PMOS switch adds load resistance and moves its current into the bleed, which raises the TIA's own loop gain with the same input-device current.
      - high_gain_transimpedance and high_gain_bandwidth at every corner on the extracted core
-     - Met at every corner: 76.71 dBohm (ss_cold) to 81.82 dBohm (ss_hot), and 245.0 MHz (ss_hot) to 337.5 MHz (ss_cold). With Rf tripled and no load switch, ss_hot read 226 MHz on the schematic core. The 5.1 dB spread of gain from ss_cold to ss_hot was not narrowed.
+     - Met at every corner: 76.71 dBohm (ss_cold) to 81.82 dBohm (ss_hot), and 245.0 MHz (ss_hot) to 337.5 MHz (ss_cold). With Rf tripled and no load switch, ss_hot read 226 MHz on the schematic core. The spread of gain from ss_cold to ss_hot was not narrowed: 5.1 dB in the high gain, against 4.5 dB in the specified gain.
    * - M2
      - The switch is either large or resistive at nodes that sit at the input device's VGS, 0.6 to 0.68 V. An NMOS with its gate at vdd is nearly off at ss_cold, and about 200 fF on each side would take the specified gain under 900 MHz at ss_hot.
      - high
@@ -180,7 +180,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - high
      - In the high gain two more diode units join the bias input through an NMOS switch on the decoded line, so the tail, folding sources, cascodes, mirror and standing current all fall about threefold together. Four more units draw through the cascode gate resistor in the high gain only, so each current source keeps its headroom. The integrating capacitor is never switched.
      - high_gain_offset and high_gain_dark_offset. high_gain_alc_corner and high_gain_alc_phase_margin. make ambient-step in both gains. The planted fault alc_scaling_left_out removes the scaling and must fail high_gain_alc_corner. The ambient_recovery rows of the quiet receiver are not built yet.
-     - {{M3}}
+     - Met at every corner: high-gain offsets within -3.59 to 6.22 mV at 100 uA and -5.04 to 4.81 mV with no light at 3 sigma, corner 319 to 682 kHz, margin 71.3 deg or more. The ambient step takes 4.6 to 7.9 us in the high gain at the five corners and 10.7 us at ss_cold_wcs, against 1.6 to 3.2 us and 4.0 us in the specified gain (make ambient-step, both gains), and stays listed in signoff/pending. The fault is caught (1514.5 kHz at ff_cold). The quiet receiver's attack is not built yet, which signoff/pending lists.
    * - M4
      - CI passes 30 minutes, because the high gain adds about 110 core-minutes of pulse, toggle, mismatch and overload runs.
      - medium
@@ -192,4 +192,4 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - medium
      - The switches sit at the TIA output end, their wells on their sources, and their gates on the decoder's line, which comes from a quiet supply (100 kohm and 2 pF) in the high gain. The replica's switches are identical.
      - make supply-rejection in both gains. The high_gain_supply_rejection_band row of the quiet receiver is not built yet.
-     - {{M5}}
+     - Recorded on the extracted core. In the high gain the rejection at 100 MHz is 4.1 to 9.9 dB over the five corners and ff_hot_high, 2 to 3 dB under the specified gain's, and the same ripple is 0.042 to 0.055 uA at the input per mV, about half the specified gain's (make supply-rejection, both gains). The quiet receiver's row is not built yet, which signoff/pending lists.

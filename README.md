@@ -68,7 +68,7 @@ The gain switches and the wires from the core to the blocks beside it cost the s
 | model bandwidth error against the extracted receiver (%) | model | within 10 | -0.025 | 0.110 | 0.277 | -0.040 | -0.034 | |
 | model bandwidth (MHz) | model | at least 225 | 291.9 | 245.3 | 287.9 | 337.4 | 332.0 | |
 
-The offset bench reads both gains in each mismatch sample, so the high gain's offsets come from the same 30 draws as the specified gain's. The gain switching time counts from each edge of the pin, with 100 uA of light and from a settled state, until the differential output stays within 20 mV of its new level. One run toggles the pin to the high gain and back, so those rows are judged on the specified gain's run. The high gain's noise is the high gain's own band, 1 MHz to 225 MHz, and its model column reads 125.6 nA from 1 MHz to 1 GHz. The spread of the high gain's transimpedance over the corners is 5.1 dB (ss_cold against ss_hot), as in the specified gain.
+The offset bench reads both gains in each mismatch sample, so the high gain's offsets come from the same 30 draws as the specified gain's. The gain switching time counts from each edge of the pin, with 100 uA of light and from a settled state, until the differential output stays within 20 mV of its new level. One run toggles the pin to the high gain and back, so those rows are judged on the specified gain's run. The high gain's noise is the high gain's own band, 1 MHz to 225 MHz, and its model column reads 125.6 nA from 1 MHz to 1 GHz. The high gain's transimpedance spreads by 5.1 dB over the corners (ss_cold against ss_hot), against 4.5 dB in the specified gain.
 
 ### Lidar returns
 
@@ -98,7 +98,7 @@ After a 100 uA ambient step in 200 ps, the output stays more than 20 mV from its
 
 The core is drawn by layout/core.py from the kit's PCells, each made through the klayout Python module and placed and wired by hand with gdstk. `make layout` writes build/gds/core.gds, and `make layout-png` draws doc/core_layout.png. The main and replica input devices share one interdigitated, common-centroid row with shorted dummies at both ends. Above it, the feedback and load resistors of both TIAs form two common-centroid groups. Each resistor is drawn as two parallel halves of half its width, placed A B B A with the main TIA's halves outside, and the LVS check merges the halves back into the schematic's device. The gain switches of both TIAs lie between the two groups. Each XMS sits in its own n-well, tied by an n-tap to its TIA's output and kept 2 um from the vdd wells, and both XMLS share one common-centroid row in a vdd well. Each post-amplifier pair is common-centroid, and every device group sits in its own substrate or well guard ring. Every port, `high` included, is labelled on metal in the top cell.
 
-`signoff run signoff/core.toml` ends in SIGNOFF PASS on commit f82a0e2: zero errors in the kit's KLayout DRC deck, an LVS match of 42 devices and 12 ports, and the receiver with the extracted core at 971.5 MHz or more at every corner in the specified gain (the core's own bandwidth row). The core is 84.1 um by 233.4 um (19622 um2) and carries 1856 fF of wiring capacitance (`signoff extract signoff/core.toml core`). The replica's output rises outside the span of the main gate line, so gate couples only 0.11 fF to replica_out, against 0.14 fF from rgate to tia_out. The note on estimated wire loads compares the wiring on each fast net with its estimate, with the extraction from before the gain switches were drawn. A planted layout fault, a via left out of the replica's feedback resistor, must fail the LVS check, and does.
+`signoff run signoff/core.toml` ends in SIGNOFF PASS on commit {{CORECOMMIT}}: zero errors in the kit's KLayout DRC deck, an LVS match of 42 devices and 12 ports, and the receiver with the extracted core at 944.8 MHz or more at every corner in the specified gain (the core's own bandwidth row, which signoff labels with the netlist "layout"). The core is 84.1 um by 233.4 um (19622 um2) and carries 1856 fF of wiring capacitance (`signoff extract signoff/core.toml core`). The replica's output rises outside the span of the main gate line, so gate couples only 0.11 fF to replica_out, against 0.14 fF from rgate to tia_out. The note on estimated wire loads compares the wiring on each fast net with its estimate and with the extraction from before the gain switches were drawn, and gives the loads of the wires outside the core. A planted layout fault, a via left out of the replica's feedback resistor, must fail the LVS check, and does.
 
 ![core layout](doc/core_layout.png)
 

@@ -1,8 +1,8 @@
 # berlux datasheet
 
-berlux is a low-noise optical receiver front end for lidar on IHP SG13G2. It turns the current of a 0.5 pF photodiode into a differential voltage across a 100 ohm load, with 71.7 dBohm of transimpedance, 1.31 GHz of bandwidth and 168 nA of input-referred noise at the typical corner (`signoff run signoff/berlux.toml` on commit 7bf3886). A shunt-feedback TIA takes the photocurrent through a bridged T-coil, which keeps the photodiode capacitance off the gate of the input device. A matched replica TIA gives the DC reference, a two-stage post-amplifier adds gain, and a 50 ohm back-terminated buffer drives the output. An ambient-light cancellation loop integrates the output and sinks the DC photocurrent at the photodiode, and a self-biased reference feeds every block. Everything runs on 1.2 V sg13_lv devices from one supply.
+berlux is a low-noise optical receiver front end for lidar on IHP SG13G2. It turns the current of a 0.5 pF photodiode into a differential voltage across a 100 ohm load. A gain pin selects one of two gains. The specified gain gives 71.6 dBohm of transimpedance, 1.28 GHz of bandwidth and 174 nA of input-referred noise from 1 MHz to 1 GHz at the typical corner. The high gain, for long range, gives 81.5 dBohm, 292 MHz and 45 nA from 1 MHz to 225 MHz (`signoff run signoff/berlux.toml` on commit {{COMMIT}}). A shunt-feedback TIA takes the photocurrent through a bridged T-coil, which keeps the photodiode capacitance off the gate of the input device. A matched replica TIA gives the DC reference, a two-stage post-amplifier adds gain, and a 50 ohm back-terminated buffer drives the output. An ambient-light cancellation loop integrates the output and sinks the DC photocurrent at the photodiode, and a self-biased reference feeds every block. Everything runs on 1.2 V sg13_lv devices from one supply.
 
-The figures in this datasheet come from the runs that each section names. Unless a section says otherwise, the receiver is simulated with its drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop and bias as schematics. signoff's own output labels these figures "schematic", which is listed as a tool fault in signoff/pending.
+The figures in this datasheet come from the runs that each section names. Unless a section says otherwise, the receiver is simulated with its drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop, gain decoder and bias as schematics. signoff names the netlist of such a run "schematic", because some of its blocks are schematics, so this datasheet names the netlist of each figure itself.
 
 ## Block diagram
 
@@ -16,18 +16,22 @@ The figures in this datasheet come from the runs that each section names. Unless
                      +-- sink <-- alc: sense low-pass, folded OTA, 10 pF, 1.5 kohm degenerated sink,
                                   standing current of 15 to 39 uA that the sink always cancels
  bias --> ib_tia, ib_rep, ib_pa, ib_buf, ib_alc (55 uA each at tt)
+ gain --> decoder --> high (quiet supply) --> switches of both TIAs, bias scaling of alc
 ```
 
 A positive photocurrent flows into pd, pulls the main TIA output down and makes v(outp) - v(outn) positive. The cancellation loop then raises its sink current until the differential output is back at zero.
+
+In the high gain a PMOS switch in each TIA opens and puts a second section in series with its feedback resistor, and a second switch adds load resistance while its current moves into the bleed, which raises the TIA's own loop gain. The main and replica TIAs switch identically. The decoder drives the switch gates from a quiet supply (100 kohm and 2 pF from vdd), and each switch's well sits on its source, so supply ripple does not couple through the off switches. Two more diode units join the cancellation loop's bias input, so every current of its OTA and its standing current fall threefold together and the loop keeps its corner.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
-| pd | input | Photodiode connection. The photocurrent flows into this pin. It rests at 0.63 V at tt (the TIA's gate level, from the model testbench's operating point in the signoff run on commit 7bf3886), which sets the photodiode's reverse bias. |
+| pd | input | Photodiode connection. The photocurrent flows into this pin. It rests at 0.633 V at tt in the specified gain and 0.616 V in the high gain (the TIA's gate level, from the model testbench's operating point in the signoff run on commit {{COMMIT}}), which sets the photodiode's reverse bias. |
 | outp, outn | output | Differential output, back-terminated by 50 ohm to vdd on each side. Common mode 1.005 V at tt, 0.940 V at ss_cold, 1.130 V at ff_cold (`make headroom`). |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
+| gain | input | Gain select, 1.2 V CMOS. At vss the specified gain, at vdd the high gain. A weak pull-down (about 1 uA at vdd) selects the specified gain when the pin is left open. |
 
 ## Operating conditions
 
@@ -37,161 +41,214 @@ A positive photocurrent flows into pd, pulls the main TIA output down and makes 
 | Temperature | -40 to 105 C |
 | Photodiode | 0.5 pF with 20 ohm in series |
 | Load | 100 ohm across outp and outn, 0.2 pF from each output to ground |
-| Ambient photocurrent | 0 to 200 uA at every corner (the cancellation range below) |
+| Ambient photocurrent | 0 to 200 uA at every corner in the specified gain (the cancellation range below) |
+| Gain pin | vss or vdd, static while returns are measured (every testbench drives it through 1 kohm) |
 
 ## Using berlux
 
-Connect the photodiode so that its current flows into pd, and take the output differentially into 100 ohm. The output is DC coupled. The cancellation loop holds the differential output at zero for any steady photocurrent within its range, so returns appear as positive pulses on a zero baseline. Note that the loop is a high-pass for the signal, with its corner between 263 and 609 kHz at 100 uA of ambient light, so a return of a few ns passes without droop.
+Connect the photodiode so that its current flows into pd, and take the output differentially into 100 ohm. The output is DC coupled. The cancellation loop holds the differential output at zero for any steady photocurrent within its range, so returns appear as positive pulses on a zero baseline. Note that the loop is a high-pass for the signal, with its corner between 277 and 585 kHz at 100 uA of ambient light in the specified gain and between 319 and 682 kHz in the high gain, so a return of a few ns passes without droop.
 
-berlux needs no enable, trim or reference. The self-biased reference starts by itself, and every bias line settles within 0.24 us of a 10 us supply ramp at every corner, and the receiver draws 22.7 mW at tt (startup and power rows of the electrical characteristics).
+berlux needs no enable, trim or reference. The self-biased reference starts by itself, every bias line settles within 0.24 us of a 10 us supply ramp at every corner, and the receiver draws 22.6 mW at tt in the specified gain and 21.3 mW in the high gain (startup and power rows of the electrical characteristics).
 
-The buffer's tail current limits the differential output to about 0.2 V (0.14 V at ss_cold, peaks of the 1 mA overload in `make curves`, commit b00316e), so returns above about 50 uA are compressed (149.5 mV for 50 uA against 37.8 mV for 10 uA at tt in `make lidar`). A 1 mA, 10 ns overload recovers within 1.9 ns, and a diode across the feedback resistor keeps the input device within the kit's 1.6 V limit (overload rows of the electrical characteristics).
+Select the gain with the gain pin. The specified gain suits short range and large returns. The high gain has about 10 dB more transimpedance and a quarter of the input noise in its narrower band, which lowers the smallest return that can be detected (section Lidar returns). You can switch the gain while ambient light is on. After each edge of the pin the output stays within 20 mV of its new baseline after at most 0.85 us, and the input device sees at most 0.68 V while it settles (gain switching rows). The cancellation loop runs on a third of its current in the high gain, so it follows an ambient step about 2.6 times more slowly there (section Ambient light).
+
+The buffer's tail current limits the differential output to about 0.2 V (0.14 V at ss_cold, peaks of the 1 mA overload in `make curves`, commit 0d3995f), so returns above about 50 uA are compressed in the specified gain and above about 15 uA in the high gain. A 1 mA, 10 ns overload recovers within 1.9 ns in the specified gain and 3.1 ns in the high gain, and a diode across the feedback resistor keeps the input device within the kit's 1.6 V limit (overload rows of the electrical characteristics).
 
 ## Electrical characteristics
 
-Every row holds at the five sign-off corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, high-resistance poly), ss_hot_lowres (1.08 V, 105 C, low-resistance poly), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Minimum and maximum are taken over those corners, and typical is tt. The figures come from `signoff run signoff/berlux.toml` on commit 7bf3886, which ended in SIGNOFF PASS (recorded in doc/records/signoff_values.csv by `make signoff-values`). Offsets are the mean less and plus 3 sigma of 30 fixed-seed mismatch samples. Rows marked "own" are the project's own, beyond the specification's.
+Every row holds at the five sign-off corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, high-resistance poly), ss_hot_lowres (1.08 V, 105 C, low-resistance poly), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Minimum and maximum are taken over those corners, and typical is tt. The figures come from `signoff run signoff/berlux.toml` on commit {{COMMIT}}, which ended in {{VERDICT}} (recorded in doc/records/signoff_values.csv by `make signoff-values`), with the core extracted and the other blocks as schematics. Offsets are the mean less and plus 3 sigma of 30 fixed-seed mismatch samples. Rows marked "own" are the project's own, beyond the specification's, and every high-gain row is the project's own.
 
-| Row | Limit | Min | Typ | Max | Run | Netlist |
-|---|---|---|---|---|---|---|
-| Transimpedance at 10 MHz (dBohm) | at least 66 | 66.85 | 71.72 | 72.00 | ac | extracted core |
-| Bandwidth, -3 dB (MHz) | at least 900 | 983.1 | 1307 | 1428 | ac | extracted core |
-| Input-referred noise, 1 MHz to 1 GHz (nA) | at most 250 | 153.4 | 168.3 | 196.9 | noise | extracted core |
-| TIA loop phase margin (deg) | at least 50 | 90.2 | 92.9 | 97.5 | tia_loop | extracted core |
-| Cancellation loop phase margin (deg) | at least 50 | 78.9 | 81.2 | 84.9 | alc_loop | extracted core |
-| Cancellation corner at 100 uA (kHz) | at most 1000 | 262.8 | 398.8 | 608.8 | ambient | extracted core |
-| Gain loss at 100 uA (dB) | at most 1 | -0.040 | -0.005 | 0.020 | ambient | extracted core |
-| Offset at 100 uA, 3 sigma (mV) | within 20 | -4.32 | -3.96 to 4.79 | 4.87 | offset | extracted core |
-| Supply power (mW) | at most 24 at tt | | 22.71 | | power | extracted core |
-| Start-up settling (us) | at most 10 | 0.101 | 0.141 | 0.235 | startup | extracted core |
-| Pulse transimpedance at tt (dBohm) | at least 64 | | 71.47 | | pulse | extracted core |
-| Pulse transimpedance (dBohm) | at least 64 | 66.65 | 71.47 | 71.75 | pulse | extracted core |
-| Model bandwidth error (%) | within 10 | -0.012 | 0.306 | 0.328 | model | model against extracted core |
-| Overload recovery, stretch (ns) | at most 10 | 1.10 | 1.74 | 1.84 | overload | extracted core |
-| Overload stress, own (V) | at most 1.6 | 0.881 | 0.897 | 0.942 | overload | extracted core |
-| Offset with no light, own, 3 sigma (mV) | within 20 | -5.53 | -4.94 to 3.71 | 4.02 | offset | extracted core |
-| Model bandwidth, own (MHz) | at least 900 | 986.4 | 1311 | 1432 | model | model |
+### Specified gain (gain pin at vss)
 
-The pulse rows start the whole receiver from 0 V, switch 100 uA of ambient light on, and take the step of two 10 uA, 5 ns returns. The start-up row also requires the start-up branch to drive at least 10% of the reference current while the testbench holds the mirror gates off. Overload recovery counts from the end of a 1 mA, 10 ns overload until the output stays within 10% of its peak excursion.
+| Row | Limit | Min | Typ | Max | Run |
+|---|---|---|---|---|---|
+| Transimpedance at 10 MHz (dBohm) | at least 66 | 67.66 | 71.62 | 72.12 | ac |
+| Bandwidth, -3 dB (MHz) | at least 900 | 944.8 | 1277 | 1427 | ac |
+| Input-referred noise, 1 MHz to 1 GHz (nA) | at most 250 | 159.7 | 173.8 | 201.4 | noise |
+| TIA loop phase margin (deg) | at least 50 | 90.5 | 92.3 | 95.6 | tia_loop |
+| Cancellation loop phase margin (deg) | at least 50 | 79.4 | 81.3 | 84.4 | alc_loop |
+| Cancellation corner at 100 uA (kHz) | at most 1000 | 277.4 | 395.1 | 585.2 | ambient |
+| Gain loss at 100 uA (dB) | at most 1 | -0.042 | -0.010 | 0.012 | ambient |
+| Offset at 100 uA, 3 sigma (mV) | within 20 | -4.09 | -3.64 to 4.98 | 5.05 | offset |
+| Supply power (mW) | at most 24 at tt | | 22.63 | | power |
+| Start-up settling (us) | at most 10 | 0.101 | 0.140 | 0.235 | startup |
+| Pulse transimpedance at tt (dBohm) | at least 64 | | 71.48 | | pulse |
+| Pulse transimpedance (dBohm) | at least 64 | 67.62 | 71.48 | 72.00 | pulse |
+| Model bandwidth error (%) | within 10 | -0.138 | 0.261 | 0.545 | model (model against the receiver) |
+| Overload recovery, stretch (ns) | at most 10 | 1.09 | 1.67 | 1.81 | overload |
+| Overload stress, own (V) | at most 1.6 | 0.886 | 0.902 | 0.951 | overload |
+| Offset with no light, own, 3 sigma (mV) | within 20 | -5.30 | -4.62 to 3.93 | 4.24 | offset |
+| Model bandwidth, own (MHz) | at least 900 | 943.5 | 1280 | 1429 | model (model alone) |
+
+### High gain (gain pin at vdd)
+
+| Row | Limit | Min | Typ | Max | Run |
+|---|---|---|---|---|---|
+| Transimpedance at 10 MHz (dBohm) | at least 75 | 76.71 | 81.51 | 81.82 | ac |
+| Bandwidth, -3 dB (MHz) | at least 225 | 245.0 | 291.9 | 337.5 | ac |
+| Input-referred noise, 1 MHz to 225 MHz (nA) | at most 70 | 42.0 | 45.4 | 53.6 | noise |
+| TIA loop phase margin (deg) | at least 50 | 86.5 | 89.5 | 93.1 | tia_loop |
+| Cancellation loop phase margin (deg) | at least 50 | 71.3 | 74.6 | 80.3 | alc_loop |
+| Cancellation corner at 100 uA (kHz) | at most 1000 | 319.3 | 458.0 | 681.7 | ambient |
+| Gain loss at 100 uA (dB) | at most 1 | -0.050 | 0.025 | 0.085 | ambient |
+| Offset at 100 uA, 3 sigma (mV) | within 20 | -3.59 | -3.35 to 6.01 | 6.22 | offset |
+| Offset with no light, 3 sigma (mV) | within 20 | -5.04 | -4.78 to 4.49 | 4.81 | offset |
+| Supply power (mW) | at most 24 at tt | | 21.28 | | power |
+| Pulse transimpedance from power-up (dBohm) | at least 73 | 75.81 | 80.36 | 80.61 | pulse |
+| Overload recovery, stretch (ns) | at most 10 | 2.38 | 2.55 | 3.03 | overload |
+| Overload stress (V) | at most 1.6 | 0.876 | 0.896 | 0.946 | overload |
+| Model bandwidth error (%) | within 10 | -0.040 | -0.025 | 0.277 | model (model against the receiver) |
+| Model bandwidth (MHz) | at least 225 | 245.3 | 291.9 | 337.4 | model (model alone) |
+
+### Gain switching
+
+| Row | Limit | Min | Typ | Max | Run |
+|---|---|---|---|---|---|
+| Settling after the edge to the high gain (us) | at most 5 | 0.51 | 0.82 | 0.85 | gain_switch |
+| Settling after the edge back to the specified gain (us) | at most 5 | 0.02 | 0.55 | 0.55 | gain_switch |
+| Stress while switching (V) | at most 1.6 | 0.630 | 0.636 | 0.679 | gain_switch |
+
+The pulse rows start the whole receiver from 0 V in the gain of the run, switch 100 uA of ambient light on, and take the step of two 10 uA, 5 ns returns. The start-up row also requires the start-up branch to drive at least 10% of the reference current while the testbench holds the mirror gates off. Overload recovery counts from the end of a 1 mA, 10 ns overload until the output stays within 10% of its peak excursion. The gain switching testbench starts from the settled operating point with 100 uA of light, moves the pin to the high gain at 1 us and back at 8 us through 1 kohm, and counts from each edge until the output stays within 20 mV of the baseline it settles to. After the edge back to the specified gain at ss_hot_lowres and ss_cold, the output leaves the band for only about 20 ns. Its stress row holds the same nodes as the overload stress row. The high gain's transimpedance spreads by 5.1 dB over the corners (ss_cold against ss_hot), against 4.5 dB in the specified gain.
 
 ## Typical curves
 
-Each plot has one trace per corner, and its limit as a dotted line. `make datasheet` draws them from the recorded runs in doc/records.
+Each plot has one trace per corner, and its limit as a dotted line. Where a plot has two panels, the left one is the specified gain and the right one the high gain. `make datasheet` draws them from the recorded runs in doc/records.
 
 ![transimpedance](plots/transimpedance.png)
 
-Transimpedance against frequency with the 0.5 pF photodiode (`make curves`, extracted core, commit b00316e).
+Transimpedance against frequency with the 0.5 pF photodiode (`make curves`, extracted core, commit 0d3995f).
 
 ![T-coil against conventional TIA](plots/coil_comparison.png)
 
-The TIA with its T-coil against the conventional TIA, the same TIA with the photodiode on its gate, at each corner (`make curves`, schematic TIA with the schematic bias block, commit b00316e).
+The TIA with its T-coil against the conventional TIA, the same TIA with the photodiode on its gate, at each corner in the specified gain (`make curves`, schematic TIA with the schematic bias block, commit 0d3995f).
 
 ![noise density](plots/noise_density.png)
 
-Input-referred noise density with no light (`make curves`, extracted core, commit b00316e).
+Input-referred noise density with no light (`make curves`, extracted core, commit 0d3995f).
+
+![group delay](plots/group_delay.png)
+
+Group delay of the receiver (`make curves`, extracted core, commit 0d3995f, recorded in doc/records/curves/group_delay.csv). The table gives its spread, the highest less the lowest delay, from 10 MHz to 1 GHz and from 10 MHz to the -3 dB point. At 10 MHz the delay still carries the cancellation loop's high-pass (440 ps at 10 MHz against about 350 ps in mid-band at tt in the specified gain), so the low end of the window sets much of the spread.
+
+| Spread (ps) | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Specified gain, 10 MHz to 1 GHz | 91.9 | 28.9 | 60.7 | 89.5 | 222.9 |
+| Specified gain, 10 MHz to the -3 dB point | 140.8 | 28.9 | 95.2 | 120.4 | 222.9 |
+| High gain, 10 MHz to 1 GHz | 452.6 | 531.6 | 459.8 | 338.8 | 471.7 |
+| High gain, 10 MHz to the -3 dB point | 285.1 | 295.9 | 278.6 | 210.4 | 348.2 |
+
+A spread in the band moves the timing of a return with its shape, which adds to the walk of a fixed threshold (section Lidar returns).
 
 ![small return](plots/return_small.png)
 
-Output step for a 10 uA, 5 ns return on 100 uA of ambient light, from the settled operating point (`make curves`, extracted core, commit b00316e).
+Output step for a 10 uA, 5 ns return on 100 uA of ambient light, from the settled operating point (`make curves`, extracted core, commit 0d3995f).
 
 ![overload](plots/overload.png)
 
-Differential output during and after a 1 mA, 10 ns overload (`make curves`, extracted core, commit b00316e).
+Differential output during and after a 1 mA, 10 ns overload (`make curves`, extracted core, commit 0d3995f).
 
 ![supply rejection](plots/supply_rejection.png)
 
-Rejection from the supply to the differential output (`make supply-rejection`, extracted core, commit 5a8e064). The specification sets no limit, so the dotted line marks 0 dB.
+Rejection from the supply to the differential output (`make supply-rejection`, extracted core, commit 2056dc5). The specification sets no limit, so the dotted line marks 0 dB.
 
 ## Headroom
 
-The table gives the operating point of each node that the architecture's headroom table names, with no light unless it says so (`make headroom`, extracted core, commit b00316e, recorded in doc/records/headroom.csv). The targets are set at ss_cold, the corner with the least headroom.
+The table gives the operating point of each node that the architecture's headroom table names, in the specified gain with no light unless it says so (`make headroom`, extracted core, commit aaa3828, recorded in doc/records/headroom.csv). The targets are set at ss_cold, the corner with the least headroom.
 
 | Node | Target at ss_cold | ss_cold (V) | tt (V) | ff_cold (V) |
 |---|---|---|---|---|
-| TIA gate and output | 0.7 to 0.8 V | 0.679 | 0.634 | 0.627 |
-| TIA load drop | at least 0.28 V | 0.401 | 0.566 | 0.693 |
+| TIA gate and output | 0.7 to 0.8 V | 0.677 | 0.633 | 0.626 |
+| TIA load drop | at least 0.28 V | 0.403 | 0.567 | 0.694 |
 | Bias branches, highest | at most 0.95 V | 0.728 | 0.741 | 0.661 |
-| Post-amplifier stage 1 tail | at least 0.15 V | 0.133 | 0.166 | 0.176 |
+| Post-amplifier stage 1 tail | at least 0.15 V | 0.131 | 0.165 | 0.175 |
 | Post-amplifier stage 1 outputs | about 0.98 V | 0.977 | 1.047 | 1.185 |
 | Post-amplifier stage 2 outputs | about 0.98 V | 0.957 | 1.015 | 1.145 |
 | Buffer output common mode | about 0.92 V | 0.940 | 1.005 | 1.130 |
-| Cancellation OTA pair, drain to source | at least 0.15 V | 0.327 | 0.263 | 0.292 |
+| Cancellation OTA pair, drain to source | at least 0.15 V | 0.327 | 0.264 | 0.292 |
 | Cancellation OTA folding sources, source to drain | near 0.15 V | 0.130 | 0.177 | 0.164 |
 | Cancellation sink gate, no light | 0.15 V to vdd - 0.25 V | 0.476 | 0.394 | 0.392 |
 | Cancellation sink gate, 100 uA | 0.15 V to vdd - 0.25 V | 0.700 | 0.643 | 0.613 |
 
-Two nodes sit outside their targets at ss_cold. The TIA gate and output rest at 0.679 V, 21 mV under the target, and the first post-amplifier tail has 0.133 V, 17 mV under its 0.15 V. Every row of the electrical characteristics still holds there, and transimpedance at ss_cold has 0.85 dB of margin. Both are listed in signoff/pending.
+Two nodes sit outside their targets at ss_cold. The TIA gate and output rest at 0.677 V, 23 mV under the target, and the first post-amplifier tail has 0.131 V, 19 mV under its 0.15 V. Every row of the electrical characteristics still holds there, and transimpedance at ss_cold has 1.66 dB of margin. Both are listed in signoff/pending. The headroom table was not run in the high gain.
 
 ## Noise contributions
 
-The table splits the input-referred noise from 1 MHz to 1 GHz at tt with no light by device group (`make noise-contributions`, commit b00316e, recorded in doc/records/noise_contributions.csv). It runs on the schematic core, because the extracted core's devices are renumbered. The groups add in power to 167.4 nA, against 168.3 nA for the noise row on the extracted core.
+The table splits the input-referred noise at tt with no light by device group, from 1 MHz to 1 GHz in the specified gain and from 1 MHz to 225 MHz in the high gain (`make noise-contributions`, commit 0d3995f, recorded in doc/records/noise_contributions.csv and noise_contributions_high.csv). It runs on the schematic core, because the extracted core's devices are renumbered. The groups add in power to 172.7 nA and 45.2 nA, against 173.8 nA and 45.4 nA for the noise rows on the extracted core.
 
-| Group | Noise (nA) | Share of the noise power (%) |
-|---|---|---|
-| Feedback resistor Rf | 89.0 | 28.3 |
-| Cancellation loop | 80.8 | 23.3 |
-| TIA load and bleed | 60.9 | 13.3 |
-| Post-amplifier | 58.1 | 12.0 |
-| TIA input device and clamp | 52.9 | 10.0 |
-| Coil series resistances | 43.2 | 6.6 |
-| Photodiode series resistance | 33.1 | 3.9 |
-| Replica and low-pass | 20.4 | 1.5 |
-| Bias | 14.6 | 0.8 |
-| Buffer | 8.4 | 0.3 |
-| Testbench load | 5.2 | 0.1 |
+| Group | Specified gain (nA) | Share (%) | High gain (nA) | Share (%) |
+|---|---|---|---|---|
+| Feedback resistor (both sections and the switch) | 97.4 | 31.8 | 28.5 | 39.9 |
+| Cancellation loop | 80.8 | 21.9 | 28.6 | 40.1 |
+| TIA load and bleed (with the load switch) | 62.1 | 12.9 | 12.3 | 7.4 |
+| Post-amplifier | 57.9 | 11.3 | 9.4 | 4.3 |
+| TIA input device and clamp | 53.7 | 9.7 | 7.0 | 2.4 |
+| Coil series resistances | 43.1 | 6.2 | 4.3 | 0.9 |
+| Photodiode series resistance | 33.1 | 3.7 | 3.4 | 0.6 |
+| Replica and low-pass | 20.7 | 1.4 | 7.4 | 2.7 |
+| Bias | 14.9 | 0.7 | 5.6 | 1.5 |
+| Buffer | 8.4 | 0.2 | 1.4 | 0.1 |
+| Gain decoder | 1.5 | 0.0 | 0.3 | 0.0 |
+| Testbench load and gain source | 5.2 | 0.1 | 0.8 | 0.0 |
 
-The cancellation loop is the second largest source even with no light, because its sink always carries the standing current that lets the loop null an offset of either sign. Most of it comes from the sink's 1.5 kohm degeneration resistor (54.8 nA).
+The cancellation loop is the second largest source in the specified gain and the largest in the high gain, even with no light, because its sink always carries the standing current that lets the loop null an offset of either sign. In the specified gain most of it comes from the sink's 1.5 kohm degeneration resistor (54.8 nA), and in the high gain from the sink device itself (16.5 nA). In the specified gain the feedback resistor's second section, shorted by its switch, still adds noise through the switch's on-resistance, which puts the group at 97.4 nA against 78.6 nA for the first section alone.
 
 ## Ambient light
 
-With 100 uA of ambient light the input-referred noise rises to 179.4 nA at tt and to 211.9 nA at ss_hot_lowres, the noisiest corner (`make noise-ambient`, extracted core, recorded in doc/records/noise_ambient.txt). This does not count the shot noise of the ambient photocurrent itself, which the testbench's ideal source lacks.
+With 100 uA of ambient light the input-referred noise rises to 184.6 nA at tt and 216.2 nA at ss_hot_lowres, the noisiest corner, in the specified gain, and to 57.8 nA and 67.5 nA in the high gain (`make noise-ambient`, extracted core, recorded in doc/records/noise_ambient.txt). This does not count the shot noise of the ambient photocurrent itself, which the testbench's ideal source lacks. With 100 uA that shot noise alone is about 85 nA from 1 MHz to 225 MHz, so in the high gain it is larger than the receiver's own noise.
 
-The cancellation range is the highest ambient current at which the offset and gain-loss rows still hold (`make cancellation-range`, extracted core, 25 uA steps, recorded in doc/records/cancellation_range.txt). The recovery time is how long the output stays more than 20 mV from its baseline after 100 uA of ambient light steps on or off in 200 ps (`make ambient-step`, extracted core, commit 5a8e064, recorded in doc/records/ambient_step.txt).
+The cancellation range is the highest ambient current at which the offset and gain-loss rows still hold in the specified gain (`make cancellation-range`, extracted core, 25 uA steps, recorded in doc/records/cancellation_range.txt). That record is from commit 2bd1a4c, before the gain switches, and was not rerun for them or in the high gain. The recovery time is how long the output stays more than 20 mV from its baseline after 100 uA of ambient light steps on or off in 200 ps (`make ambient-step`, extracted core, commit b2545d4, recorded in doc/records/ambient_step.txt).
 
 | | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold | ss_cold_wcs |
 |---|---|---|---|---|---|---|
-| Cancellation range (uA) | 300 | 200 | 250 | 250 | at least 400 | not run |
-| Recovery after a step up (us) | 2.24 | 2.98 | 2.08 | 2.73 | 1.65 | 4.04 |
-| Recovery after a step down (us) | 2.31 | 3.15 | 2.24 | 2.72 | 1.67 | 4.00 |
+| Cancellation range, specified gain (uA) | 300 | 200 | 250 | 250 | at least 400 | not run |
+| Recovery after a step up, specified gain (us) | 2.23 | 2.95 | 2.05 | 2.70 | 1.65 | 4.00 |
+| Recovery after a step down, specified gain (us) | 2.32 | 3.17 | 2.25 | 2.73 | 1.67 | 4.02 |
+| Recovery after a step up, high gain (us) | 6.07 | 7.59 | 5.10 | 7.26 | 4.61 | 10.69 |
+| Recovery after a step down, high gain (us) | 6.17 | 7.87 | 5.34 | 7.17 | 4.58 | 10.48 |
 
-The slowest case, ss_cold_wcs, is ss at 1.08 V and -40 C with high-resistance poly. A faster attack of the loop is not built, and the recovery stays listed in signoff/pending.
+The slowest case, ss_cold_wcs, is ss at 1.08 V and -40 C with high-resistance poly. The loop's currents fall threefold in the high gain, so it recovers about 2.6 times more slowly there. A faster attack of the loop is not built, and the recovery stays listed in signoff/pending.
 
 ## Supply rejection
 
-The receiver has little supply rejection in band, because the replica reference is low-passed at 2 MHz, so ripple reaches the main TIA's output but not the reference (`make supply-rejection`, extracted core, commit 5a8e064, recorded in doc/records/supply_rejection.txt). You must filter the supply so that ripple near 1 GHz stays well under 1 mV.
+The receiver has little supply rejection in band, because the replica reference is low-passed at 2 MHz, so ripple reaches the main TIA's output but not the reference (`make supply-rejection`, extracted core, commit 2056dc5, recorded in doc/records/supply_rejection.txt). You must filter the supply so that ripple near 1 GHz stays well under 1 mV.
 
 | | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold | ff_hot_high |
 |---|---|---|---|---|---|---|
-| Rejection at 1 MHz (dB) | 15.0 | 12.4 | 13.4 | 17.6 | 17.3 | 12.8 |
-| Rejection at 100 MHz (dB) | 9.8 | 9.2 | 8.6 | 12.4 | 9.8 | 7.2 |
-| Rejection at 1 GHz (dB) | -3.0 | -3.0 | -3.6 | -0.1 | -3.3 | -5.7 |
-| Input current per mV of ripple at 1 GHz (uA) | 0.43 | 0.51 | 0.57 | 0.52 | 0.41 | 0.42 |
+| Rejection at 1 MHz, specified gain (dB) | 15.0 | 12.4 | 13.3 | 17.4 | 17.3 | 13.1 |
+| Rejection at 100 MHz, specified gain (dB) | 9.7 | 9.1 | 8.6 | 12.0 | 9.8 | 7.3 |
+| Rejection at 1 GHz, specified gain (dB) | -2.9 | -2.8 | -3.5 | -0.3 | -3.2 | -5.6 |
+| Input current per mV of ripple at 1 GHz, specified gain (uA) | 0.44 | 0.50 | 0.56 | 0.52 | 0.42 | 0.42 |
+| Rejection at 1 MHz, high gain (dB) | 15.6 | 14.1 | 15.1 | 18.4 | 17.1 | 14.6 |
+| Rejection at 100 MHz, high gain (dB) | 6.7 | 5.6 | 5.7 | 9.9 | 6.9 | 4.1 |
+| Rejection at 1 GHz, high gain (dB) | -2.5 | -2.2 | -3.1 | 0.3 | -3.1 | -5.5 |
+| Input current per mV of ripple at 100 MHz, high gain (uA) | 0.042 | 0.046 | 0.055 | 0.049 | 0.043 | 0.042 |
 
-A negative rejection means that the ripple appears larger at the output. ff_hot_high is ff at 1.32 V and 105 C. A filtered or regulated TIA supply is not built, and the supply rejection stays listed in signoff/pending.
+A negative rejection means that the ripple appears larger at the output. ff_hot_high is ff at 1.32 V and 105 C. In the high gain the rejection at 100 MHz is 2 to 3 dB lower than in the specified gain, but its larger transimpedance makes the same ripple about half the input current (0.042 to 0.055 uA per mV against 0.087 to 0.112 uA). A filtered or regulated TIA supply is not built, and the supply rejection stays listed in signoff/pending.
 
 ## T-coil against the conventional TIA
 
-The conventional TIA is the same TIA, at the same current, with the photodiode on its gate and no coil (`make curves`, schematic TIA and bias, 177 fF on the output, commit b00316e, recorded in doc/records/conventional.csv). The T-coil raises the bandwidth of the TIA by a factor of 1.65 to 1.84, and lowers its noise, because the photodiode's capacitance no longer sits on the gate.
+The conventional TIA is the same TIA, at the same current, with the photodiode on its gate and no coil (`make curves`, schematic TIA and bias, 177 fF on the output, commit 0d3995f, recorded in doc/records/conventional.csv). The T-coil raises the bandwidth of the TIA by a factor of 1.60 to 1.78, and lowers its noise, because the photodiode's capacitance no longer sits on the gate. The comparison is made in the specified gain only.
 
 | Corner | Conventional bandwidth (MHz) | With T-coil (MHz) | Conventional noise (nA) | With T-coil (nA) | berlux receiver bandwidth (MHz) |
 |---|---|---|---|---|---|
-| tt | 816 | 1471 | 146.0 | 132.9 | 1307 |
-| ss_hot | 689 | 1261 | 165.6 | 151.7 | 983 |
-| ss_hot_lowres | 781 | 1435 | 174.8 | 158.8 | 1268 |
-| ss_cold | 880 | 1454 | 138.3 | 125.3 | 1327 |
-| ff_cold | 920 | 1558 | 130.8 | 118.3 | 1428 |
+| tt | 848 | 1458 | 154.2 | 139.1 | 1277 |
+| ss_hot | 703 | 1190 | 173.2 | 157.4 | 945 |
+| ss_hot_lowres | 785 | 1394 | 182.6 | 164.6 | 1207 |
+| ss_cold | 835 | 1389 | 142.2 | 128.1 | 1232 |
+| ff_cold | 982 | 1567 | 139.6 | 125.1 | 1427 |
 
-The transimpedance of the TIA is the same with and without the coil (60.9 to 62.7 dBohm over the corners). The derivation of the coil and its tuning at every corner are in the T-coil input network note, sections Derivation and Results.
+The transimpedance of the TIA is the same with and without the coil (60.7 to 62.9 dBohm over the corners). The derivation of the coil and its tuning at every corner are in the T-coil input network note, sections Derivation, Results and Gain switches.
 
 ## Behavioural model
 
-model/berlux.va is a Verilog-A model of the whole receiver, with the receiver's pins (pd outp outn vdd vss). It holds the transimpedance, two pole pairs and the zero pair of the T-coil and TIA, the two post-amplifier poles, the buffer's input pole and output stage with its tail-current limit, the cancellation loop, and the input-referred noise as a white and an f-squared part. Compile it with OpenVAF and load one card of model/cards, one per corner:
+model/berlux.va is a Verilog-A model of the whole receiver, with the receiver's pins but the gain pin (pd outp outn vdd vss). It holds the transimpedance, two pole pairs and the zero pair of the T-coil and TIA, the two post-amplifier poles, the buffer's input pole and output stage with its tail-current limit, the cancellation loop with a rate that follows the cancelled current, and the input-referred noise as a white and an f-squared part. A card holds one corner in one gain, so you choose the gain by the card. Compile the model with OpenVAF and load one card of model/cards (berlux_CORNER.spice for the specified gain, berlux_CORNER_high.spice for the high gain):
 
 ```
 openvaf model/berlux.va -o berlux.osdi
 ```
 
 ```
-.include model/cards/berlux_tt.spice
+.include model/cards/berlux_tt_high.spice
 Nreceiver pd outp outn vdd 0 berlux_model
 .control
 pre_osdi berlux.osdi
@@ -200,17 +257,22 @@ pre_osdi berlux.osdi
 
 The pd pin is a virtual ground at the TIA's input level, and outp and outn are the back-terminated output pair, so you load the model exactly as the receiver. Its noise sources act in .noise only.
 
-Each card is fitted from block simulations at its corner by the model testbench (benches/model.py): the TIA with its coil and photodiode and the post-amplifier from ac runs of the receiver at their own nodes, the buffer alone into its 100 ohm load, the cancellation loop alone at 100 uA, and the TIA's own .noise. The fit never reads the receiver's output response. `make model-cards` writes the cards. The table compares the model with the extracted receiver (`signoff run signoff/berlux.toml` on commit 7bf3886, as printed by its model testbench at each corner).
+Each card is fitted from block simulations at its corner and gain by model/fit.py, which the model testbench of the sign-off runs with the gain that the run selects. Its decks in model/decks include the run's header and netlist. The TIA with its coil and photodiode and the post-amplifier come from ac runs of the receiver at their own nodes, the buffer alone into its 100 ohm load, the cancellation loop alone with no light and at 100 uA, and the TIA's own .noise. The fit never reads the receiver's output response. In the high gain the TIA's first pole pair is overdamped (quality factor 0.22 to 0.29), nearly a pair of real poles. `make model-cards` writes the cards. The table compares the model with the extracted receiver (`signoff run signoff/berlux.toml` on commit {{COMMIT}}, as printed by its model testbench at each corner). Noise is taken from 1 MHz to 1 GHz in both gains, which for the high gain is wider than its noise row's band.
 
-| Corner | Zt model / receiver (dBohm) | Bandwidth model / receiver (MHz) | Error (%) | Noise model / receiver (nA) | Cancellation corner model / receiver (kHz) |
+| Corner, gain | Zt model / receiver (dBohm) | Bandwidth model / receiver (MHz) | Error (%) | Noise model / receiver (nA) | Cancellation corner model / receiver (kHz) |
 |---|---|---|---|---|---|
-| tt | 71.73 / 71.72 | 1310.5 / 1306.5 | 0.31 | 163.1 / 168.3 | 410.3 / 398.8 |
-| ss_hot | 72.00 / 72.00 | 986.4 / 983.1 | 0.33 | 178.9 / 186.6 | 279.2 / 273.9 |
-| ss_hot_lowres | 70.31 / 70.31 | 1271.4 / 1268.2 | 0.25 | 187.9 / 196.9 | 330.6 / 329.1 |
-| ss_cold | 66.86 / 66.85 | 1326.7 / 1326.8 | -0.01 | 150.6 / 160.5 | 268.6 / 262.8 |
-| ff_cold | 71.33 / 71.30 | 1432.4 / 1428.5 | 0.27 | 148.2 / 153.4 | 626.5 / 608.8 |
+| tt, specified | 71.63 / 71.62 | 1280.3 / 1276.9 | 0.26 | 169.8 / 173.8 | 406.6 / 395.1 |
+| ss_hot, specified | 72.13 / 72.12 | 943.5 / 944.8 | -0.14 | 185.6 / 191.5 | 283.4 / 277.4 |
+| ss_hot_lowres, specified | 70.58 / 70.58 | 1214.0 / 1207.4 | 0.55 | 194.9 / 201.4 | 341.4 / 338.6 |
+| ss_cold, specified | 67.67 / 67.66 | 1233.9 / 1232.0 | 0.15 | 154.4 / 161.3 | 293.4 / 286.3 |
+| ff_cold, specified | 70.90 / 70.89 | 1428.9 / 1426.6 | 0.16 | 155.0 / 159.7 | 603.3 / 585.2 |
+| tt, high | 81.51 / 81.51 | 291.9 / 291.9 | -0.03 | 125.6 / 132.5 | 481.3 / 458.0 |
+| ss_hot, high | 81.84 / 81.82 | 245.3 / 245.0 | 0.11 | 140.6 / 152.3 | 336.8 / 323.1 |
+| ss_hot_lowres, high | 80.16 / 80.15 | 287.9 / 287.1 | 0.28 | 146.3 / 154.1 | 403.2 / 392.0 |
+| ss_cold, high | 76.72 / 76.71 | 337.4 / 337.5 | -0.04 | 115.1 / 123.7 | 328.9 / 319.3 |
+| ff_cold, high | 81.01 / 81.01 | 332.0 / 332.1 | -0.03 | 113.6 / 117.6 | 720.7 / 681.7 |
 
-The model's noise is 3 to 6% under the receiver's, because it holds the TIA's noise alone and leaves out the post-amplifier and buffer. The cancellation corner is 1 to 3% high, because one pole beyond the integrator stands for a loop that has more.
+The receiver's noise in the high gain from 1 MHz to 1 GHz comes from `signoff sim signoff/berlux.toml noise --at gain=1` on the same commit. The model's noise is 2 to 8% under the receiver's, because it holds the TIA's noise alone and leaves out the post-amplifier and buffer. The cancellation corner is 1 to 6% high, because one pole beyond the integrator stands for a loop that has more.
 
 ## Lidar returns
 
@@ -248,7 +310,7 @@ The sweep was run at tt only.
 
 ## Layout
 
-The core (both TIAs, the replica's dummy and low-pass, and the post-amplifier) is drawn by layout/core.py from the kit's PCells. It measures 81.1 um by 199.7 um and carries 1774 fF of wiring capacitance. `signoff run signoff/core.toml` checks it with the kit's DRC deck, LVS and the receiver's bandwidth with the core extracted.
+The core (both TIAs with their gain switches, the replica's dummy and low-pass, and the post-amplifier) is drawn by layout/core.py from the kit's PCells. It measures 84.1 um by 233.4 um (19622 um2) and carries 1856 fF of wiring capacitance. Each feedback and load resistor is drawn as two parallel halves placed A B B A, and the gain switches of the main and replica TIAs sit between the resistor groups as matched pairs. `signoff run signoff/core.toml` checks the core with the kit's DRC deck, LVS and the receiver's bandwidth with the core extracted ({{CORE}}).
 
 ![core layout](core_layout.png)
 
