@@ -173,7 +173,7 @@ Two nodes sit outside their targets at ss_cold. The TIA gate and output rest at 
 
 ## Noise contributions
 
-The table splits the input-referred noise at tt with no light by device group, from 1 MHz to 1 GHz in the specified gain and from 1 MHz to 225 MHz in the high gain (`make noise-contributions`, commit 0d3995f, recorded in doc/records/noise_contributions.csv and noise_contributions_high.csv). It runs on the schematic core, because the extracted core's devices are renumbered. The groups add in power to 172.7 nA and 45.2 nA, against 173.8 nA and 45.4 nA for the noise rows on the extracted core.
+The table splits the input-referred noise at tt with no light by device group, from 1 MHz to 1 GHz in the specified gain and from 1 MHz to 225 MHz in the high gain (`make noise-contributions`, commit 74e40a3, recorded in doc/records/noise_contributions.csv and noise_contributions_high.csv). It runs on the schematic core, because the extracted core's devices are renumbered. The groups add in power to 172.7 nA and 45.2 nA, against 173.8 nA and 45.4 nA for the noise rows on the extracted core.
 
 | Group | Specified gain (nA) | Share (%) | High gain (nA) | Share (%) |
 |---|---|---|---|---|
