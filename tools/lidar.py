@@ -573,12 +573,11 @@ def write_check(path, checks, header):
 # Records
 
 def provenance():
-    """Return the commit, and say so when tracked files other than the records differ from it."""
+    """Return the commit, and say so when tracked files other than the documents and records differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if commit.returncode != 0:
         raise RuntimeError("git rev-parse failed: " + commit.stderr.strip())
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                              ":!doc/records/lidar.csv", ":!doc/records/lidar_check.txt"],
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc", ":!README.md"],
                              cwd=ROOT, capture_output=True, text=True)
     return commit.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
 

@@ -21,7 +21,7 @@ With the gain pin at vdd, a PMOS switch in each TIA opens and puts a second sect
 
 ## Results
 
-The tables below are the sign-off of the receiver with the drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop, decoder and bias as schematics. They come from `signoff run signoff/berlux.toml` on commit 17ac110 ({{SIGNOFF}}, build/signoff/berlux/spec/values.csv, recorded in doc/records/signoff_values.csv). signoff names the netlist of these runs "schematic", because the other blocks are schematics. The offsets are mean minus and plus 3 sigma over 30 fixed-seed mismatch samples, mismatch of the extracted core included. Limits are the specification's for the specified gain and the project's own for the high gain, and power is judged at tt only. The last column gives the Verilog-A model's own figure at tt, fitted from block simulations in the same run (its model testbench's log). You can repeat one figure with `make bench BENCH=... CORNER=... GAIN=...`.
+The tables below are the sign-off of the receiver with the drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop, decoder and bias as schematics. They come from `signoff run signoff/berlux.toml` on commit adb8738 (run by `make signoff`, which ended in SIGNOFF PASS, build/signoff/berlux/spec/values.csv, recorded in doc/records/signoff_values.csv). signoff names the netlist of these runs "schematic", because the other blocks are schematics. The offsets are mean minus and plus 3 sigma over 30 fixed-seed mismatch samples, mismatch of the extracted core included. Limits are the specification's for the specified gain and the project's own for the high gain, and power is judged at tt only. The last column gives the Verilog-A model's own figure at tt, fitted from block simulations in the same run (its model testbench's log). You can repeat one figure with `make bench BENCH=... CORNER=... GAIN=...`.
 
 ### Specified gain (gain pin at vss)
 
@@ -72,17 +72,46 @@ The offset bench reads both gains in each mismatch sample, so the high gain's of
 
 ### Lidar returns
 
-{{LIDAR}}
+Through the model at tt, half of the lidar returns of 3 ns are detected at 0.913 uA and 99% at 1.29 uA in the specified gain with no light, against 0.473 uA and 0.658 uA in the high gain. With 100 uA of ambient light the figures are 0.779 and 1.20 uA, and 0.406 and 0.687 uA (`make lidar` on commit b2545d4, fixed thresholds of 5 mV and 7 mV, noise estimated from .noise of the extracted receiver with the ambient's shot noise added, recorded in doc/records/lidar.csv). A 10 uA return gives an SNR of 44.1 and 27.5 ps of timing jitter on the fixed threshold with no light in the specified gain, and 100 and 19.8 ps in the high gain. The datasheet's section Lidar returns gives the sweep.
 
 ### Further runs
 
 The datasheet (doc/datasheet.md) is the user guide: pins, operating conditions, every row with its minimum, typical and maximum in both gains, the main curves at each corner, headroom, noise contributions by device, ambient light, supply rejection, group delay, the T-coil against the conventional TIA, the model and the lidar sweep, each naming the run that made it.
 
-{{SCHEMATIC}}
+The same testbenches on the schematic core, which carries no wire load since the core was drawn, give the figures below (`signoff sim signoff/berlux.toml ac ambient noise tia_loop alc_loop offset power startup pulse overload gain_switch --corner tt,ss_hot,ss_hot_lowres,ss_cold,ff_cold --at gain=0,1 --schematic` on commit adb8738; that run judges every row in both gains, so its printed misses are rows of one gain judged on the other's runs, and the table takes each row from its own gain). In the specified gain the extraction costs 41 to 80 MHz of bandwidth and about 0.2 dB of transimpedance, and in the high gain 18 to 24 MHz and about 0.2 dB.
+
+| Row | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| transimpedance, specified gain (dBohm) | 71.86 | 72.34 | 70.78 | 67.89 | 71.13 |
+| bandwidth, specified gain (MHz) | 1336 | 1025 | 1265 | 1293 | 1468 |
+| noise, specified gain, to 1 GHz (nA) | 172.7 | 190.0 | 200.1 | 160.1 | 158.9 |
+| TIA loop phase margin, specified gain (deg) | 92.7 | 94.6 | 96.6 | 93.1 | 90.3 |
+| cancellation loop phase margin, specified gain (deg) | 81.0 | 82.6 | 82.8 | 84.2 | 79.1 |
+| cancellation corner, specified gain (kHz) | 405 | 283 | 345 | 294 | 599 |
+| offset at 100 uA, specified gain, 3 sigma (mV) | -3.44 to 4.80 | -3.53 to 4.76 | -3.87 to 4.34 | -3.28 to 4.89 | -3.43 to 4.74 |
+| offset with no light, specified gain, 3 sigma (mV) | -4.40 to 3.73 | -4.80 to 3.18 | -5.01 to 2.59 | -4.02 to 4.06 | -4.19 to 3.90 |
+| power, specified gain (mW) | 22.63 | 19.25 | 23.80 | 15.23 | 27.21 |
+| start-up settling (us) | 0.140 | 0.150 | 0.142 | 0.235 | 0.101 |
+| pulse transimpedance, specified gain (dBohm) | 71.72 | 72.21 | 70.65 | 67.86 | 70.92 |
+| overload recovery, specified gain (ns) | 1.66 | 1.09 | 1.05 | 1.60 | 1.77 |
+| overload stress, specified gain (V) | 0.902 | 0.923 | 0.942 | 0.951 | 0.886 |
+| transimpedance, high gain (dBohm) | 81.75 | 82.05 | 80.37 | 76.96 | 81.25 |
+| bandwidth, high gain (MHz) | 313 | 263 | 306 | 362 | 354 |
+| noise, high gain, to 225 MHz (nA) | 45.2 | 47.7 | 53.3 | 41.7 | 43.4 |
+| TIA loop phase margin, high gain (deg) | 89.3 | 91.9 | 92.3 | 93.0 | 86.2 |
+| cancellation loop phase margin, high gain (deg) | 74.2 | 76.8 | 76.9 | 80.0 | 70.9 |
+| cancellation corner, high gain (kHz) | 469 | 330 | 400 | 328 | 696 |
+| offset at 100 uA, high gain, 3 sigma (mV) | -3.14 to 5.74 | -3.02 to 5.91 | -3.37 to 5.40 | -3.12 to 5.68 | -3.27 to 5.51 |
+| offset with no light, high gain, 3 sigma (mV) | -4.54 to 4.21 | -4.76 to 4.01 | -4.79 to 3.83 | -4.12 to 4.54 | -4.37 to 4.31 |
+| power, high gain (mW) | 21.29 | 18.42 | 22.89 | 14.32 | 25.15 |
+| pulse transimpedance, high gain (dBohm) | 80.57 | 80.79 | 79.54 | 76.04 | 80.19 |
+| overload recovery, high gain (ns) | 2.42 | 2.86 | 2.33 | 2.30 | 2.39 |
+| overload stress, high gain (V) | 0.897 | 0.922 | 0.941 | 0.946 | 0.877 |
+| gain switching, to the high gain and back (us) | 0.82, 0.55 | 0.84, 0.49 | 0.51, 0.02 | 0.72, 0.02 | 0.63, 0.41 |
 
 The no-light offset, overload stress, model bandwidth and every high-gain row belong to this project's own configuration. The model bandwidth rows hold the fitted model to the receiver's bandwidth limit in each gain, so that a circuit slip that narrows the receiver also fails the model. A planted fault, the T-coil's coupling entered with the wrong sign, must fail the specified gain's model row, and does. A second, the cancellation loop's scaling left out, must fail high_gain_alc_corner, and does (1514.5 kHz at ff_cold in the high gain). The no-light offset rows hold the differential output with no light within 20 mV at 3 sigma of 30 samples. The overload stress rows hold the highest voltage at the TIA gate, across its gate and drain and at the photodiode node during a 1 mA, 10 ns overload to the kit's 1.6 V limit for lv devices. Overload recovery counts from the end of the overload until the output stays within 10% of its peak excursion from the settled level. The startup row also fails unless the start-up branch drives at least 10% of the working reference current into the reference while the testbench holds both mirror gates off, so a missing start-up branch cannot pass.
 
-{{CROSSINGS}}
+Each block's shortest testbench (ac, noise, tia_loop, alc_loop, ambient, offset with both light levels, startup) was also run at twelve crossings of the ranges: ss at -40 C with 1.08 and 1.32 V and both poly corners, ff at 105 C with both supplies and both poly corners, fs and sf at -40 and 105 C, and tt at 105 C (`make crossings`, extracted core, recorded in doc/records/crossings.txt). The high gain's rows of ac, noise, tia_loop, alc_loop, ambient and offset were run there too. Every row holds at every crossing in both gains. In the specified gain the narrowest is ss_cold_wcs (ss, 1.08 V, -40 C, high-resistance poly) at 952 MHz, ff_hot_low_wcs reaches 1073 MHz, the lowest transimpedance is 68.84 dBohm at ss_cold_wcs, and the largest no-light offset is -7.9 mV at 3 sigma at ff_hot_low. In the high gain the narrowest is ff_hot_low_wcs at 233.0 MHz, the lowest transimpedance is 78.0 dBohm at ss_cold_wcs, the highest cancellation corner is 738 kHz at ff_hot_high, and the noise reaches at most 56.0 nA. The pulse, overload, power and gain-switching testbenches were not run at the crossings.
 
 The cancellation loop holds the offset and gain-loss rows up to the ambient currents below in the specified gain (`make cancellation-range`, extracted core, 25 uA steps from 100 to 400 uA, recorded in doc/records/cancellation_range.txt). That record is from commit 2bd1a4c, before the gain switches, and was not rerun for them. The offset row is the first to miss at every corner but ff_cold, which holds both rows up to the last step.
 
@@ -90,7 +119,7 @@ The cancellation loop holds the offset and gain-loss rows up to the ambient curr
 |---|---|---|---|---|---|
 | cancellation range (uA) | 300 | 200 | 250 | 250 | at least 400 |
 
-{{NOISEAMBIENT}}
+With 100 uA of ambient light the input-referred noise rises to 184.6, 204.6, 216.2, 172.4 and 169.1 nA at tt, ss_hot, ss_hot_lowres, ss_cold and ff_cold in the specified gain, and to 57.8, 61.4, 67.5, 54.2 and 54.6 nA from 1 MHz to 225 MHz in the high gain (`make noise-ambient`, extracted core, recorded in doc/records/noise_ambient.txt). The testbench's ideal source carries no shot noise, and 100 uA of ambient light adds about 85 nA of its own in the high gain's band. The conventional TIA of benches/conventional.sp, the same TIA with the photodiode on its gate, reaches 915 MHz at tt (ngspice run on that deck), where the TIA with its T-coil reaches 1457 MHz (`python3 sizing/tcoil.py --check`, T-coil input network, section Results).
 
 After a 100 uA ambient step in 200 ps, the output stays more than 20 mV from its baseline for 1.6 to 3.0 us (up) and 1.7 to 3.2 us (down) at the five corners in the specified gain, and for 4.6 to 7.6 us and 4.6 to 7.9 us in the high gain, whose loop runs on a third of the current. At ss_cold_wcs it reads 4.0 us both ways in the specified gain and 10.7 and 10.5 us in the high gain (`make ambient-step`, recorded in doc/records/ambient_step.txt).
 
@@ -98,7 +127,7 @@ After a 100 uA ambient step in 200 ps, the output stays more than 20 mV from its
 
 The core is drawn by layout/core.py from the kit's PCells, each made through the klayout Python module and placed and wired by hand with gdstk. `make layout` writes build/gds/core.gds, and `make layout-png` draws doc/core_layout.png. The main and replica input devices share one interdigitated, common-centroid row with shorted dummies at both ends. Above it, the feedback and load resistors of both TIAs form two common-centroid groups. Each resistor is drawn as two parallel halves of half its width, placed A B B A with the main TIA's halves outside, and the LVS check merges the halves back into the schematic's device. The gain switches of both TIAs lie between the two groups. Each XMS sits in its own n-well, tied by an n-tap to its TIA's output and kept 2 um from the vdd wells, and both XMLS share one common-centroid row in a vdd well. Each post-amplifier pair is common-centroid, and every device group sits in its own substrate or well guard ring. Every port, `high` included, is labelled on metal in the top cell.
 
-`signoff run signoff/core.toml` ends in SIGNOFF PASS on commit {{CORECOMMIT}}: zero errors in the kit's KLayout DRC deck, an LVS match of 42 devices and 12 ports, and the receiver with the extracted core at 944.8 MHz or more at every corner in the specified gain (the core's own bandwidth row, which signoff labels with the netlist "layout"). The core is 84.1 um by 233.4 um (19622 um2) and carries 1856 fF of wiring capacitance (`signoff extract signoff/core.toml core`). The replica's output rises outside the span of the main gate line, so gate couples only 0.11 fF to replica_out, against 0.14 fF from rgate to tia_out. The note on estimated wire loads compares the wiring on each fast net with its estimate and with the extraction from before the gain switches were drawn, and gives the loads of the wires outside the core. A planted layout fault, a via left out of the replica's feedback resistor, must fail the LVS check, and does.
+`signoff run signoff/core.toml` ends in SIGNOFF PASS on commit adb8738 (through `make signoff`): zero errors in the kit's KLayout DRC deck, an LVS match of 42 devices and 12 ports, and the receiver with the extracted core at 944.8 MHz or more at every corner in the specified gain (the core's own bandwidth row, which signoff labels with the netlist "layout"). The core is 84.1 um by 233.4 um (19622 um2) and carries 1856 fF of wiring capacitance (`signoff extract signoff/core.toml core`). The replica's output rises outside the span of the main gate line, so gate couples only 0.11 fF to replica_out, against 0.14 fF from rgate to tia_out. The note on estimated wire loads compares the wiring on each fast net with its estimate and with the extraction from before the gain switches were drawn, and gives the loads of the wires outside the core. A planted layout fault, a via left out of the replica's feedback resistor, must fail the LVS check, and does.
 
 ![core layout](doc/core_layout.png)
 
@@ -124,7 +153,7 @@ Run the project's own tests and then the whole sign-off:
 
     make test
 
-Both commands set themselves up on a fresh clone. They make the virtual environment build/venv from requirements.txt, and draw the core into build/gds (make test also writes the sizing tables). `make sim GAIN=1` runs the main job in the high gain, and `make sim CORNER=ss_hot` at another corner.
+Both commands set themselves up on a fresh clone. They make the virtual environment build/venv from requirements.txt, and draw the core into build/gds (make test also writes the sizing tables). `make sim GAIN=1` runs the main job in the high gain, and `make sim CORNER=ss_hot` at another corner. `make signoff` runs `signoff run` on signoff/berlux.toml and signoff/core.toml with build/venv/bin first on PATH. If you call `signoff run` or `signoff sim` yourself, put build/venv/bin first on PATH too, because the model testbench runs `python3 model/fit.py`, which needs the packages of requirements.txt.
 
 `make tables` writes the gm/ID tables that the circuits are sized from (build/sizing), and `python3 sizing/tcoil.py` tunes the T-coil. `make layout` draws the core. `make model` compiles the Verilog-A model, and `make model-cards` fits it at the five corners in both gains and writes model/cards. These targets record runs that are too long for CI in doc/records, misses included:
 

@@ -1,6 +1,6 @@
 # berlux datasheet
 
-berlux is a low-noise optical receiver front end for lidar on IHP SG13G2. It turns the current of a 0.5 pF photodiode into a differential voltage across a 100 ohm load. A gain pin selects one of two gains. The specified gain gives 71.6 dBohm of transimpedance, 1.28 GHz of bandwidth and 174 nA of input-referred noise from 1 MHz to 1 GHz at the typical corner. The high gain, for long range, gives 81.5 dBohm, 292 MHz and 45 nA from 1 MHz to 225 MHz (`signoff run signoff/berlux.toml` on commit {{COMMIT}}). A shunt-feedback TIA takes the photocurrent through a bridged T-coil, which keeps the photodiode capacitance off the gate of the input device. A matched replica TIA gives the DC reference, a two-stage post-amplifier adds gain, and a 50 ohm back-terminated buffer drives the output. An ambient-light cancellation loop integrates the output and sinks the DC photocurrent at the photodiode, and a self-biased reference feeds every block. Everything runs on 1.2 V sg13_lv devices from one supply.
+berlux is a low-noise optical receiver front end for lidar on IHP SG13G2. It turns the current of a 0.5 pF photodiode into a differential voltage across a 100 ohm load. A gain pin selects one of two gains. The specified gain gives 71.6 dBohm of transimpedance, 1.28 GHz of bandwidth and 174 nA of input-referred noise from 1 MHz to 1 GHz at the typical corner. The high gain, for long range, gives 81.5 dBohm, 292 MHz and 45 nA from 1 MHz to 225 MHz (`signoff run signoff/berlux.toml` on commit adb8738). A shunt-feedback TIA takes the photocurrent through a bridged T-coil, which keeps the photodiode capacitance off the gate of the input device. A matched replica TIA gives the DC reference, a two-stage post-amplifier adds gain, and a 50 ohm back-terminated buffer drives the output. An ambient-light cancellation loop integrates the output and sinks the DC photocurrent at the photodiode, and a self-biased reference feeds every block. Everything runs on 1.2 V sg13_lv devices from one supply.
 
 The figures in this datasheet come from the runs that each section names. Unless a section says otherwise, the receiver is simulated with its drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop, gain decoder and bias as schematics. signoff names the netlist of such a run "schematic", because some of its blocks are schematics, so this datasheet names the netlist of each figure itself.
 
@@ -27,7 +27,7 @@ In the high gain a PMOS switch in each TIA opens and puts a second section in se
 
 | Pin | Direction | Function |
 |---|---|---|
-| pd | input | Photodiode connection. The photocurrent flows into this pin. It rests at 0.633 V at tt in the specified gain and 0.616 V in the high gain (the TIA's gate level, from the model testbench's operating point in the signoff run on commit {{COMMIT}}), which sets the photodiode's reverse bias. |
+| pd | input | Photodiode connection. The photocurrent flows into this pin. It rests at 0.633 V at tt in the specified gain and 0.616 V in the high gain (the TIA's gate level, from the model testbench's operating point in the signoff run on commit adb8738), which sets the photodiode's reverse bias. |
 | outp, outn | output | Differential output, back-terminated by 50 ohm to vdd on each side. Common mode 1.005 V at tt, 0.940 V at ss_cold, 1.130 V at ff_cold (`make headroom`). |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
@@ -56,7 +56,7 @@ The buffer's tail current limits the differential output to about 0.2 V (0.14 V 
 
 ## Electrical characteristics
 
-Every row holds at the five sign-off corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, high-resistance poly), ss_hot_lowres (1.08 V, 105 C, low-resistance poly), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Minimum and maximum are taken over those corners, and typical is tt. The figures come from `signoff run signoff/berlux.toml` on commit {{COMMIT}}, which ended in {{VERDICT}} (recorded in doc/records/signoff_values.csv by `make signoff-values`), with the core extracted and the other blocks as schematics. Offsets are the mean less and plus 3 sigma of 30 fixed-seed mismatch samples. Rows marked "own" are the project's own, beyond the specification's, and every high-gain row is the project's own.
+Every row holds at the five sign-off corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, high-resistance poly), ss_hot_lowres (1.08 V, 105 C, low-resistance poly), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Minimum and maximum are taken over those corners, and typical is tt. The figures come from `signoff run signoff/berlux.toml` on commit adb8738, which ended in SIGNOFF PASS (recorded in doc/records/signoff_values.csv by `make signoff-values`), with the core extracted and the other blocks as schematics. Offsets are the mean less and plus 3 sigma of 30 fixed-seed mismatch samples. Rows marked "own" are the project's own, beyond the specification's, and every high-gain row is the project's own.
 
 ### Specified gain (gain pin at vss)
 
@@ -257,7 +257,7 @@ pre_osdi berlux.osdi
 
 The pd pin is a virtual ground at the TIA's input level, and outp and outn are the back-terminated output pair, so you load the model exactly as the receiver. Its noise sources act in .noise only.
 
-Each card is fitted from block simulations at its corner and gain by model/fit.py, which the model testbench of the sign-off runs with the gain that the run selects. Its decks in model/decks include the run's header and netlist. The TIA with its coil and photodiode and the post-amplifier come from ac runs of the receiver at their own nodes, the buffer alone into its 100 ohm load, the cancellation loop alone with no light and at 100 uA, and the TIA's own .noise. The fit never reads the receiver's output response. In the high gain the TIA's first pole pair is overdamped (quality factor 0.22 to 0.29), nearly a pair of real poles. `make model-cards` writes the cards. The table compares the model with the extracted receiver (`signoff run signoff/berlux.toml` on commit {{COMMIT}}, as printed by its model testbench at each corner). Noise is taken from 1 MHz to 1 GHz in both gains, which for the high gain is wider than its noise row's band.
+Each card is fitted from block simulations at its corner and gain by model/fit.py, which the model testbench of the sign-off runs with the gain that the run selects. Its decks in model/decks include the run's header and netlist. The TIA with its coil and photodiode and the post-amplifier come from ac runs of the receiver at their own nodes, the buffer alone into its 100 ohm load, the cancellation loop alone with no light and at 100 uA, and the TIA's own .noise. The fit never reads the receiver's output response. In the high gain the TIA's first pole pair is overdamped (quality factor 0.22 to 0.29), nearly a pair of real poles. `make model-cards` writes the cards. The table compares the model with the extracted receiver (`signoff run signoff/berlux.toml` on commit adb8738, as printed by its model testbench at each corner). Noise is taken from 1 MHz to 1 GHz in both gains, which for the high gain is wider than its noise row's band.
 
 | Corner, gain | Zt model / receiver (dBohm) | Bandwidth model / receiver (MHz) | Error (%) | Noise model / receiver (nA) | Cancellation corner model / receiver (kHz) |
 |---|---|---|---|---|---|
@@ -276,41 +276,61 @@ The receiver's noise in the high gain from 1 MHz to 1 GHz comes from `signoff si
 
 ## Lidar returns
 
-The lidar sweep runs returns through the model with the tt card (`make lidar`, tools/lidar.py on commit 3a8eab6, 21.5 minutes on two cores, recorded in doc/records/lidar.csv). Each return is a trapezoid with 1 ns linear edges, 3 ns wide at half height, on 0 or 100 uA of ambient light, with 200 seeded returns at each of 12 amplitudes from 0.3 uA to 1 mA. The noise is an estimate from .noise, because ngspice's devices are silent in transient. The transistor receiver's output noise from .noise at tt (extracted core, 1 MHz to 5 GHz) is referred back through the model and fed as a seeded Gaussian current beside the photocurrent. With 100 uA of ambient light the ambient's own shot noise (2qI, 178.9 nA from 1 MHz to 1 GHz) is added. The noise at the model's output in transient is within 0.1% of its .noise figure. The returns' own shot noise is not included.
+The lidar sweep runs returns through the model with the tt cards of both gains (`make lidar`, tools/lidar.py on commit b2545d4, 59.4 minutes on two cores, recorded in doc/records/lidar.csv). The record's mark "with uncommitted changes" stands for the T-coil note, which was being edited when the sweep started; no file that the sweep reads differed from the commit. Each return is a trapezoid with 1 ns linear edges, 3 ns wide at half height, on 0 or 100 uA of ambient light, with 200 seeded returns at each amplitude from 0.3 uA (0.25 uA in the high gain) to 1 mA. The noise is an estimate from .noise, because ngspice's devices are silent in transient. The transistor receiver's output noise from .noise at tt in each gain (extracted core, 1 MHz to 5 GHz) is referred back through the model and fed as a seeded Gaussian current beside the photocurrent. With 100 uA of ambient light the ambient's own shot noise (2qI, 178.9 nA from 1 MHz to 1 GHz) is added. The noise at the model's output in transient is within 0.4% of its .noise figure. The returns' own shot noise is not included.
 
-SNR is the noise-free peak over the rms output noise. The fixed threshold is 5 mV, about six times the rms noise with no light, and a return counts as detected when the output crosses it within 8 ns. The constant-fraction pick-off uses a fraction of 0.3 and 0.5 ns of delay. Times are taken against the instant the photocurrent reaches half its amplitude, so the walk is the fixed threshold's mean time.
+SNR is the noise-free peak over the rms output noise. The fixed threshold is 5 mV in the specified gain and 7 mV in the high gain, about 5.5 times each gain's rms output noise with no light, and a return counts as detected when the output crosses it upward from 2 ns before to 8 ns after the return starts. The constant-fraction pick-off uses a fraction of 0.3 and 0.5 ns of delay. Times are taken against the instant the photocurrent reaches half its amplitude, so the walk is the fixed threshold's mean time.
 
-| Amplitude (uA) | SNR, no light | Detected, no light | Jitter, fixed threshold (ps) | Jitter, constant fraction (ps) | Walk (ps) | SNR, 100 uA | Detected, 100 uA | Jitter, fixed threshold, 100 uA (ps) | Jitter, constant fraction, 100 uA (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| 0.6 | 2.73 | 1% | | | | 1.98 | 17% | | |
-| 1.2 | 5.45 | 99.5% | 482 | 211 | 1156 | 3.97 | 98.5% | 435 | 438 |
-| 2.5 | 11.4 | 100% | 81.9 | 135.6 | 393 | 8.26 | 100% | 113.0 | 184.8 |
-| 5 | 22.7 | 100% | 43.3 | 67.5 | 137 | 16.5 | 100% | 59.4 | 101.4 |
-| 10 | 44.9 | 100% | 27.8 | 32.6 | -2 | 32.7 | 100% | 38.6 | 44.9 |
-| 20 | 86.9 | 100% | 19.8 | 16.0 | -91 | 63.1 | 100% | 26.3 | 21.7 |
-| 50 | 178 | 100% | 13.2 | 5.9 | -174 | 129 | 100% | 19.2 | 8.2 |
-| 100 | 231 | 100% | 9.9 | 2.8 | -219 | 168 | 100% | 14.7 | 4.0 |
-| 1000 | 242 | 100% | 4.9 | 1.2 | -297 | 176 | 100% | 4.5 | 1.5 |
+The amplitudes at which half and 99% of the returns are detected on the fixed threshold are interpolated against the logarithm of the amplitude between the swept points.
 
-Below about 1 uA the returns are lost in the noise, and the few threshold crossings there are noise, so the table leaves their timing out (doc/records/lidar.csv keeps every point). The fixed threshold walks by about 690 ps from 2.5 uA to 1 mA, while the constant-fraction pick-off has less jitter than the fixed threshold from 20 uA up. Above about 100 uA the output clips at the buffer's limit, so SNR stops rising.
+| Gain, ambient light | 50% detected (uA) | 99% detected (uA) |
+|---|---|---|
+| specified, none | 0.913 | 1.29 |
+| specified, 100 uA | 0.779 | 1.20 |
+| high, none | 0.473 | 0.658 |
+| high, 100 uA | 0.406 | 0.687 |
+
+The high gain halves the smallest return that is detected. With 100 uA of ambient light the noise alone crosses the threshold in 0.16% (specified gain) and 0.32% (high gain) of 10 ns windows, so near the detection amplitude some detections are noise, which is why the half-detected amplitude falls with light.
+
+| Amplitude (uA) | SNR, specified, no light | Jitter, fixed threshold (ps) | Jitter, constant fraction (ps) | Walk (ps) | SNR, high, no light | Jitter, fixed threshold (ps) | Jitter, constant fraction (ps) | Walk (ps) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 4.46 | 618 | 233 | 1576 | 11.1 | 113 | 192 | 791 |
+| 2.5 | 11.2 | 84.4 | 134.3 | 400 | 27.5 | 50.3 | 89.3 | 319 |
+| 10 | 44.1 | 27.5 | 33.2 | 4 | 100 | 19.8 | 21.7 | 19 |
+| 100 | 228 | 9.5 | 2.9 | -210 | 194 | 7.0 | 2.4 | -175 |
+| 1000 | 239 | 5.5 | 1.3 | -283 | 194 | 7.5 | 3.3 | -227 |
+
+| Amplitude (uA) | SNR, specified, 100 uA | Jitter, fixed threshold (ps) | Jitter, constant fraction (ps) | SNR, high, 100 uA | Jitter, fixed threshold (ps) | Jitter, constant fraction (ps) |
+|---|---|---|---|---|---|---|
+| 1 | 3.27 | 648 | 637 | 6.35 | 222 | 322 |
+| 2.5 | 8.18 | 114.6 | 194.5 | 15.8 | 92.4 | 196.6 |
+| 10 | 32.4 | 38.7 | 45.6 | 57.4 | 36.1 | 37.9 |
+| 100 | 167 | 14.7 | 4.1 | 111 | 13.9 | 4.0 |
+| 1000 | 175 | 4.5 | 1.4 | 111 | 6.1 | 2.2 |
+
+doc/records/lidar.csv keeps every swept point. The output clips at the buffer's limit of about 0.2 V, so SNR stops rising near 100 uA in the specified gain and by 100 uA in the high gain, the next swept point above 10 uA. A 10 uA return gives 105.2 mV in the high gain, 9% under the slope at 1 uA, and 37.6 mV in the specified gain. The fixed threshold walks by about 680 ps from 2.5 uA to 1 mA in the specified gain and 550 ps in the high gain, while the constant-fraction pick-off has less jitter than the fixed threshold from 20 uA up in the specified gain and at 100 uA and above in the high gain.
 
 ![SNR](plots/lidar_snr.png)
 
 ![jitter](plots/lidar_jitter.png)
 
-The model's pulse was checked against the extracted transistor receiver at tt with the signal alone, no noise, on 100 uA of ambient light (`signoff sim signoff/lidar.toml lidar_check --corner tt`, recorded in doc/records/lidar_check.txt).
+The model's pulse was checked against the extracted transistor receiver at tt in each gain with the signal alone, no noise, on 100 uA of ambient light (`signoff sim signoff/lidar.toml lidar_check --corner tt --at gain=G`, recorded in doc/records/lidar_check.txt).
 
-| Amplitude (uA) | Peak, model / transistors (mV) | Fixed threshold, model / transistors (ps) | Constant fraction, model / transistors (ps) |
+| Gain, amplitude (uA) | Peak, model / transistors (mV) | Fixed threshold, model / transistors (ps) | Constant fraction, model / transistors (ps) |
 |---|---|---|---|
-| 10 | 37.88 / 38.28 | -0.5 / -21.9 | 589.9 / 571.7 |
-| 100 | 194.2 / 194.0 | -228.3 / -237.5 | 506.2 / 508.5 |
-| 1000 | 203.3 / 202.0 | -330.7 / -340.7 | 287.1 / 287.1 |
+| specified, 1 | 3.81 / 4.50 | missed / missed | missed / missed |
+| specified, 10 | 37.64 / 38.36 | 5.0 / -16.2 | 595.2 / 578.1 |
+| specified, 100 | 194.0 / 198.0 | -223.1 / -231.5 | 510.8 / 516.6 |
+| specified, 1000 | 203.3 / 202.3 | -325.1 / -334.8 | 292.0 / 292.6 |
+| high, 1 | 11.66 / 12.80 | 783.3 / 648.0 | 693.7 / missed |
+| high, 10 | 105.3 / 104.5 | 10.4 / -16.8 | 684.2 / 661.7 |
+| high, 100 | 203.3 / 200.4 | -206.3 / -218.0 | 491.2 / 490.8 |
+| high, 1000 | 203.3 / 201.4 | -296.3 / -323.1 | 287.4 / 282.5 |
 
-The sweep was run at tt only.
+At 1 uA the model's peak is 9 to 15% under the transistors', whose output also rests 0.7 to 1.3 mV off zero before the return. The sweep was run at tt only.
 
 ## Layout
 
-The core (both TIAs with their gain switches, the replica's dummy and low-pass, and the post-amplifier) is drawn by layout/core.py from the kit's PCells. It measures 84.1 um by 233.4 um (19622 um2) and carries 1856 fF of wiring capacitance. Each feedback and load resistor is drawn as two parallel halves placed A B B A, and the gain switches of the main and replica TIAs sit between the resistor groups as matched pairs. `signoff run signoff/core.toml` checks the core with the kit's DRC deck, LVS and the receiver's bandwidth with the core extracted ({{CORE}}).
+The core (both TIAs with their gain switches, the replica's dummy and low-pass, and the post-amplifier) is drawn by layout/core.py from the kit's PCells. It measures 84.1 um by 233.4 um (19622 um2) and carries 1856 fF of wiring capacitance. Each feedback and load resistor is drawn as two parallel halves placed A B B A, and the gain switches of the main and replica TIAs sit between the resistor groups as matched pairs. `signoff run signoff/core.toml` checks the core with the kit's DRC deck, LVS and the receiver's bandwidth with the core extracted (SIGNOFF PASS on commit adb8738 through `make signoff`).
 
 ![core layout](core_layout.png)
 

@@ -59,7 +59,7 @@ The table gives the response of photodiode, T-coil and TIA with 177 fF on the ou
 | ff_cold | 60.74 | 1565 | 0.95 | -0.02 | 1475 |
 | ff_hot_low_wcs | 62.21 | 1375 | 0.00 | 0.00 | 1168 |
 
-The TIA with its coil stays flat at every tuning corner, but it misses the 1.5 GHz that it was budgeted at tt, ss_hot, ss_hot_lowres and ff_hot_low_wcs, so the check prints FAIL. The tuning gives up that budget for bandwidth of the whole receiver at the high-resistance corners. The receiver's bandwidth row is judged on the whole chain, in the ac testbench. With the schematic core and its estimated wire loads, before the standing current of the cancellation sink was added, it read 1051 MHz at ss_hot and 1070 MHz at ff_hot_low_wcs. With the extracted core and the standing current it read 983.1 MHz at ss_hot and 997.2 MHz at ff_hot_low_wcs before the gain switches. With the switches, this coil and the loads of the wires from the core to the blocks beside it, it reads 944.8 MHz at ss_hot (`signoff run signoff/berlux.toml` on commit 17ac110). The search still holds the photodiode node at the 56 fF measured before the standing current, which adds 2 to 5 fF and keeps the sink conducting with no light. The nodal receiver bandwidth reads about 3% lower than the ac testbench, because it leaves out the replica and the cancellation loop and holds the post-amplifier input at a fixed capacitance.
+The TIA with its coil stays flat at every tuning corner, but it misses the 1.5 GHz that it was budgeted at tt, ss_hot, ss_hot_lowres and ff_hot_low_wcs, so the check prints FAIL. The tuning gives up that budget for bandwidth of the whole receiver at the high-resistance corners. The receiver's bandwidth row is judged on the whole chain, in the ac testbench. With the schematic core and its estimated wire loads, before the standing current of the cancellation sink was added, it read 1051 MHz at ss_hot and 1070 MHz at ff_hot_low_wcs. With the extracted core and the standing current it read 983.1 MHz at ss_hot and 997.2 MHz at ff_hot_low_wcs before the gain switches. With the switches, this coil and the loads of the wires from the core to the blocks beside it, it reads 944.8 MHz at ss_hot (`signoff run signoff/berlux.toml` on commit adb8738). The search still holds the photodiode node at the 56 fF measured before the standing current, which adds 2 to 5 fF and keeps the sink conducting with no light. The nodal receiver bandwidth reads about 3% lower than the ac testbench, because it leaves out the replica and the cancellation loop and holds the post-amplifier input at a fixed capacitance.
 
 The conventional TIA, the same `tia` subcircuit with the photodiode straight on its gate, reaches 915 MHz at tt with 61.89 dBohm and 150 fF on its output (`benches/conventional.sp` in ngspice, printed as `conv_bw_mhz` and `conv_zt_dbohm`), and 924 MHz with 177 fF (the same deck with its load changed). The T-coil therefore gives 1.6 times its bandwidth.
 

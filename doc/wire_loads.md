@@ -83,4 +83,4 @@ The tap and post-amplifier loads were added last. On the receiver as signed off 
 | ss_cold | 1326.8 | 1322.1 |
 | ff_cold | 1428.5 | 1424.7 |
 
-With the gain switches and the coil retuned for them, the receiver reads 1277, 944.8, 1207, 1232 and 1427 MHz at these corners (`signoff run signoff/berlux.toml` on commit 17ac110).
+With the gain switches and the coil retuned for them, the receiver reads 1277, 944.8, 1207, 1232 and 1427 MHz at these corners (`signoff run signoff/berlux.toml` on commit adb8738).
