@@ -47,15 +47,18 @@ layout: | $(PYTHON)
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
 
-# main job: the whole receiver from power-up, at one corner and gain
-GAIN ?= 0
+# main job: the whole receiver from power-up at one corner, in each row's own gain
+# signoff sim judges every row at the conditions --at gives, in place of the row's own, so only an explicit GAIN is
+# passed on, and then the other gain's rows are judged in that gain too.
+GAIN ?=
+AT_GAIN = $(if $(GAIN),--at gain=$(GAIN))
 
 sim: layout
-	signoff sim $(CONFIG) pulse --corner $(CORNER) --at gain=$(GAIN)
+	signoff sim $(CONFIG) pulse --corner $(CORNER)
 
 # one bench at one corner, for example make bench BENCH=ac CORNER=ss_hot GAIN=1
 bench: layout
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at gain=$(GAIN)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(AT_GAIN)
 
 unit: | $(PYTHON)
 	$(PYTHON) -m pytest -v tests

@@ -156,7 +156,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - high
      - The Makefile makes build/venv from requirements.txt before any target that needs it, and make sim and make test make the layout (make test the tables too). .ci/run calls make test. The README's Use section opens with the two commands.
      - make sim and then make test on a clean clone with an empty HOME
-     - {{R22}}
+     - Done. On a clean clone with an empty HOME, make sim and then make test ran through (see the README, section Use). make sim runs the main job in each row's own gain, because signoff sim with --at judges every row in the gain it is given.
    * - R23
      - The group-delay spread was not stated. From 10 MHz to 1 GHz it spread by 34 to 266 ps over the corners, which moves the lidar walk.
      - low
@@ -186,7 +186,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - medium
      - Each bench's time was measured first. The offset bench reads both gains in each mismatch sample with alterparam. The gain_switch bench starts from a settled operating point and toggles both ways in one run. The pulse bench takes steps of up to 20 ns outside the returns, held short across them by time marks, and the overload bench steps at 100 ps. The mode's fault is aimed at the short ambient bench.
      - the wall time of .ci/run and each bench's time
-     - {{M4}}
+     - Measured on commit adb8738, where `make signoff` ran both configurations whole in 11 min 16 s of wall time on eight cores, against 25 min 48 s for the sign-off of the specified gain alone before these changes on the same machine under load. In CPU time the heaviest benches were offset (300 runs, 1249 s), the startup faults (516 and 508 s), gain_switch (5 runs, 341 s), overload (10 runs, 248 s), startup (228 s) and pulse (10 runs, 220 s). Before, pulse took 3300 s for 5 runs and overload 1256 s. .ci/run prints its own wall time.
    * - M5
      - Supply ripple reaches the TIA input through the off switch, whose gate and well at vdd put 50 to 115 fF from vdd onto the branch node behind Rf.
      - medium

@@ -21,7 +21,7 @@ With the gain pin at vdd, a PMOS switch in each TIA opens and puts a second sect
 
 ## Results
 
-The tables below are the sign-off of the receiver with the drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop, decoder and bias as schematics. They come from `signoff run signoff/berlux.toml` on commit adb8738 (run by `make signoff`, which ended in SIGNOFF PASS, build/signoff/berlux/spec/values.csv, recorded in doc/records/signoff_values.csv). signoff names the netlist of these runs "schematic", because the other blocks are schematics. The offsets are mean minus and plus 3 sigma over 30 fixed-seed mismatch samples, mismatch of the extracted core included. Limits are the specification's for the specified gain and the project's own for the high gain, and power is judged at tt only. The last column gives the Verilog-A model's own figure at tt, fitted from block simulations in the same run (its model testbench's log). You can repeat one figure with `make bench BENCH=... CORNER=... GAIN=...`.
+The tables below are the sign-off of the receiver with the drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop, decoder and bias as schematics. They come from `signoff run signoff/berlux.toml` on commit adb8738 (run by `make signoff`, which ended in SIGNOFF PASS, build/signoff/berlux/spec/values.csv, recorded in doc/records/signoff_values.csv). signoff names the netlist of these runs "schematic", because the other blocks are schematics. The offsets are mean minus and plus 3 sigma over 30 fixed-seed mismatch samples, mismatch of the extracted core included. Limits are the specification's for the specified gain and the project's own for the high gain, and power is judged at tt only. The last column gives the Verilog-A model's own figure at tt, fitted from block simulations in the same run (its model testbench's log). You can repeat one figure with `make bench BENCH=... CORNER=...`, which runs each row in its own gain.
 
 ### Specified gain (gain pin at vss)
 
@@ -145,7 +145,7 @@ Items that are not built or not met yet are listed in signoff/pending, which CI 
 
 ## Use
 
-Run the main job, the whole receiver from power-up with 100 uA of ambient light and two 10 uA returns, at the typical corner:
+Run the main job, the whole receiver from power-up with 100 uA of ambient light and two 10 uA returns, at the typical corner in both gains:
 
     make sim
 
@@ -153,7 +153,7 @@ Run the project's own tests and then the whole sign-off:
 
     make test
 
-Both commands set themselves up on a fresh clone. They make the virtual environment build/venv from requirements.txt, and draw the core into build/gds (make test also writes the sizing tables). `make sim GAIN=1` runs the main job in the high gain, and `make sim CORNER=ss_hot` at another corner. `make signoff` runs `signoff run` on signoff/berlux.toml and signoff/core.toml with build/venv/bin first on PATH. If you call `signoff run` or `signoff sim` yourself, put build/venv/bin first on PATH too, because the model testbench runs `python3 model/fit.py`, which needs the packages of requirements.txt.
+Both commands set themselves up on a fresh clone. They make the virtual environment build/venv from requirements.txt, and draw the core into build/gds (make test also writes the sizing tables). `make sim` runs the main job once in each gain, the specified gain's rows on one run and the high gain's on the other, and `make sim CORNER=ss_hot` runs it at another corner. `make bench BENCH=ac CORNER=ss_hot GAIN=1` runs one testbench in one gain. signoff sim then judges every row in that gain, so a row of the other gain can print as missed there. `make signoff` runs `signoff run` on signoff/berlux.toml and signoff/core.toml with build/venv/bin first on PATH. If you call `signoff run` or `signoff sim` yourself, put build/venv/bin first on PATH too, because the model testbench runs `python3 model/fit.py`, which needs the packages of requirements.txt.
 
 `make tables` writes the gm/ID tables that the circuits are sized from (build/sizing), and `python3 sizing/tcoil.py` tunes the T-coil. `make layout` draws the core. `make model` compiles the Verilog-A model, and `make model-cards` fits it at the five corners in both gains and writes model/cards. These targets record runs that are too long for CI in doc/records, misses included:
 
