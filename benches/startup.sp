@@ -63,7 +63,7 @@ foreach start op zero ramp powered held
       alterparam powered=1
     end
     reset
-    tran 10n 30u 0 10n uic
+    tran 20n 21u 0 20n uic
   end
 
   * collect the ib lines, the reference and the start-up branch
