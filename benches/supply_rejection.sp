@@ -17,6 +17,10 @@ meas ac psrr_100mhz_db find psrr_db at=100e6
 meas ac psrr_1ghz_db find psrr_db at=1e9
 meas ac psrr_min_db min psrr_db
 
+* least rejection in band and above it
+meas ac band_db min psrr_db from=1e6 to=100e6
+meas ac high_db min psrr_db from=100e6 to=3e9
+
 wrdata supply_rejection.txt psrr_db
 
 * supply ripple referred to the input, through the transimpedance at each frequency

@@ -10,7 +10,7 @@ Xcoil pd tap gate tcoil
 Xcore gate fb rgate rfb post_p post_n vdd vss ib_tia ib_rep ib_pa high core
 Xbuffer post_p post_n outp outn vdd vss ib_buf buffer
 Xalc outp outn sink vdd vss ib_alc high alc
-Xdecoder gain high low vdd vss decoder
+Xdecoder gain high vdd vss decoder
 Xbias vdd vss ib_tia ib_rep ib_pa ib_buf ib_alc bias
 
 * wire loads, estimated

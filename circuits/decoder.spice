@@ -1,6 +1,6 @@
 * Gain decoder
 
-.subckt decoder gain high low vdd vss
+.subckt decoder gain high vdd vss
 
 * weak pull-down
 * About 1 uA at the pin's high level, so that a floating pin selects the specified gain
@@ -15,14 +15,11 @@ XCquiet quiet vss cap_cmim w=36.5u l=36.5u   $ 2 pF: 800 kHz corner, holds the s
 XMin_n pin_b gain vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMin_p pin_b gain vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* output inverters on the quiet supply
-* Each line drives about 100 fF of switch gates
+* output inverter on the quiet supply
+* The line drives about 100 fF of switch gates
 XMhigh_n high pin_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMhigh_p high pin_b quiet quiet sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMlow_n low high vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMlow_p low high quiet quiet sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire loads, estimated
 Chigh high vss 20f
-Clow low vss 20f
 .ends decoder

@@ -8,7 +8,7 @@
 Vsupply vdd 0 {vdd}
 Vgain gain 0 {gain*vdd}
 Xbias vdd 0 0 0 0 0 ib_alc bias
-Xdecoder gain high low vdd 0 decoder
+Xdecoder gain high vdd 0 decoder
 Xalc outp outn sink vdd 0 ib_alc high alc
 
 * Hold the sink at the photodiode node's level
