@@ -232,13 +232,16 @@ curves:
 	  --coil-runs build/signoff/datasheet-coil --coil-command "make curves: $(CURVE_COIL_COMMAND)"
 	$(PYTHON) tools/tables.py conventional build/signoff/datasheet-coil/spec/values.csv doc/records/conventional.csv --command "make curves: $(CURVE_COIL_COMMAND)"
 
-# Headroom at the operating point, extracted core
-HEADROOM_COMMAND := signoff sim signoff/curves.toml headroom --corner ss_cold,tt,ff_cold --out build/signoff/datasheet-headroom
+# Headroom at the operating point in both gains, extracted core, and the input device and tail on the schematic core
+HEADROOM_COMMAND := signoff sim signoff/curves.toml headroom --corner ss_cold,tt,ff_cold --at gain=0,1 -j 2 --out build/signoff/datasheet-headroom
+HEADROOM_DEVICES_COMMAND := signoff sim signoff/curves.toml headroom_devices --corner ss_cold,tt,ff_cold --at gain=0,1 --schematic -j 2 --out build/signoff/datasheet-headroom-devices
 
 headroom:
 	mkdir -p build doc/records
 	$(HEADROOM_COMMAND) > build/headroom.log 2>&1 || { cat build/headroom.log; exit 1; }
-	$(PYTHON) tools/tables.py headroom build/signoff/datasheet-headroom/spec/values.csv doc/records/headroom.csv --command "make headroom: $(HEADROOM_COMMAND)"
+	$(HEADROOM_DEVICES_COMMAND) >> build/headroom.log 2>&1 || { cat build/headroom.log; exit 1; }
+	$(PYTHON) tools/tables.py headroom build/signoff/datasheet-headroom/spec/values.csv build/signoff/datasheet-headroom-devices/spec/values.csv doc/records/headroom.csv \
+	  --command "make headroom: $(HEADROOM_COMMAND), then $(HEADROOM_DEVICES_COMMAND)"
 
 # Noise by device on the schematic core, against the noise row on the extracted core, in each gain
 NOISE_DEVICES_COMMAND := signoff sim signoff/curves.toml noise_devices --corner tt --schematic --out build/signoff/datasheet-noise-devices

@@ -1,10 +1,12 @@
 """Tests of the datasheet's readers, tables and plots"""
 
+import csv
 import math
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -145,6 +147,40 @@ def test_headroom_verdict_in_both_directions():
     assert tables.verdict(0.75, 0.7, 0.8) == "within"
     assert tables.verdict(0.68, 0.7, 0.8) == "below"
     assert tables.verdict(0.5, None, None) == "guide"
+
+
+def write_headroom_runs(folder, bench, entries, corners, value):
+    """Write one run.log a corner and gain, each figure at value, and the values.csv beside them."""
+    for corner in corners:
+        for gain in (0, 1):
+            run = folder / "spec" / bench / f"{corner}_gain_{gain}.0"
+            run.mkdir(parents=True)
+            (run / "run.log").write_text("".join(f"{entry[0]} = {value + gain}\n" for entry in entries))
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    return folder / "spec" / "values.csv"
+
+
+def test_headroom_table_in_both_gains(tmp_path):
+    print("datasheet: headroom table from the extracted and the schematic runs, both gains")
+    values = write_headroom_runs(tmp_path / "nodes", "headroom", tables.HEADROOM, tables.HEADROOM_CORNERS, 0.7)
+    devices = write_headroom_runs(tmp_path / "devices", "headroom_devices", tables.HEADROOM_DEVICES, tables.HEADROOM_CORNERS, 0.7)
+    output = tmp_path / "headroom.csv"
+    tables.headroom(SimpleNamespace(values=values, devices=devices, output=output, command="case"))
+    rows = list(csv.reader(line for line in output.read_text().splitlines() if not line.startswith("#")))
+    assert rows[0][-2:] == ["ss_cold_against_target", "high_ss_cold_against_target"]
+    gate = next(row for row in rows if row[0] == "TIA gate")
+    assert gate[2:8] == ["0.700"] * 3 + ["1.700"] * 3
+    assert gate[-2:] == ["within", "above"]
+    assert any(row[0].startswith("Main TIA input device XM1, no light") for row in rows)
+
+
+def test_headroom_table_without_the_high_gain_fails(tmp_path):
+    print("datasheet: headroom table with no high-gain run")
+    values = write_headroom_runs(tmp_path / "nodes", "headroom", tables.HEADROOM, tables.HEADROOM_CORNERS, 0.7)
+    devices = write_headroom_runs(tmp_path / "devices", "headroom_devices", tables.HEADROOM_DEVICES, tables.HEADROOM_CORNERS, 0.7)
+    shutil.rmtree(tmp_path / "devices" / "spec" / "headroom_devices" / "tt_gain_1.0")
+    with pytest.raises(records.RecordError, match="tt_gain_1.0"):
+        tables.headroom(SimpleNamespace(values=values, devices=devices, output=tmp_path / "headroom.csv", command="case"))
 
 
 def test_a_missing_corner_fails():

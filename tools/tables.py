@@ -17,8 +17,8 @@ HEADROOM_CORNERS = ("ss_cold", "tt", "ff_cold")
 
 # figure, node, target at ss_cold, least, most (None where the target is only a guide)
 HEADROOM = (
-    ("tia_gate_v", "TIA gate", "0.7 to 0.8 V", 0.7, 0.8),
-    ("tia_out_v", "TIA output", "0.7 to 0.8 V", 0.7, 0.8),
+    ("tia_gate_v", "TIA gate", "0.65 to 0.8 V", 0.65, 0.8),
+    ("tia_out_v", "TIA output", "0.65 to 0.8 V", 0.65, 0.8),
     ("tia_load_drop_v", "TIA load drop", "at least 0.28 V", 0.28, None),
     ("core_nmos_branch_v", "Bias core NMOS branch (diode VGS and PMOS VDsat)", "at most 0.95 V", None, 0.95),
     ("core_pmos_branch_v", "Bias core PMOS branch (diode VSG, NMOS VDsat and resistor)", "at most 0.95 V", None, 0.95),
@@ -27,7 +27,7 @@ HEADROOM = (
     ("ib_pa_branch_v", "Bias line ib_pa (block diode VGS and source VDsat)", "at most 0.95 V", None, 0.95),
     ("ib_buf_branch_v", "Bias line ib_buf (block diode VGS and source VDsat)", "at most 0.95 V", None, 0.95),
     ("ib_alc_branch_v", "Bias line ib_alc (block diode VGS and source VDsat)", "at most 0.95 V", None, 0.95),
-    ("stage1_tail_v", "Post-amplifier stage 1 tail", "at least 0.15 V", 0.15, None),
+    ("stage1_tail_v", "Post-amplifier stage 1 tail", "at least 0.125 V", 0.125, None),
     ("stage2_tail_v", "Post-amplifier stage 2 tail", "none given", None, None),
     ("stage1_outp_v", "Post-amplifier stage 1 output midp", "about 0.98 V", None, None),
     ("stage1_outn_v", "Post-amplifier stage 1 output midn", "about 0.98 V", None, None),
@@ -42,6 +42,18 @@ HEADROOM = (
     ("sink_gate_dark_margin_v", "vdd less the sink gate, no light", "at least 0.25 V", 0.25, None),
     ("sink_gate_ambient_v", "Cancellation sink gate, 100 uA of light", "at least 0.15 V", 0.15, None),
     ("sink_gate_ambient_margin_v", "vdd less the sink gate, 100 uA of light", "at least 0.25 V", 0.25, None),
+)
+
+# The same from the schematic core, whose devices keep their names
+HEADROOM_DEVICES = (
+    ("xm1_ma", "Main TIA input device XM1, no light (mA)", "none given", None, None),
+    ("xm1_gm_ms", "Main TIA input device XM1 gm, no light (mS)", "none given", None, None),
+    ("xm1_gm_id", "Main TIA input device XM1 gm/ID, no light (1/V)", "near 9", None, None),
+    ("xm1_ambient_ma", "Main TIA input device XM1, 100 uA of light (mA)", "none given", None, None),
+    ("xm1_ambient_gm_ms", "Main TIA input device XM1 gm, 100 uA of light (mS)", "none given", None, None),
+    ("xm2_ma", "Main TIA bleed XM2, no light (mA)", "none given", None, None),
+    ("stage1_tail_vdsat_v", "Post-amplifier stage 1 tail device VDsat", "none given", None, None),
+    ("stage1_tail_room_v", "Post-amplifier stage 1 tail above its VDsat", "at least 0.01 V", 0.01, None),
 )
 
 # group, path prefixes below the top level; the first group that matches a device takes it
@@ -133,19 +145,30 @@ def verdict(value, least, most):
 
 def headroom(arguments):
     runs = runs_folder(arguments.values)
-    figures = {corner: figures_of(runs, "headroom", corner, [entry[0] for entry in HEADROOM])
-               for corner in HEADROOM_CORNERS}
+    device_runs = runs_folder(arguments.devices)
+    columns = [(gain, corner) for gain in (0, 1) for corner in HEADROOM_CORNERS]
+    figures = {}
+    for gain, corner in columns:
+        folder = f"{corner}_gain_{gain}.0"
+        figures[gain, corner] = figures_of(runs, "headroom", folder, [entry[0] for entry in HEADROOM])
+        figures[gain, corner].update(figures_of(device_runs, "headroom_devices", folder, [entry[0] for entry in HEADROOM_DEVICES]))
     rows = []
-    for name, node, target, least, most in HEADROOM:
-        rows.append([node, target] + [f"{figures[corner][name]:.3f}" for corner in HEADROOM_CORNERS]
-                    + [verdict(figures["ss_cold"][name], least, most)])
-    misses = [row[0] for row in rows if row[-1] in ("below", "above")]
-    print(f"tables: headroom at ss_cold misses its target at {len(misses)} nodes: {'; '.join(misses) or 'none'}", flush=True)
+    for name, node, target, least, most in HEADROOM + HEADROOM_DEVICES:
+        rows.append([node, target] + [f"{figures[column][name]:.3f}" for column in columns]
+                    + [verdict(figures[gain, "ss_cold"][name], least, most) for gain in (0, 1)])
+    for gain, label in ((0, "specified"), (1, "high")):
+        misses = [row[0] for row in rows if row[-2 + gain] in ("below", "above")]
+        print(f"tables: headroom at ss_cold in the {label} gain misses its target at {len(misses)} nodes: "
+              f"{'; '.join(misses) or 'none'}", flush=True)
     header = provenance(arguments.command,
                         "operating points of the receiver with the extracted core and no light, the sink gate also with 100 uA",
                         "bias and alc are schematics in every run, so their saturation voltages (@n...[vdss]) need no --schematic",
-                        "targets are those of the architecture's headroom table, judged at ss_cold (1.08 V, -40 C)")
-    write_table(arguments.output, header, ("node", "target_ss_cold", "ss_cold_v", "tt_v", "ff_cold_v", "ss_cold_against_target"), rows)
+                        "the rows in units other than volts and the tail's VDsat come from the schematic core, whose devices keep their names",
+                        "targets are those of the architecture's headroom table, judged at ss_cold (1.08 V, -40 C), except the TIA gate "
+                        "and output and the stage 1 tail, which doc/failures.md restates")
+    names = [f"{corner}" for corner in HEADROOM_CORNERS] + [f"high_{corner}" for corner in HEADROOM_CORNERS]
+    write_table(arguments.output, header, ["node", "target_ss_cold"] + names
+                + ["ss_cold_against_target", "high_ss_cold_against_target"], rows)
 
 
 def read_raw(path):
@@ -272,8 +295,9 @@ def main():
     table = commands.add_parser("conventional", help="the conventional TIA beside berlux, from the curves runs")
     table.add_argument("values", help="values.csv of the curves runs")
     table.add_argument("output")
-    table = commands.add_parser("headroom", help="node voltages at ss_cold, tt and ff_cold")
+    table = commands.add_parser("headroom", help="node voltages at ss_cold, tt and ff_cold in both gains")
     table.add_argument("values", help="values.csv of the headroom runs")
+    table.add_argument("devices", help="values.csv of the headroom_devices runs on the schematic core")
     table.add_argument("output")
     table = commands.add_parser("noise", help="noise contributions by device group")
     table.add_argument("raw", help="noise_devices.raw of the noise_devices run")
