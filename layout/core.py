@@ -20,12 +20,17 @@ SIZES = {
     "bleed_diode": {"w": 7, "l": 0.18, "ng": 1},       # XM3
     "ib_diode": {"w": 10, "l": 1, "ng": 1},            # XM4, same finger as XM5
     "mirror": {"w": 20, "l": 1, "ng": 2},              # XM5
+    "bleed_unit": {"w": 5, "l": 1, "ng": 1},           # XM7
+    "unit_switch": {"w": 2, "l": 0.13, "ng": 1},       # XM8
     "gate_filter": {"w": 0.5, "l": 14},                # XRG, rhigh
-    "gate_cap": {"w": 26, "l": 26},                    # XCG
+    "gate_cap": {"w": 36.5, "l": 36.5},                # XCG
     "clamp": {"w": 10, "l": 0.13, "ng": 2},            # XM6
     "dummy_cap": {"w": 18.26, "l": 18.26},             # XCdummy
     "lowpass_res": {"w": 1, "l": 4.9},                 # XRlowpass, rhigh
-    "lowpass_cap": {"w": 81.65, "l": 81.65},           # XClowpass
+    "lowpass_cap": {"w": 36.5, "l": 36.5},             # XClowpass
+    "supply_cap": {"w": 25.8, "l": 25.8},              # XCsupply
+    "damped_cap": {"w": 68.3, "l": 68.3},              # XCdamped
+    "damped_res": {"w": 4, "l": 2.2},                  # XRdamped, rppd
     "pa_bias": {"w": 50, "l": 2, "ng": 5},             # XMbias, same finger as the tails
     "pa_tail": {"w": 1500, "l": 2, "ng": 150},         # XMtail1, XMtail2
     "pa_pair1": {"w": 120, "l": 0.13, "ng": 12},       # XM1p, XM1n
@@ -109,7 +114,7 @@ def pcells():
     assert math.isclose(mirror_finger, SIZES["ib_diode"]["w"] / SIZES["ib_diode"]["ng"]), "XM4 must have XM5's finger"
     assert math.isclose(tail_finger, bias_finger), "the tails must have the bias diode's finger"
     tail_row = tail_count * 2 // TAIL_ROWS
-    cap_count, cap_side = capacitor_units(SIZES["lowpass_cap"])
+    assert all(capacitor_units(SIZES[name])[0] == 1 for name in ("lowpass_cap", "supply_cap", "damped_cap")), "one plate each"
 
     def mos(kind, finger, count, length):
         return kind, {"w": units(finger * count), "l": units(length), "ng": count}
@@ -131,17 +136,22 @@ def pcells():
         "pair2": mos("nmos", pair2_finger, 2 * pair2_count, SIZES["pa_pair2"]["l"]),
         "tail": mos("nmos", tail_finger, tail_row, SIZES["pa_tail"]["l"]),
         "bias": mos("nmos", bias_finger, bias_count, SIZES["pa_bias"]["l"]),
+        "bleed_unit": mos("nmos", SIZES["bleed_unit"]["w"], 1, SIZES["bleed_unit"]["l"]),
+        "unit_switch": mos("nmos", SIZES["unit_switch"]["w"], 1, SIZES["unit_switch"]["l"]),
         "load": res("rppd", half(SIZES["load"])),
         "load_branch": res("rppd", half(SIZES["load_branch"])),
         "feedback": res("rppd", half(SIZES["feedback"])),
         "feedback_branch": res("rppd", half(SIZES["feedback_branch"])),
         "gate_filter": res("rhigh", SIZES["gate_filter"]),
         "lowpass_res": res("rhigh", SIZES["lowpass_res"]),
+        "damped_res": res("rppd", SIZES["damped_res"]),
         "pa_load1": res("rppd", SIZES["pa_load1"]),
         "pa_load2": res("rppd", SIZES["pa_load2"]),
         "gate_cap": cap(SIZES["gate_cap"]["w"]),
         "dummy_cap": cap(SIZES["dummy_cap"]["w"]),
-        "lowpass_cap": cap(cap_side),
+        "lowpass_cap": cap(SIZES["lowpass_cap"]["w"]),
+        "supply_cap": cap(SIZES["supply_cap"]["w"]),
+        "damped_cap": cap(SIZES["damped_cap"]["w"]),
     }
 
 
@@ -577,7 +587,7 @@ def resistors(block, devices, row):
         block.via("m2", "m3", lane_x - WIRE / 2, box[1], lane_x + WIRE / 2, box[3])
     block.rect("m3", lane_x - WIRE / 2, drain[1], lane_x + WIRE / 2, line[3])
 
-    return {"left": left, "right": lane_x + WIRE / 2, "top": top[3], "fb": fb, "rfb": rfb, "out": riser, "replica": line,
+    return {"left": left, "right": lane_x + WIRE / 2, "top": top[3], "fb": fb, "rfb": rfb, "out": riser, "replica": line, "high": high,
             "vdd_y": (vdd[1] + vdd[3]) / 2, "supply": supply}
 
 
@@ -699,7 +709,40 @@ def side(block, devices, edge, out_bus, fb_y, names):
     # nring up to the vdd rail
     vdd_x = (nring[0] + nring[2]) / 2
     block.via("m1", "m3", vdd_x - 0.4, nring[3] - 0.6, vdd_x + 0.4, nring[3])
-    return {"nring": nring, "pring": pring, "plate": plate, "vdd_x": vdd_x}
+
+    # Place the bleed unit XM7 and its switch XM8 left of the gate filter, XM7's gate line level with the ib bus
+    unit, switch = devices["bleed_unit"], devices["unit_switch"]
+    ib_y = (ib_bus[1] + ib_bus[3]) / 2
+    unit_bottom = ib_y - (unit.active[3] - unit.active[1]) - 1.0
+    switch_right = filter_x - 2.0 - 1.8
+    switch_width = switch.active[2] - switch.active[0]
+    unit_width = unit.active[2] - unit.active[0]
+    unit_right = switch_right - switch_width - 1.0
+    band = 0.5
+    xm8 = Mos(block, switch, switch_right - switch_width - switch.active[0], unit_bottom - switch.active[1], ["unit", "pbias"],
+              [("high", "top")], [("unit", 0.3, 0.3 + band), ("pbias", 1.2, 1.2 + band)])
+    xm7 = Mos(block, unit, unit_right - unit_width - unit.active[0], unit_bottom - unit.active[1], ["vss", "unit"],
+              [("ib", "top")], [("unit", 0.3, 0.3 + band), ("vss", 3.5, 4.5)])
+    uring = tuple(round(v, 2) for v in (xm7.left - 1.8, unit_bottom - 1.6, switch_right + 1.8, xm7.lines["ib"][3] + 1.4))
+    block.ring(*uring, "p")
+    block.rect("m1", uring[2] - 0.6, pring[1], pring[0] + 0.6, pring[1] + 0.6)
+
+    # unit node, vss, ib and pbias
+    left_unit, right_unit = xm7.buses["unit"][0], xm8.buses["unit"][0]
+    block.rect("m2", left_unit[0], left_unit[1], right_unit[2], left_unit[3])
+    vss_unit = xm7.buses["vss"][0]
+    block.rect("m2", uring[0], vss_unit[1], vss_unit[2], vss_unit[3])
+    block.via("m1", "m2", uring[0], vss_unit[1], uring[0] + 0.6, vss_unit[3])
+    ib_line = xm7.lines["ib"]
+    block.rect("m2", ib_line[0], ib_line[1], pring[0] - 0.5, ib_line[3])
+    pbias_unit = xm8.buses["pbias"][0]
+    pbias_x = uring[2] + 0.8
+    block.rect("m2", pbias_unit[0], pbias_unit[1], pbias_x + 0.2, pbias_unit[3])
+    block.via("m2", "m3", pbias_x - 0.2, pbias_unit[1], pbias_x + 0.2, pbias_unit[3])
+    block.rect("m3", pbias_x - 0.2, pbias_unit[1], pbias_x + 0.2, pbias_y + 0.2)
+    block.via("m2", "m3", pbias_x - 0.2, pbias_y - 0.2, pbias_x + 0.2, pbias_y + 0.2)
+    block.rect("m2", pbias_x - 0.2, pbias_y - 0.2, low[0], pbias_y + 0.2)
+    return {"nring": nring, "pring": pring, "plate": plate, "vdd_x": vdd_x, "high": xm8.lines["high"]}
 
 
 def pair_row(block, devices, name, x, y, nets):
@@ -907,6 +950,20 @@ def draw(gdstk, devices):
         block.rect("m3", x - 0.4, nring[3] - 0.6, x + 0.4, vdd_rail[3])
         block.via("m3", "m4", x - 0.4, vdd_rail[1], x + 0.4, vdd_rail[3])
 
+    # Take the high line over Metal4 to each bleed unit's switch.
+    # The risers leave the line clear of the tia_out riser at its left end.
+    high = upper["high"]
+    route_y = high[3] + 2.0
+    for line, x in ((main["high"], high[0] + 1.75), (outside(main["high"], True), high[2] - 0.6)):
+        target = (line[0] + line[2]) / 2
+        block.via("m2", "m3", x - 0.2, high[1], x + 0.2, high[3])
+        block.rect("m3", x - 0.2, high[1], x + 0.2, route_y + 0.2)
+        block.via("m3", "m4", x - 0.2, route_y - 0.2, x + 0.2, route_y + 0.2)
+        block.rect("m4", min(x, target) - 0.2, route_y - 0.2, max(x, target) + 0.2, route_y + 0.2)
+        block.via("m3", "m4", target - 0.2, route_y - 0.2, target + 0.2, route_y + 0.2)
+        block.rect("m3", target - 0.2, line[1], target + 0.2, route_y + 0.2)
+        block.via("m2", "m3", target - 0.2, line[1], target + 0.2, line[3])
+
     # post-amplifier above the input stage
     floor = ring[3] + 1.0
     pairs = postamp(block, devices, axis, floor)
@@ -939,36 +996,54 @@ def draw(gdstk, devices):
     array = tails(block, devices, axis, floor, pairs)
     reference = pairs["first"].lines["reference"]
     block.rect("m2", reference[2], reference[1], ref_x + 0.3, reference[3])
-    capacitor = devices["lowpass_cap"]
-    count = capacitor_units(SIZES["lowpass_cap"])[0]
-    plate_h = capacitor.plate[3] - capacitor.plate[1]
-    inset = (capacitor.plate[3] - capacitor.top[3]) + (capacitor.top[1] - capacitor.plate[1])
+    # Place the damped 7 pF over the tails, then 2 pF on vss and 1 pF on vdd side by side above it
+    damped, ground, supply_cap = devices["damped_cap"], devices["lowpass_cap"], devices["supply_cap"]
 
-    # Stack the plates with their TopMetal1 at least 2 um apart, and Metal5 merged or 0.6 um apart
-    gap = max(0.0, 2.0 - inset)
-    gap = 0.0 if gap == 0 else max(gap, 0.6)
-    cap_x = axis - (capacitor.plate[0] + capacitor.plate[2]) / 2
-    tops, plates = [], []
-    for k in range(count):
-        y = floor + 1.0 + k * (plate_h + gap) - capacitor.plate[1]
-        block.place(capacitor, cap_x, y)
-        tops.append(tuple(v + d for v, d in zip(capacitor.top, (cap_x, y) * 2)))
-        plates.append(tuple(v + d for v, d in zip(capacitor.plate, (cap_x, y) * 2)))
-    for lower, upper in zip(tops, tops[1:]):
-        block.rect("tm1", axis - 1.5, lower[3] - 1.0, axis + 1.5, upper[1] + 1.0)
+    def put(device, left, bottom):
+        x, y = left - device.plate[0], bottom - device.plate[1]
+        block.place(device, x, y)
+        return (tuple(v + d for v, d in zip(device.plate, (x, y) * 2)), tuple(v + d for v, d in zip(device.top, (x, y) * 2)))
+
+    width = damped.plate[2] - damped.plate[0]
+    damped_plate, damped_top = put(damped, axis - width / 2, floor + 1.0)
+    ground_plate, ground_top = put(ground, damped_plate[0], damped_plate[3] + 2.0)
+    supply_plate, supply_top = put(supply_cap, damped_plate[2] - (supply_cap.plate[2] - supply_cap.plate[0]), damped_plate[3] + 2.0)
+    assert supply_plate[0] - ground_plate[2] >= 2.0, "the 2 pF and 1 pF plates must be 2 um apart"
+    assert ground_plate[3] <= array["ring"][3] and supply_plate[3] <= array["ring"][3], "the plates must stay over the tails"
+    for top in (ground_top, supply_top):
+        centre = (top[0] + top[2]) / 2
+        block.rect("tm1", centre - 1.5, damped_top[3] - 1.0, centre + 1.5, top[1] + 1.0)
     island_y = floor + 1.0 - 0.6 - 0.31 - 0.3
-    block.rect("tm1", ref_x - 0.82, island_y, ref_x + 0.82, tops[0][1] + 1.0)
+    block.rect("tm1", ref_x - 0.82, island_y, ref_x + 0.82, damped_top[1] + 1.0)
     cap_top(block, ref_x, island_y)
     block.via("m1", "m3", ref_x - 0.3, lowpass[1][1], ref_x + 0.3, lowpass[1][3])
     block.via("m2", "m3", ref_x - 0.3, reference[1], ref_x + 0.3, reference[3])
     block.rect("m3", ref_x - 0.3, lowpass[1][1], ref_x + 0.3, island_y)
 
-    # bottom plates to the tails' source buses under them
-    for plate in plates:
-        for mos in array["rows"]:
-            bus = mos.buses["vss"][0]
-            if plate[1] + 1.0 < bus[1] and bus[3] < plate[3] - 1.0:
-                block.via("m2", "m5", axis - 20.0, bus[1], axis - 19.0, bus[3])
+    # 2 pF bottom plate to the tails' source buses under it
+    for mos in array["rows"]:
+        bus = mos.buses["vss"][0]
+        if ground_plate[1] + 1.0 < bus[1] and bus[3] < ground_plate[3] - 1.0:
+            block.via("m2", "m5", axis - 20.0, bus[1], axis - 19.0, bus[3])
+
+    # 1 pF bottom plate up from the post-amplifier's supply over Metal4
+    supply_line = pairs["supply"]
+    vdd_x = supply_line[2] - 1.0
+    block.via("m2", "m4", vdd_x - 0.4, supply_line[1], vdd_x + 0.4, supply_line[3])
+    block.rect("m4", vdd_x - 0.4, supply_line[1], vdd_x + 0.4, supply_plate[1] + 3.0)
+    block.via("m4", "m5", vdd_x - 0.4, supply_plate[1] + 1.0, vdd_x + 0.4, supply_plate[1] + 3.0)
+
+    # damping resistor right of the tails: one end to the ring, the other over Metal4 to the 7 pF bottom plate
+    damper = devices["damped_res"]
+    res_x = array["ring"][2] + 1.5
+    res_y = (damped_plate[1] + damped_plate[3]) / 2
+    ends = resistor(block, damper, res_x, res_y)
+    low_end, high_end = ends
+    block.rect("m1", array["ring"][2] - 0.3, low_end[1], low_end[2], low_end[3])
+    block.via("m1", "m4", *high_end)
+    plate_x = damped_plate[2] - 3.0
+    block.rect("m4", plate_x - 0.4, high_end[1], high_end[2], high_end[3])
+    block.via("m4", "m5", plate_x - 0.4, high_end[1], plate_x + 0.4, high_end[3])
     return block
 
 
