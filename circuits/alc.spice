@@ -40,25 +40,27 @@ XM5 mirror pcas folda vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u
 XM6 gate pcas foldb vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XM5
 
 * output mirror
-XM7 mirror mirror vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gm a quarter of the pair's, long L for a gain near 300
-XM8 gate mirror vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XM7
+XM7 mirror mirror vss vss sg13_lv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.3 V at tt, so the output keeps its gain down to the 0.12 to 0.28 V that the quiet driver needs with no light
+XM8 gate mirror vss vss sg13_lv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XM7
 
 * integrator
 XCI gate vss cap_cmim w=81.65u l=81.65u $ 10 pF
 
-* degenerated sink
-XMS sink gate source vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ VGS 0.45 V at 125 uA (tt: 100 uA of light and the standing current), shortest L has the highest threshold
-XRS source vss vss rppd w=2u l=11.5u b=0 $ 1.5 kohm, 0.19 V at 125 uA with the standing current, keeps the sink gate within the OTA swing to 200 uA of light at ss_hot
+* wide sink
+XMS sink gate source vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 80 uA at tt with 100 uA of light, 0.3 uA with none, shortest L has the highest threshold
+XRS source vss vss rppd w=2u l=6u b=0 $ 780 ohm, holds 300 uA of light at ss_hot with the gate at 0.78 V
 
-* standing current into the sink node
-* The sink always cancels this current, so the loop keeps regulating with no light and with an offset of either sign.
-XMB5 sref ib vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ copy of ib, 55 uA at tt
-XRD vdd sdiode vss rppd w=4u l=15u b=0 $ 1 kohm, half of XRO for twice the current
-XMD sref sref sdiode vdd sg13_lv_pmos w=3u l=0.75u ng=4 as=0.795p ad=0.57p ps=6.62u pd=4.52u $ four fingers of XMO's size, twice its current
-XRF sref sfilter vss rhigh w=0.5u l=36.8u b=0 $ 100 kohm with XCF, pole near 1.6 MHz, keeps the reference noise off the sink
-XCF sfilter vdd cap_cmim w=25.82u l=25.82u $ 1 pF to vdd, so the gate follows supply ripple
-XRO vdd sstand vss rppd w=2u l=15u b=0 $ 2 kohm, 0.05 V at 25 uA, matches the diode source
-XMO sink sfilter sstand vdd sg13_lv_pmos w=1.5u l=0.75u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u $ half of XMD, 25 uA at tt (18 to 39 uA), covers 3 sigma of offset and the hot sink leakage, saturated so it adds only 2 to 5 fF to the sink node
+* quiet sink
+* XMQ inverts the integrator, so the quiet node falls as light rises, and XRQ carries the offset current of either sign
+* between the quiet node and the sink. With no light the quiet node rests near the sink's own voltage, and XCQ keeps the
+* noise of XMQ and XMQL off the sink above 2.7 MHz, so that only XRQ's own noise reaches the input. Once the quiet node
+* reaches ground, XRQ sinks about 21 uA and the wide sink takes over.
+XMQ quiet gate vss vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u $ long L has a low threshold, so the gate rests at 0.19 V at tt with no light, where the wide sink draws 0.3 uA
+XRQF psrc qbias vss rhigh w=0.5u l=73.5u b=0 $ 200 kohm with XCQF, pole near 0.8 MHz
+XCQF qbias vdd cap_cmim w=25.82u l=25.82u $ 1 pF to vdd, so the source gate follows supply ripple
+XMQL quiet qbias vdd vdd sg13_lv_pmos w=120u l=4u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u $ twelve XM3 fingers, 15.3 uA at tt (12.3 to 20.0 uA), 5.8 uA in the high gain
+XRQ quiet sink vss rhigh w=1u l=22u b=0 $ 30 kohm, 23 nA of noise from 1 MHz to 1 GHz
+XCQ quiet vss cap_cmim w=36.5u l=36.5u $ 2 pF with XRQ, pole near 2.7 MHz
 
 * high-gain bias scaling
 * In the high gain two more diode units join XMB0, so every unit current falls about threefold and the loop keeps its
