@@ -34,7 +34,7 @@ foreach run light dark
   * last sample after the ramp outside the 20 mV band around the settled level
   let outside = (abs(vdiff - level) gt 0.02) * (time ge 10u)
   let last_outside = vecmax(outside * time)
-  let ready_run_us = vecmax(outside * (time - 10u)) * 1e6
+  let ready_run_us = abs(vecmax(outside * (time - 10u))) * 1e6
 
   * boost output current once settled, both sides added
   let boost = 5 * abs(@n.xdut.xopen.xalc.xmbuo1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xopen.xalc.xmbdo.nsg13_lv_nmos[ids])

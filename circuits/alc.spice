@@ -77,10 +77,11 @@ XMB11 ctop_high ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68
 XMH2 ctop high ctop_high vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.5 uA needs no width, L 1 keeps its off leakage out of XRC
 
 * attack boost
-* A window detector on the sense nodes adds current into the integrator while the output is more than about 25 mV
-* off, and is off near balance. Its own 50 ns low-pass keeps a 10 ns overload from triggering it.
-XRBP inp boostp vss rhigh w=0.5u l=36.8u b=0 $ 100 kohm with 0.5 pF, 50 ns behind the sense low-pass
-XRBN inn boostn vss rhigh w=0.5u l=36.8u b=0 $ matches XRBP
+* A window detector on the outputs adds current into the integrator while the output is more than about 25 mV
+* off, and is off near balance. Its own 60 ns low-pass keeps a 10 ns overload from triggering it. It reads the
+* outputs rather than the sense nodes, because its filter capacitance would double the sense low-pass there.
+XRBP senp boostp vss rhigh w=0.5u l=44.2u b=0 $ 120 kohm with 0.5 pF, 60 ns
+XRBN senn boostn vss rhigh w=0.5u l=44.2u b=0 $ matches XRBP
 XCBP boostp vss cap_cmim w=18.26u l=18.26u $ 0.5 pF
 XCBN boostn vss cap_cmim w=18.26u l=18.26u $ 0.5 pF
 

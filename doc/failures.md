@@ -103,3 +103,15 @@ The first drawing of the split resistors put the replica low-pass rhigh 1.0 um f
 
 ## Pulse measures found no points with long steps
 With its maximum step raised from 1 ns to 20 ns, the pulse bench's measure windows around the returns held too few points and the measures failed. A pulse source for time marks gave no breakpoints. A PWL source with a corner every 0.5 ns across each return now holds the steps short there, and the figures match the 1 ns run to 0.003 dB at about an eighteenth of the time.
+
+## Attack boost limit-cycled through slow mirror nodes
+The first boost detector folded its pair into a diode, mirrored that current to two comparison nodes and mirrored each excess again into the integrator. In the high gain its nodes carried about 0.4 uA into 0.5 to 1 pF, so the boost turned on and off some hundreds of ns late, and the loop cycled at about 1 MHz with 150 mV at tt. The thresholds now sit on the pair drains themselves, with one diode each, and only the down side has a second mirror, which carries the whole boost current.
+
+## Copy with a long drain swing missed the boost threshold
+A sense copy of w=4u l=2u with 0.8 V across it carried 35% more than its diode at 0.29 V, which brought the up comparison to its threshold at balance. The boost then leaked 45 nA into the integrator in the high gain at tt and moved the output by 5 mV. The comparison no longer goes through a copy.
+
+## Long NMOS leaked out of the integrator at ss_hot
+At ss and 105 C the threshold of sg13_lv_nmos is 0.20 V at l=4u against 0.48 V at l=0.13u, and a w=1u l=4u device with its gate at 0 V leaks 1 nA. The boost's down output of that length drew 9 nA from the integrator and moved the high gain's output by 1.4 mV there. The down output and its diode are now l=0.13u, which leaves 2 to 3 nA at ss_hot and moves the output by 0.1 to 0.2 mV.
+
+## Boost pair in moderate inversion gave a soft window
+With a w=10u l=2u pair the tail did not switch fully until well past 200 mV, so the boost reached only 2 of its 5.8 uA during a 100 uA step, and the specified gain took 1.36 us at ss_hot. The pair is now w=20u l=1u, deep in weak inversion, and the threshold is two thirds of the tail (about 25 mV) for a shorter linear tail after the boost lets go.
