@@ -105,7 +105,7 @@ The first drawing of the split resistors put the replica low-pass rhigh 1.0 um f
 With its maximum step raised from 1 ns to 20 ns, the pulse bench's measure windows around the returns held too few points and the measures failed. A pulse source for time marks gave no breakpoints. A PWL source with a corner every 0.5 ns across each return now holds the steps short there, and the figures match the 1 ns run to 0.003 dB at about an eighteenth of the time.
 
 ## Supply ripple reached the output through the main TIA alone
-Above the replica's 2 MHz low-pass the reference stayed still while the main TIA's output followed the supply at about 0.1 V per volt, so the differential output took the whole of it (8.6 to 12.0 dB of rejection at 100 MHz). Most of that ripple enters through the load resistors, the bleed's output conductance and the bleed gate, which Cgd of XM2 pulls off the supply above the gate filter's corner. The low-pass capacitor is now split: 1 pF returns to vdd, so the reference carries the same share of ripple as the TIA output, and 7 pF reaches ground through 160 ohm, so that share rises above 100 MHz as the TIA's does. The bleed gate capacitor grew from 1 pF to 2 pF. The extracted core then reads 17.1 to 27.3 dB from 1 to 100 MHz in the specified gain and 14.2 to 20.5 dB in the high gain (`signoff sim signoff/berlux.toml supply_rejection --corner tt,ss_hot,ss_hot_lowres,ss_cold,ff_cold --at gain=0,1`), 2.1 and 4.2 dB above the 15 and 10 dB targets. Noise and bandwidth improved slightly, because the reference stays low-passed in band and the bleed gate no longer follows the TIA output.
+Above the replica's 2 MHz low-pass the reference stayed still while the main TIA's output followed the supply at about 0.1 V per volt, so the differential output took the whole of it (8.6 to 12.0 dB of rejection at 100 MHz). Most of that ripple enters through the load resistors, the bleed's output conductance and the bleed gate, which Cgd of XM2 pulls off the supply above the gate filter's corner. The low-pass capacitor is now split: 1 pF returns to vdd, so the reference carries the same share of ripple as the TIA output, and 7 pF reaches ground through 160 ohm, so that share rises above 100 MHz as the TIA's does. The bleed gate capacitor grew from 1 pF to 2 pF. The extracted core then reads 17.1 to 27.3 dB from 1 to 100 MHz in the specified gain and 14.2 to 20.5 dB in the high gain (`signoff sim signoff/berlux.toml supply_rejection --corner tt,ss_hot,ss_hot_lowres,ss_cold,ff_cold --at gain=0,1`), 2.1 and 4.2 dB above the 15 and 10 dB targets. The extracted bandwidth at ss_hot rose from 944.8 to 993.2 MHz and the noise at tt fell from 173.8 to 172.8 nA with these changes and the bleed unit.
 
 ## Rejection above 100 MHz stays under 6 dB
 Between 100 MHz and 1 GHz the main TIA's supply gain rises from 0.1 to 0.5 V per volt as its loop gain falls, and it peaks with the T-coil near 1.1 GHz, which the replica (0.5 pF on its gate, no coil) does not share. Three attempts were made against the 6 dB target, each fitted at the five corners in both gains from the schematic core's supply and reference transfers. A fixed split of the low-pass capacitor gave at best -1.1 dB above 100 MHz. The damped split with the 2 pF bleed gate capacitor, which is built, gives -0.9 to 5.2 dB extracted (ss_hot_lowres in the high gain the least). A 3 pF bleed gate capacitor was fitted at -0.3 dB worst and left out for its area. Ripple injected into the TIA gate through a capacitor from vdd made the peak larger, because it adds to the TIA's own ripple there. Rejection above 100 MHz now needs the TIA output's own supply gain lowered near 1 GHz, for example a filtered load, which the bandwidth at ss_hot and the area of a capacitor near 100 pF limit.
