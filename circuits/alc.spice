@@ -80,6 +80,7 @@ XMH2 ctop high ctop_high vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.
 * A window detector on the outputs adds current into the integrator while the output is more than about 25 mV
 * off, and is off near balance. Its own 60 ns low-pass keeps a 10 ns overload from triggering it. It reads the
 * outputs rather than the sense nodes, because its filter capacitance would double the sense low-pass there.
+* Its units mirror ib, so in the high gain the boost falls threefold with the rest of the loop.
 XRBP senp boostp vss rhigh w=0.5u l=44.2u b=0 $ 120 kohm with 0.5 pF, 60 ns
 XRBN senn boostn vss rhigh w=0.5u l=44.2u b=0 $ matches XRBP
 XCBP boostp vss cap_cmim w=18.26u l=18.26u $ 0.5 pF
@@ -88,12 +89,12 @@ XCBN boostn vss cap_cmim w=18.26u l=18.26u $ 0.5 pF
 * boost bias and tail
 XMBB0 bsrc ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same unit as the tail
 XMBB1 bsrc bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ one source unit, so the thresholds carry the unit current
-XMBT1 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 6.9 uA at tt
-XMBT2 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 6.9 uA at tt
-XMBT3 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 6.9 uA at tt
-XMBT4 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 6.9 uA at tt
-XMBT5 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 6.9 uA at tt
-XMBT6 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 6.9 uA at tt
+XMBT1 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 7.6 uA at tt
+XMBT2 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 7.6 uA at tt
+XMBT3 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 7.6 uA at tt
+XMBT4 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 7.6 uA at tt
+XMBT5 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 7.6 uA at tt
+XMBT6 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 7.6 uA at tt
 
 * detector pair
 XMBP bup boostp btail vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ deep in weak inversion, so two thirds of the tail is near 25 mV
@@ -107,11 +108,11 @@ XMBUS2 bup bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u p
 XMBUS3 bup bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four units, the threshold
 XMBUS4 bup bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four units, the threshold
 XMBUD bup bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ up to two units when far off, low VGS keeps the pair drain above its tail at ss_cold
-XMBUO1 gate bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBUD into the integrator, up to 11.5 uA at tt
-XMBUO2 gate bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBUD into the integrator, up to 11.5 uA at tt
-XMBUO3 gate bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBUD into the integrator, up to 11.5 uA at tt
-XMBUO4 gate bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBUD into the integrator, up to 11.5 uA at tt
-XMBUO5 gate bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBUD into the integrator, up to 11.5 uA at tt
+XMBUO1 gate bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBUD into the integrator
+XMBUO2 gate bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBUD into the integrator
+XMBUO3 gate bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBUD into the integrator
+XMBUO4 gate bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBUD into the integrator
+XMBUO5 gate bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBUD into the integrator
 
 * down side
 XMBDS1 bdown bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four units, the threshold
@@ -125,7 +126,7 @@ XMBDM3 bturn bdown vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68
 XMBDM4 bturn bdown vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBDD
 XMBDM5 bturn bdown vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBDD
 XMBDT bturn bturn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries the whole boost current, so the turn is quick
-XMBDO gate bturn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to XMBDT, up to 11.5 uA out of the integrator at tt, shortest L for the highest threshold and least leakage when off
+XMBDO gate bturn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to XMBDT, out of the integrator, shortest L for the highest threshold and least leakage when off
 
 * wire loads, estimated
 Csenp senp vss 10f
