@@ -153,7 +153,9 @@ cancellation-range:
 	cat doc/records/cancellation_range.txt
 
 # Run a bench of $(RECORDS) at the locked corners and one crossing in both gains, and record what it printed, met or
-# not: $(call record,BENCH,TARGET,CROSSING,NOTE). A bench with rows exits 1 where one misses, so the exit is not judged.
+# not: $(call record,BENCH,TARGET,CROSSING,NOTE)
+# signoff sim exits 1 when a row misses, and a bench with rows misses at the crossing or in the other gain, so the
+# record is written either way.
 define record
 	mkdir -p doc/records build
 	-signoff sim $(RECORDS) $(1) --corner $(CORNER_LIST),$(3) --at gain=0,1 -j $(JOBS) --out build/signoff/$(1) > build/$(1).log 2>&1
@@ -164,7 +166,7 @@ define record
 	cat doc/records/$(1).txt
 endef
 
-STEP_NOTE := time until the differential output stays within 20 mV of its level before each step, in us
+STEP_NOTE := time until the differential output stays within 20 mV of its level before each step, in us, and recovery_us the longer of the two
 PSRR_NOTE := psrr is the supply ripple over the differential output in dB, negative where the output is larger
 
 # Record the recovery from a 100 uA ambient step up and down, also at ss, 1.08 V, -40 C with high-resistance poly
