@@ -1,7 +1,7 @@
 Design review
 =============
 
-The receiver plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names its failing case, how severe it is, the fix that went into the plan or the circuits, and the test or run that covers it. A second review of the plan added the cases I1 and I2. The receiver was then reviewed on the schematic, at the five locked corners and nine more, which added R12 to R18. The receiver with its core drawn was reviewed on a clean clone and on the extracted core, which added R19 to R23, and the plan of the high gain was reviewed before it was built, which added M1 to M5. Status is as of the runs named in the README's results table, on the extracted core unless it says otherwise.
+The receiver plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names its failing case, how severe it is, the fix that went into the plan or the circuits, and the test or run that covers it. A second review of the plan added the cases I1 and I2. The receiver was then reviewed on the schematic, at the five locked corners and nine more, which added R12 to R18. The receiver with its core drawn was reviewed on a clean clone and on the extracted core, which added R19 to R23, and the plan of the high gain was reviewed before it was built, which added M1 to M5. The receiver with its high gain was reviewed on a clean clone and on the extracted core, which added R24 to R28, and the plan of the quiet receiver was tried with ideal parts before it was built, which added Q1 to Q5. Status is as of the runs named in the README's results table, on the extracted core unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +193,63 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - The switches sit at the TIA output end, their wells on their sources, and their gates on the decoder's line, which comes from a quiet supply (100 kohm and 2 pF) in the high gain. The replica's switches are identical.
      - make supply-rejection in both gains. The high_gain_supply_rejection_band row of the quiet receiver is not built yet.
      - Recorded on the extracted core. In the high gain the rejection at 100 MHz is 4.1 to 9.9 dB over the five corners and ff_hot_high, 2 to 3 dB under the specified gain's, and the same ripple is 0.042 to 0.055 uA at the input per mV, about half the specified gain's (make supply-rejection, both gains). The quiet receiver's row is not built yet, which signoff/pending lists.
+   * - R24
+     - In the high gain the open load branch takes its 0.55 mA away from the input device (3.53 to 3.00 mA at tt with 100 uA of light, gm 30.2 to 27.2 mS) while the bleed stays at 2.67 mA, and the comments beside the devices described a transfer that the circuit did not make.
+     - medium
+     - The high line switches a share of the bleed's bias mirror (XM7 with its switch XM8) into the PMOS diode, so the bleed XM2 rises from 2.67 to 3.18 mA in the high gain and no device is added on the TIA output. Every comment beside a device states the current that an operating point reads.
+     - make headroom in both gains, which tables XM1's current and gm. high_gain_bandwidth at every corner.
+     - XM1 keeps 3.49 of its 3.53 mA at tt and 2.40 of 2.49 mA at ss_cold in the high gain (make headroom). high_gain_bandwidth met at every corner (250 MHz at ss_hot, extracted core).
+   * - R25
+     - After power-up in the high gain the output reaches its settled level only 19 to 34 us after the supply ramp starts, and no row saw it.
+     - medium
+     - The attack boost of the cancellation loop (a window detector on the outputs behind its own 50 ns low-pass, which adds up to about 11 uA into the integrator while the output is off by more than about 25 mV) also acts after power-up.
+     - ready_time and high_gain_ready_time at every corner (benches/ready.sp, with and without 100 uA of light).
+     - See the sign-off values of the README's results table. At tt both gains read 0 us: the output is within 20 mV of its settled level when the ramp ends.
+   * - R26
+     - The gain_switch bench passed when the gain never changed, because both gains regulate to about 0 V, and the glitch after each edge was not bounded.
+     - medium
+     - The toggle run puts a 2 uA, 20 ns return near the end of each segment and prints step_db, the high gain's transimpedance less the specified gain's after each edge, and the glitch's peak after each edge.
+     - gain_switch_step at every corner. A decoder fault that only the toggle run sees.
+     - step_db reads 9.77 dB at tt, and 0.00 dB with the pin driven only to 0.45 V (the review's case, run on a copy). The suggested fault, the quiet supply's resistor a hundred times larger, was run on a copy and is not seen (9.77 dB, settling 0.82 us), because the 2 pF on the quiet supply holds the switching charge of the gate lines. No decoder fault is planted yet, which signoff/pending lists.
+   * - R27
+     - The extraction carries no n-well capacitance, so each gain switch's well (22.7 um2 on its TIA output) loads a node that no run sees.
+     - medium
+     - The wells stay on the TIA outputs, because a well on vdd would bring supply ripple back onto the branch node. make well-bandwidth adds each switch's well as the kit's n-well diode and reruns the specified gain's bandwidth.
+     - make well-bandwidth (doc/records/well_bandwidth.txt). The tool item well-capacitance in signoff/pending.
+     - 1279, 985.0, 1223, 1236 and 1419 MHz with the wells at tt, ss_hot, ss_hot_lowres, ss_cold and ff_cold, against 1291, 993.2, 1234, 1249 and 1426 MHz without them.
+   * - R28
+     - The decoder's low output drove nothing.
+     - low
+     - Removed. The decoder has the single output high.
+     - LVS of the core and the decoder's schematic.
+     - Removed. signoff run signoff/core.toml ends in SIGNOFF PASS.
+   * - Q1
+     - 20 dB of supply rejection from 1 to 100 MHz is out of reach with the obvious fixes, because above 2 MHz the main TIA is nearly the whole supply path.
+     - high
+     - The replica's low-pass capacitor is split: 2 pF to vss, 1 pF to vdd and 7 pF to vss through 160 ohm, so that the reference follows the TIA output's ripple in band and rises with it above 100 MHz. The bleed gate is held on 2 pF to vdd. The cancellation loop has no standing current any more.
+     - supply_rejection_band, high_gain_supply_rejection_band and both supply_rejection_high rows at every corner. make supply-paths records each block's path at tt in both gains.
+     - In band met at every corner: 17.1 to 27.3 dB in the specified gain and 14.2 to 20.5 dB in the high gain. Above 100 MHz missed after three recorded attempts: 1.9 to 5.2 dB and -0.9 to 3.9 dB, because the main TIA's own supply gain peaks near 1.1 GHz with the T-coil and the replica has no coil to follow it. Both rows are in signoff/pending with their best figures.
+   * - Q2
+     - A series resistor in the TIA supply costs bandwidth at ss_hot before it costs headroom.
+     - high
+     - No series resistance in the TIA supply. The rejection comes from the split low-pass instead.
+     - bandwidth at every corner on the extracted core.
+     - Met: 993.2 MHz at ss_hot in the specified gain, up from 944.8 MHz.
+   * - Q3
+     - 40 nA of loop noise conflicts with the 300 uA range, since one degenerated sink cannot give both.
+     - high
+     - The standing current is gone. A quiet resistor (30 kohm) from an inverted copy of the integrator carries the offset current of either sign with no light, behind a 2.7 MHz filter, and the wide sink (780 ohm of degeneration) takes over at high light.
+     - quiet_noise at every corner. make noise-contributions. make cancellation-range in both gains.
+     - quiet_noise met at tt (155.0 nA against 173.8 before). See the README's results table for every corner and doc/records/cancellation_range.txt for the range.
+   * - Q4
+     - A fast attack breaks the overload row, or limit-cycles behind a slow detector filter.
+     - high
+     - The boost's detector reads the outputs behind its own 50 ns low-pass, starts at about 25 mV off and adds at most about 11 uA. It is quiet near balance (0.14 to 0.29 nA at tt in the ready runs).
+     - ambient_recovery, high_gain_ambient_recovery and overload_recovery in both gains at every corner. The planted fault alc_boost_left_on.
+     - At tt: 0.88 us and 1.58 us of recovery, overload recovery 1.36 and 2.63 ns. See the README's results table for every corner.
+   * - Q5
+     - The range moves the corner, which the plan froze.
+     - medium
+     - The corner may move and is held under 1 MHz at every corner.
+     - alc_corner and high_gain_alc_corner at every corner.
+     - At tt 465 and 505 kHz. See the README's results table for every corner. The crossings were not rerun on this design.

@@ -9,15 +9,16 @@ berlux is a low-noise optical receiver front end for automotive and industrial l
                      |  tap                                           +--> postamp --> buffer --> outp, outn (100 ohm)
                      |                        tia (replica) + 0.5 pF  |                       |
                      |                        8 kohm, 10 pF low-pass -+                       |
-                     +-- sink <-- alc: sense low-pass, folded OTA, 10 pF, 1.5 kohm degenerated sink,
-                                  standing current of 15 to 39 uA that the sink always cancels
+                     |                        (a tenth of it on vdd)                          |
+                     +-- sink <-- alc: sense low-pass, folded OTA, 10 pF, quiet resistor and wide sink,
+                                  attack boost from a window detector on the outputs
  bias --> ib_tia, ib_rep, ib_pa, ib_buf, ib_alc (55 uA each at tt)
  gain --> decoder --> high (quiet supply) --> switches of both TIAs, bias scaling of alc
 ```
 
-A positive photocurrent flows into pd, pulls the main TIA output down and makes v(outp) - v(outn) positive. The cancellation loop then raises its sink current until the differential output is back at zero. A small standing current flows into the sink node at all times, so the loop also regulates with no light and nulls an offset of either sign.
+A positive photocurrent flows into pd, pulls the main TIA output down and makes v(outp) - v(outn) positive. The cancellation loop then raises its sink current until the differential output is back at zero. With little light the loop works through a quiet 30 kohm resistor from an inverted copy of its integrator, which carries an offset current of either sign, and at high light a degenerated wide sink takes over. A window detector on the outputs adds up to about 11 uA into the integrator while the output is more than about 25 mV off its baseline, so the loop follows an ambient step and settles after power-up within about a microsecond, and stays off near balance.
 
-With the gain pin at vdd, a PMOS switch in each TIA opens and puts a second section in series with Rf, and a second switch adds load resistance and moves its current into the bleed, which raises the TIA's own loop gain for the longer Rf. The replica switches identically. The switches' gates and wells do not see vdd, because the decoder drives them from a quiet supply (100 kohm and 2 pF) and each well sits on its switch's source. The cancellation loop's bias falls threefold in the high gain, so its corner stays where it was. A weak pull-down holds a floating pin at the specified gain.
+With the gain pin at vdd, a PMOS switch in each TIA opens and puts a second section in series with Rf, and a second switch opens part of the load, which raises the TIA's own loop gain for the longer Rf. The same line switches a share of the bleed's bias mirror on, so the PMOS bleed takes over the open branch's current and the input device keeps 3.49 of its 3.53 mA at tt. The replica switches identically. The decoder drives the switch gates from a quiet supply (100 kohm and 2 pF). The feedback switch's well sits on the TIA output, while the load switch's source and well sit on vdd. The cancellation loop's bias falls threefold in the high gain, so its corner stays where it was. A weak pull-down holds a floating pin at the specified gain.
 
 ## Results
 
