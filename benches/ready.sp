@@ -23,7 +23,7 @@ foreach run light dark
   else
     alter @iph[dc] = 0
   end
-  tran 2n 18u 0 10n uic
+  tran 2n 18u 0 20n uic
   let vdiff = v(outp) - v(outn)
 
   * settled level over the last microsecond, and its drift from the one before
