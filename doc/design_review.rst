@@ -204,7 +204,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - medium
      - The attack boost of the cancellation loop (a window detector on the outputs behind its own 50 ns low-pass, which adds up to about 11 uA into the integrator while the output is off by more than about 25 mV) also acts after power-up.
      - ready_time and high_gain_ready_time at every corner (benches/ready.sp, with and without 100 uA of light).
-     - See the sign-off values of the README's results table. At tt both gains read 0 us: the output is within 20 mV of its settled level when the ramp ends.
+     - Met at every corner (signoff run on commit 753bab0): 0 us in the specified gain and at most 1.22 us (ss_cold) in the high gain. A figure of 0 means that the output is within 20 mV of its settled level when the ramp ends.
    * - R26
      - The gain_switch bench passed when the gain never changed, because both gains regulate to about 0 V, and the glitch after each edge was not bounded.
      - medium
@@ -240,16 +240,16 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - high
      - The standing current is gone. A quiet resistor (30 kohm) from an inverted copy of the integrator carries the offset current of either sign with no light, behind a 2.7 MHz filter, and the wide sink (780 ohm of degeneration) takes over at high light.
      - quiet_noise at every corner. make noise-contributions. make cancellation-range in both gains.
-     - quiet_noise met at tt (155.0 nA against 173.8 before). See the README's results table for every corner and doc/records/cancellation_range.txt for the range.
+     - quiet_noise met at every corner: 140.7 to 184.9 nA, against 158.4 to 200.0 nA before (signoff run on commit 753bab0). The range is recorded in doc/records/cancellation_range.txt (make cancellation-range in both gains).
    * - Q4
      - A fast attack breaks the overload row, or limit-cycles behind a slow detector filter.
      - high
      - The boost's detector reads the outputs behind its own 50 ns low-pass, starts at about 25 mV off and adds at most about 11 uA. It is quiet near balance (0.14 to 0.29 nA at tt in the ready runs).
      - ambient_recovery, high_gain_ambient_recovery and overload_recovery in both gains at every corner. The planted fault alc_boost_left_on.
-     - At tt: 0.88 us and 1.58 us of recovery, overload recovery 1.36 and 2.63 ns. See the README's results table for every corner.
+     - The boost met both recovery rows with the earlier sink (0.45 to 0.94 us and 0.96 to 1.65 us). With the quiet sink merged the recovery reads 0.53 to 1.63 us and 1.50 to 2.21 us, missing at ss_hot and ss_cold, which signoff/pending lists with the planted fault alc_boost_left_on that cannot be judged until the row holds. Overload recovery stays under the stretch row's 10 ns (at most 1.84 ns, and 7.44 ns at ss_hot_lowres in the high gain, up from 2.45 ns).
    * - Q5
      - The range moves the corner, which the plan froze.
      - medium
      - The corner may move and is held under 1 MHz at every corner.
      - alc_corner and high_gain_alc_corner at every corner.
-     - At tt 465 and 505 kHz. See the README's results table for every corner. The crossings were not rerun on this design.
+     - Met: 340 to 651 kHz in the specified gain and 369 to 716 kHz in the high gain, margins at least 62.0 deg. The crossings were not rerun on this design.

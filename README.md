@@ -71,6 +71,33 @@ The gain switches and the wires from the core to the blocks beside it cost the s
 
 The offset bench reads both gains in each mismatch sample, so the high gain's offsets come from the same 30 draws as the specified gain's. The gain switching time counts from each edge of the pin, with 100 uA of light and from a settled state, until the differential output stays within 20 mV of its new level. One run toggles the pin to the high gain and back, so those rows are judged on the specified gain's run. The high gain's noise is the high gain's own band, 1 MHz to 225 MHz, and its model column reads 125.6 nA from 1 MHz to 1 GHz. The high gain's transimpedance spreads by 5.1 dB over the corners (ss_cold against ss_hot), against 4.5 dB in the specified gain.
 
+### Quiet receiver
+
+The quiet receiver (the split replica low-pass, the quiet sink, the attack boost and the high gain's bleed unit) was signed off by `signoff run signoff/berlux.toml` on commit 753bab0, before the last shortening of the ambient-step and ready testbenches, and ended in SIGNOFF FAIL. The model rows gave no value in that run only because it was started outside `make`, without the clone's virtual environment on PATH. The rows listed in signoff/pending missed, and every other row, locked or own, was met. The tables above are still those of commit adb8738. The figures below are that run's, extracted core, and a row marked open is in signoff/pending.
+
+| Row | Limit | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| transimpedance and gain_margin (dBohm) | at least 66 and 67.5 | 71.62 | 72.14 | 70.57 | 67.65 | 70.86 |
+| bandwidth (MHz) | at least 900 | 1299 | 1005 | 1243 | 1256 | 1433 |
+| noise and quiet_noise (nA) | at most 250 and 190 | 155.0 | 174.8 | 184.9 | 145.5 | 140.7 |
+| high_gain_noise to 225 MHz (nA) | at most 70 | 36.2 | 38.9 | 44.4 | 34.6 | 34.3 |
+| supply_rejection_band (dB) | at least 15 | 23.2 | 23.3 | 20.0 | 26.5 | 22.1 |
+| high_gain_supply_rejection_band (dB) | at least 10 | 17.9 | 16.1 | 14.2 | 21.2 | 17.3 |
+| supply_rejection_high (dB), open | at least 6 | 2.51 | 2.87 | 1.48 | 5.05 | 1.81 |
+| high_gain_supply_rejection_high (dB), open | at least 6 | 0.50 | 0.87 | -1.04 | 3.80 | -0.43 |
+| ambient_recovery (us), open | at most 1 | 0.88 | 1.63 | 1.03 | 1.63 | 0.53 |
+| high_gain_ambient_recovery (us), open | at most 2 | 1.58 | 2.21 | 1.53 | 2.18 | 1.50 |
+| ready_time (us) | at most 5 | 0 | 0 | 0 | 0 | 0 |
+| high_gain_ready_time (us) | at most 5 | 0 | 0.11 | 0 | 1.22 | 0 |
+| gain_switch_step (dB) | at least 6 | 9.71 | 9.47 | 9.31 | 8.89 | 9.96 |
+| glitch after the edge to the high gain and back (mV) | none | 182, 159 | 157, 134 | 156, 122 | 112, 100 | 196, 175 |
+| alc_corner, high_gain_alc_corner (kHz) | under 1000 | 465, 505 | 340, 369 | 376, 405 | 350, 374 | 651, 716 |
+| alc_phase_margin, high gain (deg) | at least 50 | 73.3, 64.6 | 75.1, 66.7 | 76.4, 68.3 | 78.5, 71.5 | 71.0, 62.0 |
+| dark_offset, 3 sigma (mV) | within 20 | -5.50 to 3.29 | -8.19 to 1.98 | -8.26 to 1.66 | -4.75 to 3.82 | -5.06 to 3.44 |
+| high_gain_overload_recovery, stretch (ns) | at most 10 | 2.63 | 3.19 | 7.44 | 2.49 | 3.24 |
+
+Power at tt is 22.56 mW in the specified gain and 22.50 mW in the high gain. A ready time of 0 means that the output is already within 20 mV of its settled level when the supply ramp ends. The crossings, the model cards, the lidar sweep, the datasheet's curves and the power table by block were not rerun on this design.
+
 ### Lidar returns
 
 Through the model at tt, half of the lidar returns of 3 ns are detected at 0.913 uA and 99% at 1.29 uA in the specified gain with no light, against 0.473 uA and 0.658 uA in the high gain. With 100 uA of ambient light the figures are 0.779 and 1.20 uA, and 0.406 and 0.687 uA (`make lidar` on commit b2545d4, fixed thresholds of 5 mV and 7 mV, noise estimated from .noise of the extracted receiver with the ambient's shot noise added, recorded in doc/records/lidar.csv). A 10 uA return gives an SNR of 44.1 and 27.5 ps of timing jitter on the fixed threshold with no light in the specified gain, and 100 and 19.8 ps in the high gain. The datasheet's section Lidar returns gives the sweep.
