@@ -129,4 +129,4 @@ In the high gain the open load branch took its 0.55 mA away from the input devic
 At ss_cold the TIA gate and output rest at 0.677 V against 0.7 to 0.8 V, and the first post-amplifier tail at 0.131 V against 0.15 V. Both targets assumed the input device at gm/ID near 9, while at -40 C it runs at gm/ID 10.4, so its VGS is lower for the same transconductance. What the gate level must give is room for the first tail, and the tail's saturation voltage is 0.115 V there (@n...[vdss] on the schematic core), so 0.131 V leaves it 17 mV into saturation, as much as the 15 mV that tt leaves (0.165 V against 0.150 V), with gds/ID of 0.83 per volt against 0.71. The load drop holds at 0.403 V against 0.28 V, and the extracted transimpedance at ss_cold is 67.74 dBohm. The targets now read 0.65 to 0.8 V for the TIA gate and output, and at least 0.125 V and 10 mV above its saturation voltage for the first tail (`make headroom`, doc/records/headroom.csv), which every node meets in both gains.
 
 ## The attack boost slowed down with the quiet sink
-The attack boost was sized against the degenerated sink with its standing current, and recovered from a 100 uA step in 0.45 to 0.94 us and 0.96 to 1.65 us in the two gains. With the quiet sink and its 780 ohm wide sink in the same loop, the same boost recovers in 0.53 to 1.63 us and 1.50 to 2.21 us (signoff run on commit 753bab0), missing at ss_hot and ss_cold, because the quiet driver rests the integrator near 0.2 V and the boost must first carry it up to the wide sink's turn-on. The boost is not resized yet, and both rows are listed with their figures.
+The attack boost was sized against the degenerated sink with its standing current, and recovered from a 100 uA step in 0.45 to 0.94 us and 0.96 to 1.65 us in the two gains. With the quiet sink and its 780 ohm wide sink in the same loop, the same boost recovers in 0.53 to 1.63 us and 1.50 to 2.21 us (signoff run on commit 753bab0), missing at ss_hot and ss_cold. The cause was not run down. A likely one is that the quiet driver rests the integrator near 0.2 V, so the boost must first carry it up to the wide sink's turn-on. The boost is not resized yet, and both rows are listed with their figures.
