@@ -24,6 +24,8 @@ Ep outp cm sum 0 0.5
 En outn cm sum 0 -0.5
 Bservo 0 servo i={sink_current}+i(vsink)
 Cservo servo 0 1
+* Give the servo a DC path, since near the quiet sink's hand-over its row of the matrix can be empty
+Rservo servo 0 1e9
 
 * Start the servo at zero, since with no light its row of the first operating-point matrix is empty
 .nodeset v(servo)=0
