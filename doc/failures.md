@@ -103,3 +103,9 @@ The first drawing of the split resistors put the replica low-pass rhigh 1.0 um f
 
 ## Pulse measures found no points with long steps
 With its maximum step raised from 1 ns to 20 ns, the pulse bench's measure windows around the returns held too few points and the measures failed. A pulse source for time marks gave no breakpoints. A PWL source with a corner every 0.5 ns across each return now holds the steps short there, and the figures match the 1 ns run to 0.003 dB at about an eighteenth of the time.
+
+## A standing current of a few uA does not cover the offset
+The loop can only sink, so a standing current into the sink node must cover every offset that needs current sourced into the photodiode node. Over 30 mismatch samples of the extracted receiver with no light, the current that the sink must carry beyond the standing current spread from -5.3 to +11.3 uA, with a sigma of 2.9 to 3.7 uA over the five corners (a probe deck printing the sink and standing currents, run through signoff sim with --samples 30). A quiet sink of a few uA on the same gate as the wide sink did not help either, because a heavily degenerated sink needs its gate 0.3 V or more above the wide sink's turn-on to swing over that offset. The standing current is replaced by a quiet resistor from an inverted copy of the integrator, which carries the offset current of either sign with no standing current.
+
+## The quiet driver pulled the integrator below the OTA's output range
+The quiet driver XMQ rests the integrator at 0.12 to 0.28 V with no light, so that the wide sink stays off. There the output mirror XM8 (1 um by 20 um) left saturation at the hot corners, and the OTA's gain fell: the offset with no light read -12.8 mV at ss_hot and -14.7 mV at ss_hot_lowres without mismatch. A mirror of 4 um by 20 um reads -3.0 and -3.2 mV. A mirror of 8 um by 20 um read -1.3 mV but its gate capacitance cost 8 degrees of the high gain's loop margin at ff_cold, and 8 um by 10 um kept the margin but lost gain at the top of the range (11.7 mV at 300 uA at ss_hot).
