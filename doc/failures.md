@@ -130,3 +130,9 @@ At ss_cold the TIA gate and output rest at 0.677 V against 0.7 to 0.8 V, and the
 
 ## The attack boost slowed down with the quiet sink
 The attack boost was sized against the degenerated sink with its standing current, and recovered from a 100 uA step in 0.45 to 0.94 us and 0.96 to 1.65 us in the two gains. With the quiet sink and its 780 ohm wide sink in the same loop, the same boost recovers in 0.53 to 1.63 us and 1.50 to 2.21 us (signoff run on commit 753bab0), missing at ss_hot and ss_cold. The cause was not run down. A likely one is that the quiet driver rests the integrator near 0.2 V, so the boost must first carry it up to the wide sink's turn-on. The boost is not resized yet, and both rows are listed with their figures.
+
+## A standing current of a few uA does not cover the offset
+The loop can only sink, so a standing current into the sink node must cover every offset that needs current sourced into the photodiode node. Over 30 mismatch samples of the extracted receiver with no light, the current that the sink must carry beyond the standing current spread from -5.3 to +11.3 uA, with a sigma of 2.9 to 3.7 uA over the five corners (a probe deck printing the sink and standing currents, run through signoff sim with --samples 30). A quiet sink of a few uA on the same gate as the wide sink did not help either, because a heavily degenerated sink needs its gate 0.3 V or more above the wide sink's turn-on to swing over that offset. The standing current is replaced by a quiet resistor from an inverted copy of the integrator, which carries the offset current of either sign with no standing current.
+
+## The quiet driver pulled the integrator below the OTA's output range
+The quiet driver XMQ rests the integrator at 0.12 to 0.28 V with no light, so that the wide sink stays off. There the output mirror XM8 (1 um by 20 um) left saturation at the hot corners, and the OTA's gain fell: the offset with no light read -12.8 mV at ss_hot and -14.7 mV at ss_hot_lowres without mismatch. A mirror of 4 um by 20 um reads -3.0 and -3.2 mV. A mirror of 8 um by 20 um read -1.3 mV but its gate capacitance cost 8 degrees of the high gain's loop margin at ff_cold, and 8 um by 10 um kept the margin but lost gain at the top of the range (11.7 mV at 300 uA at ss_hot).
