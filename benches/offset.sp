@@ -13,8 +13,10 @@ Iph 0 junction dc {ambient}
 op
 let vos_mv = (v(outp) - v(outn)) * 1000
 print vos_mv
-alterparam gain=1
-reset
+
+* Drive the gain pin high on the loaded circuit, which skips a second parse of the kit's models
+let pin_high = v(vdd)
+alter vgain dc = $&pin_high
 op
 let vos_high_mv = (v(outp) - v(outn)) * 1000
 print vos_high_mv

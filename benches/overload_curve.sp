@@ -6,7 +6,7 @@
 Vsupply vdd 0 {vdd}
 Vgain gain_drive 0 {gain*vdd}
 
-* Apply 1 mA for 10 ns with 200 ps edges at 100 ns, as the overload bench does
+* Apply the overload bench's 1 mA, 10 ns pulse with 200 ps edges, here at 100 ns
 Iph 0 junction pwl(0 0 100n 0 100.2n 1m 110.2n 1m 110.4n 0)
 
 .control

@@ -63,7 +63,7 @@ foreach start op zero ramp powered held
       alterparam powered=1
     end
     reset
-    tran 20n 21u 0 20n uic
+    tran 40n 21u 0 40n uic
   end
 
   * collect the ib lines, the reference and the start-up branch
