@@ -225,6 +225,48 @@ The receiver has little supply rejection in band, because the replica reference 
 
 A negative rejection means that the ripple appears larger at the output. ff_hot_high is ff at 1.32 V and 105 C. In the high gain the rejection at 100 MHz is 2 to 3 dB lower than in the specified gain, but its larger transimpedance makes the same ripple about half the input current (0.042 to 0.055 uA per mV against 0.087 to 0.112 uA). A filtered or regulated TIA supply is not built, and the supply rejection stays listed in signoff/pending.
 
+## Power
+
+The receiver draws every block's current from its one supply pin. The first table splits the supply current at tt with no light by block, in both gains (`make power-table` on commit 6979232, extracted core, recorded in doc/records/power_table.csv). Its testbench runs the receiver on its own supply and, beside it, the same blocks with a zero-volt source in each block's supply, and takes the mean current over the last 0.5 us of a 2 us transient from the operating point. The drawn core has one supply pin, so the main TIA, the replica and the post-amplifier are given as one line.
+
+| Block | Specified gain (uA) | High gain (uA) |
+|---|---|---|
+| Core: main TIA, replica with its low-pass, post-amplifier | 10582 | 10545 |
+| Buffer | 7809 | 7809 |
+| Cancellation loop | 30.4 | 13.4 |
+| Gain decoder | 0.003 | 0.001 |
+| Self-biased reference, with its five ib lines | 382.3 | 382.6 |
+| Sum of the blocks | 18804 | 18750 |
+| Receiver on one supply | 18804 | 18750 |
+| Receiver on one supply, 100 uA of light | 18806 | 18751 |
+| Receiver power, no light (mW) | 22.56 | 22.50 |
+
+The blocks add up to the receiver's own current within 0.1 uA at every corner and crossing of the run. The reference's line includes the five ib lines that it sends into the other blocks' mirrors (55 uA each at tt), and the other lines leave them out. The decoder draws only leakage from the supply. The current of its weak pull-down comes from whatever drives the gain pin and is not in the table. With 100 uA of ambient light the supply current rises by only 1.7 uA in the specified gain and 1.3 uA in the high gain, because the cancellation loop's sink returns the photocurrent from pd to vss. The ambient photocurrent is therefore supplied through the photodiode, not by the supply pin.
+
+The second table gives the receiver's supply current and power with no light at the five sign-off corners and at the twelve crossings of signoff/crossings.toml, from the same run. The poly corner is typical unless the conditions name it.
+
+| Corner | Conditions | Specified gain (mA) | Specified gain (mW) | High gain (mA) | High gain (mW) |
+|---|---|---|---|---|---|
+| tt | tt, 1.2 V, 27 C | 18.80 | 22.56 | 18.75 | 22.50 |
+| ss_hot | ss, 1.08 V, 105 C, high-resistance poly | 17.78 | 19.21 | 18.04 | 19.48 |
+| ss_hot_lowres | ss, 1.08 V, 105 C, low-resistance poly | 22.01 | 23.77 | 22.40 | 24.19 |
+| ss_cold | ss, 1.08 V, -40 C, low-resistance poly | 14.06 | 15.18 | 13.89 | 15.00 |
+| ff_cold | ff, 1.32 V, -40 C, low-resistance poly | 20.55 | 27.13 | 20.13 | 26.57 |
+| ss_cold_wcs, least | ss, 1.08 V, -40 C, high-resistance poly | 11.19 | 12.09 | 10.98 | 11.86 |
+| ss_cold_high | ss, 1.32 V, -40 C, low-resistance poly | 18.04 | 23.81 | 17.65 | 23.29 |
+| ss_cold_high_wcs | ss, 1.32 V, -40 C, high-resistance poly | 14.42 | 19.04 | 14.00 | 18.49 |
+| ff_hot_low | ff, 1.08 V, 105 C, low-resistance poly | 25.54 | 27.58 | 26.02 | 28.10 |
+| ff_hot_low_wcs | ff, 1.08 V, 105 C, high-resistance poly | 20.42 | 22.06 | 20.72 | 22.38 |
+| ff_hot_high, most | ff, 1.32 V, 105 C, low-resistance poly | 30.28 | 39.97 | 30.66 | 40.47 |
+| ff_hot_high_wcs | ff, 1.32 V, 105 C, high-resistance poly | 24.08 | 31.79 | 24.26 | 32.03 |
+| fs_cold | fs, 1.2 V, -40 C | 15.51 | 18.61 | 15.16 | 18.20 |
+| fs_hot | fs, 1.2 V, 105 C | 23.52 | 28.23 | 23.79 | 28.54 |
+| sf_cold | sf, 1.2 V, -40 C | 15.34 | 18.40 | 15.06 | 18.08 |
+| sf_hot | sf, 1.2 V, 105 C | 23.45 | 28.14 | 23.81 | 28.57 |
+| tt_hot | tt, 1.2 V, 105 C | 23.50 | 28.20 | 23.81 | 28.57 |
+
+ss_cold_wcs draws the least in both gains and ff_hot_high the most. The current rises with temperature and supply, and it is higher with low-resistance poly, which raises the reference's bias currents (its own line reads 538.4 uA at ss_hot_lowres against 409.3 uA at ss_hot). The power row is judged at tt only, and elsewhere the receiver draws up to 40.5 mW, so the supply must deliver 30.7 mA at ff, 1.32 V and 105 C. In the high gain the core draws less than in the specified gain at the cold corners and more at the hot ones, and the cancellation loop draws less than half.
+
 ## T-coil against the conventional TIA
 
 The conventional TIA is the same TIA, at the same current, with the photodiode on its gate and no coil (`make curves`, schematic TIA and bias, 177 fF on the output, commit 0d3995f, recorded in doc/records/conventional.csv). The T-coil raises the bandwidth of the TIA by a factor of 1.60 to 1.78, and lowers its noise, because the photodiode's capacitance no longer sits on the gate. The comparison is made in the specified gain only.
