@@ -209,8 +209,8 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - The gain_switch bench passed when the gain never changed, because both gains regulate to about 0 V, and the glitch after each edge was not bounded.
      - medium
      - The toggle run puts a 2 uA, 20 ns return near the end of each segment and prints step_db, the high gain's transimpedance less the specified gain's after each edge, and the glitch's peak after each edge.
-     - gain_switch_step at every corner. A decoder fault that only the toggle run sees.
-     - step_db reads 9.77 dB at tt, and 0.00 dB with the pin driven only to 0.45 V (the review's case, run on a copy). The suggested fault, the quiet supply's resistor a hundred times larger, was run on a copy and is not seen (9.77 dB, settling 0.82 us), because the 2 pF on the quiet supply holds the switching charge of the gate lines. No decoder fault is planted yet, which signoff/pending lists.
+     - gain_switch_step at every corner. The planted fault decoder_latches_high, whose pin inverter's pull-up takes its gate from the decoded line, so the line stays high once it has risen. It must fail gain_switch_step.
+     - step_db reads 9.77 dB at tt, and 0.00 dB with the pin driven only to 0.45 V (the review's case, run on a copy). The suggested fault, the quiet supply's resistor a hundred times larger, was run on a copy and is not seen (9.77 dB, settling 0.82 us), because the 2 pF on the quiet supply holds the switching charge of the gate lines, so a latching decoder is planted instead. On a copy with it at tt, step_db reads -0.001 dB while the settling row still passes (0.04 us), and ac and offset in both gains read as without it (71.62 and 81.49 dBohm, offsets within -4.15 to 5.36 mV over 30 samples).
    * - R27
      - The extraction carries no n-well capacitance, so each gain switch's well (22.7 um2 on its TIA output) loads a node that no run sees.
      - medium
