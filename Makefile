@@ -268,9 +268,10 @@ model-cards:
 	done
 
 # Datasheet curves at every corner in both gains, and the conventional TIA beside berlux in the specified gain
+# gain_switch_curve runs in both gains too, and only its toggle from the specified gain is recorded.
 # The conventional table reads receiver_curves from CORNER/ folders, which a run with --at does not write, so the
 # second command repeats receiver_curves without --at beside coil_comparison.
-CURVE_BENCHES := receiver_curves return_small overload_curve
+CURVE_BENCHES := receiver_curves return_small overload_curve ambient_step_curve ready_curve gain_switch_curve
 CURVE_GAINS := 0,1
 CURVE_COMMAND := signoff sim signoff/curves.toml $(CURVE_BENCHES) --corner $(CORNER_LIST) --at gain=$(CURVE_GAINS) -j 2 --out build/signoff/datasheet-curves
 CURVE_COIL_COMMAND := signoff sim signoff/curves.toml receiver_curves coil_comparison --corner $(CORNER_LIST) -j 2 --out build/signoff/datasheet-coil

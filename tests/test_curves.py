@@ -39,8 +39,10 @@ def write_runs(folder, spread_ps=400):
             wrdata(receiver / "group_delay.txt", FREQUENCIES, delay_of(corner, gain))
             (receiver / "run.log").write_text(f"bw_mhz = {1000 - 700 * gain}\ndelay_spread_ps = {spread_ps}\n"
                                               "delay_band_spread_ps = 300\n")
-            for bench, name in (("return_small", "return_small.txt"), ("overload_curve", "overload.txt")):
+            for bench, name in (("return_small", "return_small.txt"), ("overload_curve", "overload.txt"),
+                                ("ambient_step_curve", "ambient_step.txt"), ("gain_switch_curve", "gain_switch.txt")):
                 wrdata(curves.run_folder(runs, bench, corner, gain) / name, TIMES, [0.01 * (1 + gain)] * 4)
+            wrdata(curves.run_folder(runs, "ready_curve", corner, gain) / "ready.txt", TIMES, [0.01] * 4, [-0.01] * 4)
         wrdata(curves.run_folder(coil, "coil_comparison", corner) / "coil_comparison.txt", FREQUENCIES,
                [62] * len(FREQUENCIES), [61] * len(FREQUENCIES))
     return runs, coil

@@ -17,6 +17,20 @@ SWEEP_STRIDE = 3
 EXTRACTED = "core: extracted, with tcoil, buffer, alc, decoder and bias as schematics"
 SCHEMATIC_TIA = "core: none, the schematic tia subcircuit alone with the schematic bias block"
 GAIN_NOTE = "gain 0 is the specified gain and gain 1 the high gain, set by .param gain through --at"
+SWITCH_NOTE = ("gain 0 only, the toggle run that starts in the specified gain, moves the pin to the high gain at 1 us "
+               "and back at 8 us")
+READY_NOTE = GAIN_NOTE + "; light_mv with 100 uA of light and dark_mv with none, from a 10 us supply ramp"
+
+# Thin the 1 ns and 2 ns grids of the ambient step and power-up to 25 and 50 ns, and keep every point just after
+# each step
+STEP_STRIDE = 25
+READY_STRIDE = 25
+STEP_EDGES = ((1e-6, 1.05e-6), (6e-6, 6.05e-6))
+
+# Thin the gain switching run's own time points, at most 5 ns apart, to every tenth, and keep every point just after
+# each edge of the pin and through each 20 ns return
+SWITCH_STRIDE = 10
+SWITCH_EDGES = ((0.4e-6, 0.43e-6), (1e-6, 1.2e-6), (7.2e-6, 7.23e-6), (8e-6, 8.2e-6), (14.2e-6, 14.23e-6))
 
 # Accept the bench's spread within rounding of the ps figures
 SPREAD_TOLERANCE_PS = 0.5
@@ -35,7 +49,9 @@ class Curve:
     factor: float = 1
     stride: int = 1
     core: str = EXTRACTED
-    gains: bool = True
+    gains: tuple = GAINS
+    dense: tuple = ()
+    note: str = GAIN_NOTE
 
 
 # Keep the group delay whole, so its spread can be read from the record
@@ -46,9 +62,15 @@ CURVES = (
           factor=1e12, stride=SWEEP_STRIDE),
     Curve("group_delay.csv", "receiver_curves", "group_delay.txt", 1, ("freq_hz", "delay_ps"), factor=1e12),
     Curve("coil_comparison.csv", "coil_comparison", "coil_comparison.txt", 2,
-          ("freq_hz", "conventional_dbohm", "coil_dbohm"), stride=SWEEP_STRIDE, core=SCHEMATIC_TIA, gains=False),
+          ("freq_hz", "conventional_dbohm", "coil_dbohm"), stride=SWEEP_STRIDE, core=SCHEMATIC_TIA, gains=None),
     Curve("return_small.csv", "return_small", "return_small.txt", 1, ("time_ns", "vdiff_mv"), 1e9, 1e3),
     Curve("overload.csv", "overload_curve", "overload.txt", 1, ("time_ns", "vdiff_mv"), 1e9, 1e3),
+    Curve("ambient_step.csv", "ambient_step_curve", "ambient_step.txt", 1, ("time_us", "vdiff_mv"), 1e6, 1e3,
+          stride=STEP_STRIDE, dense=STEP_EDGES),
+    Curve("ready.csv", "ready_curve", "ready.txt", 2, ("time_us", "light_mv", "dark_mv"), 1e6, 1e3,
+          stride=READY_STRIDE, note=READY_NOTE),
+    Curve("gain_switch.csv", "gain_switch_curve", "gain_switch.txt", 1, ("time_us", "vdiff_mv"), 1e6, 1e3,
+          stride=SWITCH_STRIDE, gains=(0,), dense=SWITCH_EDGES, note=SWITCH_NOTE),
 )
 
 
@@ -58,22 +80,23 @@ def run_folder(runs, bench, corner, gain=None):
     return Path(runs) / "spec" / bench / name
 
 
-def thin(scale, data, stride, scale_factor, factor):
-    """Keep every stride-th point and the last, scaled and formatted."""
-    keep = list(range(0, len(scale), stride))
+def thin(scale, data, stride, scale_factor, factor, dense=()):
+    """Keep every stride-th point, every point within a dense (start, stop) window of the scale, and the last."""
+    keep = [index for index, value in enumerate(scale)
+            if index % stride == 0 or any(start <= value <= stop for start, stop in dense)]
     if keep[-1] != len(scale) - 1:
         keep.append(len(scale) - 1)
     return [[f"{scale[index] * scale_factor:.6g}"] + [f"{vector[index] * factor:.6g}" for vector in data]
             for index in keep]
 
 
-def collect(runs, bench, name, vectors, scale_factor, factor, stride, gains=GAINS):
+def collect(runs, bench, name, vectors, scale_factor, factor, stride, gains=GAINS, dense=()):
     """Read one curve at every corner, in each gain unless gains is None, and thin it."""
     rows = []
     for corner in CORNERS:
         for gain in gains or (None,):
             scale, data = read_columns(run_folder(runs, bench, corner, gain) / name, vectors)
-            points = thin(scale, data, stride, scale_factor, factor)
+            points = thin(scale, data, stride, scale_factor, factor, dense)
             key = [corner] if gain is None else [corner, str(gain)]
             rows += [key + point for point in points]
             where = corner if gain is None else f"{corner} gain {gain}"
@@ -135,11 +158,11 @@ def main():
         check_delay(arguments.runs)
         for curve in CURVES:
             if curve.gains:
-                runs, command, notes, key = arguments.runs, arguments.command, (curve.core, GAIN_NOTE), ("corner", "gain")
+                runs, command, notes, key = arguments.runs, arguments.command, (curve.core, curve.note), ("corner", "gain")
             else:
                 runs, command, notes, key = arguments.coil_runs, arguments.coil_command, (curve.core,), ("corner",)
             rows = collect(runs, curve.bench, curve.name, curve.vectors, curve.scale_factor, curve.factor,
-                           curve.stride, GAINS if curve.gains else None)
+                           curve.stride, curve.gains, curve.dense)
             write_table(Path(arguments.records) / curve.filename, provenance(command, *notes), key + curve.columns,
                         rows)
     except RecordError as error:
