@@ -14,8 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from records import (CORNERS, DELAY_BAND_HZ, GAINS, ROOT, RecordError, delay_spread, read_sign_off,  # noqa: E402
-                     read_table, sign_off_figure)
+from records import (BAND_EDGE, CORNERS, DELAY_BAND_HZ, GAINS, ROOT, RecordError, delay_spread,  # noqa: E402
+                     read_sign_off, read_table, sign_off_figure)
 
 SIZE_LIMIT = 100_000
 SUPPLY_CORNERS = CORNERS + ("ff_hot_high",)
@@ -37,8 +37,25 @@ RETURN_A = 10e-6
 OVERLOAD_END_NS = 110.4
 RECOVERY_MAX_NS = 10
 
+# Supply rejection rows of each gain, least dB over each band
+PSRR_LIMITS = {0: ((15, 1e6, 100e6, "supply_rejection_band"), (6, 100e6, 3e9, "supply_rejection_high")),
+               1: ((10, 1e6, 100e6, "high_gain_supply_rejection_band"), (6, 100e6, 3e9, "high_gain_supply_rejection_high"))}
+
+# Ambient step, power-up and gain switching waveforms, in us and mV
+BAND_MV = 20
+STEP_EDGES_US = (1.0002, 6.0002)
+STEP_BASELINES_US = ((0.5, 1), (5.5, 6))
+STEP_ENDS_US = (6, 11)
+RECOVERY_MAX_US = {0: 1, 1: 2}
+RAMP_END_US = 10
+READY_LEVEL_US = (17, 18)
+READY_MAX_US = 5
+SWITCH_EDGES_US = (1, 8)
+SWITCH_BASELINES_US = ((0.8, 1), (6.5, 7))
+SWITCH_ENDS_US = (7, 14)
+SWITCH_MAX_US = 5
+
 # References where the specification sets no limit
-PSRR_REFERENCE_DB = 0
 SNR_REFERENCE = 1
 RETURN_EDGE_PS = 200
 
@@ -68,28 +85,29 @@ def by_corner(rows, key, corners=CORNERS):
     return {corner: found[corner] for corner in corners}
 
 
-def split_gains(rows, key):
+def split_gains(rows, key, gains=GAINS):
     """Split rows by gain, and fail on a gain that is missing or not plotted."""
     found = {}
     for row in rows:
         found.setdefault(row["gain"], []).append(row)
-    missing = [gain for gain in GAINS if gain not in found]
+    missing = [gain for gain in gains if gain not in found]
     if missing:
         raise RecordError(f"{key}: no rows in gain {', '.join(map(str, missing))}")
-    extra = sorted(set(found) - set(GAINS))
+    extra = sorted(set(found) - set(gains))
     if extra:
         raise RecordError(f"{key}: rows in gain {', '.join(f'{gain:g}' for gain in extra)}, which no plot shows")
-    return {gain: found[gain] for gain in GAINS}
+    return {gain: found[gain] for gain in gains}
 
 
-def by_gain(rows, key, corners=CORNERS):
+def by_gain(rows, key, corners=CORNERS, gains=GAINS):
     """Split rows into {gain: {corner: points}}, and fail on any gain or corner that is missing."""
-    return {gain: by_corner(points, f"{key}, gain {gain}", corners) for gain, points in split_gains(rows, key).items()}
+    return {gain: by_corner(points, f"{key}, gain {gain}", corners)
+            for gain, points in split_gains(rows, key, gains).items()}
 
 
-def read_curves(path, columns, corners=CORNERS):
+def read_curves(path, columns, corners=CORNERS, gains=GAINS):
     """Read a curve file with a gain column into {gain: {corner: points}}."""
-    return by_gain(read_table(path, ("gain",) + columns, ("corner",)), Path(path).name, corners)
+    return by_gain(read_table(path, ("gain",) + columns, ("corner",)), Path(path).name, corners, gains)
 
 
 def column(points, name):
@@ -251,10 +269,159 @@ def plot_overload(curves, values, out):
               lambda gain: {"xlim": (80, 250)}, logarithmic=False)
 
 
+def least_in_band(points, start, stop, key):
+    """Return the least rejection of a curve from start to stop, ends included."""
+    inside = [p["psrr_db"] for p in points if start * (1 - BAND_EDGE) <= p["freq_hz"] <= stop * (1 + BAND_EDGE)]
+    if not inside:
+        raise RecordError(f"{key}: no points from {start:g} to {stop:g} Hz")
+    return min(inside)
+
+
 def plot_supply(path, out):
-    gain_plot(path, ("freq_hz", "psrr_db"), lambda corner, gain: corner, ("Frequency (Hz)", "Supply rejection (dB)"),
-              out / "supply_rejection.png", "Supply to differential output rejection",
-              lambda gain: [("y", PSRR_REFERENCE_DB, "0 dB, no limit specified")], corners=SUPPLY_CORNERS)
+    rows = read_curves(path, ("freq_hz", "psrr_db"), SUPPLY_CORNERS)
+    figure, panels = gain_panels()
+    for gain, axes in panels.items():
+        for corner, points in rows[gain].items():
+            key = f"{Path(path).name}, {corner} in gain {gain}"
+            least = [least_in_band(points, start, stop, key) for _, start, stop, _ in PSRR_LIMITS[gain]]
+            axes.semilogx(column(points, "freq_hz"), column(points, "psrr_db"), color=COLOURS[corner],
+                          label=f"{corner}: at least {least[0]:.1f} dB to 100 MHz, {least[1]:.1f} dB above")
+
+        # Draw each row's limit over its own band only
+        for value, start, stop, row in PSRR_LIMITS[gain]:
+            axes.plot([start, stop], [value, value], **LIMIT, label=f"{value} dB, {row}")
+        axes.set_title(GAIN_TITLES[gain], fontsize=9)
+    save(figure, list(panels.values()), ("Frequency (Hz)", "Supply rejection (dB)"), out / "supply_rejection.png",
+         "Supply to differential output rejection, extracted core")
+
+
+def mean_between(points, name, start, stop, key):
+    values = [p[name] for p in points if start <= p["time_us"] <= stop]
+    if not values:
+        raise RecordError(f"{key}: no points from {start:g} to {stop:g} us")
+    return sum(values) / len(values)
+
+
+def settling(points, name, level, start, stop, band=BAND_MV):
+    """Return the time in us from start until the trace stays within band of level up to stop.
+
+    The time is the last crossing out of the band, interpolated between the samples, and 0 where the trace is
+    inside the band from start on.
+    """
+    window = [p for p in points if start <= p["time_us"] <= stop]
+    last = None
+    for index, point in enumerate(window):
+        if abs(point[name] - level) > band:
+            last = index
+    if last is None:
+        return 0
+    if last == len(window) - 1:
+        return math.inf
+    outside, inside = window[last], window[last + 1]
+    excess = abs(outside[name] - level) - band
+    fraction = excess / (excess + band - abs(inside[name] - level))
+    crossing = outside["time_us"] + fraction * (inside["time_us"] - outside["time_us"])
+    return crossing - start
+
+
+def duration(value, window):
+    """Format a settling time in us, or say that the trace left the band at the end of its window."""
+    return f"{value:.2f} us" if math.isfinite(value) else f"over {window:g} us"
+
+
+def band_lines(axes, centre=0):
+    axes.axhline(centre + BAND_MV, **LIMIT, label=f"{BAND_MV} mV band")
+    axes.axhline(centre - BAND_MV, **LIMIT)
+
+
+def step_recoveries(points, key):
+    """Return the recovery in us after the ambient step up and down, as the ambient step bench reads it."""
+    recoveries = []
+    for edge, (start, stop), end in zip(STEP_EDGES_US, STEP_BASELINES_US, STEP_ENDS_US):
+        base = mean_between(points, "vdiff_mv", start, stop, key)
+        recoveries.append(settling(points, "vdiff_mv", base, edge, end))
+    return recoveries
+
+
+def plot_ambient_step(curves, out):
+    rows = read_curves(curves / "ambient_step.csv", ("time_us", "vdiff_mv"))
+    figure, panels = gain_panels()
+    for gain, axes in panels.items():
+        for corner, points in rows[gain].items():
+            up, down = step_recoveries(points, f"ambient_step.csv, {corner} in gain {gain}")
+            window = STEP_ENDS_US[0] - STEP_EDGES_US[0]
+            axes.plot(column(points, "time_us"), column(points, "vdiff_mv"), color=COLOURS[corner],
+                      label=f"{corner}: recovers in {duration(up, window)} up, {duration(down, window)} down")
+        band_lines(axes)
+        for edge in STEP_EDGES_US:
+            limit = edge + RECOVERY_MAX_US[gain]
+            axes.axvline(limit, **LIMIT, label=f"{RECOVERY_MAX_US[gain]} us after each step, recovery limit"
+                         if edge == STEP_EDGES_US[0] else None)
+        axes.set_title(GAIN_TITLES[gain], fontsize=9)
+    save(figure, list(panels.values()), ("Time (us)", "Differential output (mV)"), out / "ambient_step.png",
+         "100 uA ambient step on at 1 us and off at 6 us, extracted core")
+
+
+def ready_times(points, key):
+    """Return the time in us from the ramp's start until each run stays within the band of its settled level."""
+    times = {}
+    for name in ("light_mv", "dark_mv"):
+        level = mean_between(points, name, *READY_LEVEL_US, key)
+        times[name] = settling(points, name, level, 0, READY_LEVEL_US[1])
+    return times
+
+
+def plot_ready(curves, out):
+    rows = read_curves(curves / "ready.csv", ("time_us", "light_mv", "dark_mv"))
+    figure, panels = gain_panels()
+    for gain, axes in panels.items():
+        settled = {corner: max(ready_times(points, f"ready.csv, {corner} in gain {gain}").values())
+                   for corner, points in rows[gain].items()}
+        slowest = max(settled, key=settled.get)
+        for corner, points in rows[gain].items():
+            ready = max(settled[corner] - RAMP_END_US, 0)
+            if math.isfinite(ready):
+                label = f"{corner}: within 20 mV from {settled[corner]:.2f} us, ready {ready:.2f} us after the ramp"
+            else:
+                label = f"{corner}: not within 20 mV by {READY_LEVEL_US[1]:g} us"
+
+            # Draw the slowest corner wide and on top, because the datasheet quotes it
+            wide = {"linewidth": 2.2, "zorder": 3} if corner == slowest else {"linewidth": 1}
+            axes.plot(column(points, "time_us"), column(points, "light_mv"), color=COLOURS[corner],
+                      label=label + (", slowest" if corner == slowest else ""), **wide)
+            axes.plot(column(points, "time_us"), column(points, "dark_mv"), color=COLOURS[corner], linestyle="--",
+                      **wide)
+        band_lines(axes)
+        axes.axvline(RAMP_END_US + READY_MAX_US, **LIMIT, label=f"{READY_MAX_US} us after the ramp, ready limit")
+        axes.axvspan(0, RAMP_END_US, color="0.9", zorder=0, label="supply ramp from 0 V")
+        axes.set_title(GAIN_TITLES[gain], fontsize=9)
+    save(figure, list(panels.values()), ("Time (us)", "Differential output (mV)"), out / "ready.png",
+         "Power-up with 100 uA of light (solid) and none (dashed), extracted core")
+
+
+def switch_glitches(points, key):
+    """Return the peak excursion in mV after each edge of the pin, from the baseline before that edge."""
+    glitches = []
+    for (start, stop), edge, end in zip(SWITCH_BASELINES_US, SWITCH_EDGES_US, SWITCH_ENDS_US):
+        base = mean_between(points, "vdiff_mv", start, stop, key)
+        after = [abs(p["vdiff_mv"] - base) for p in points if edge <= p["time_us"] <= end]
+        glitches.append(max(after))
+    return glitches
+
+
+def plot_gain_switch(curves, out):
+    rows = read_curves(curves / "gain_switch.csv", ("time_us", "vdiff_mv"), gains=(0,))
+    figure, axes = plt.subplots(figsize=(6.4, 4))
+    for corner, points in rows[0].items():
+        up, down = switch_glitches(points, f"gain_switch.csv, {corner}")
+        axes.plot(column(points, "time_us"), column(points, "vdiff_mv"), color=COLOURS[corner],
+                  label=f"{corner}: {up:.0f} mV glitch to the high gain, {down:.0f} mV back")
+    band_lines(axes)
+    for edge in SWITCH_EDGES_US:
+        axes.axvline(edge + SWITCH_MAX_US, **LIMIT, label=f"{SWITCH_MAX_US} us after each edge, settling limit"
+                     if edge == SWITCH_EDGES_US[0] else None)
+    save(figure, [axes], ("Time (us)", "Differential output (mV)"), out / "gain_switch.png",
+         "Gain pin to the high gain at 1 us and back at 8 us, 100 uA of light, extracted core")
 
 
 def lidar_sets(path):
@@ -328,6 +495,9 @@ def main():
         plot_return(arguments.curves, values, arguments.plots)
         plot_overload(arguments.curves, values, arguments.plots)
         plot_supply(arguments.supply, arguments.plots)
+        plot_ambient_step(arguments.curves, arguments.plots)
+        plot_ready(arguments.curves, arguments.plots)
+        plot_gain_switch(arguments.curves, arguments.plots)
         plot_lidar(arguments.lidar, arguments.plots)
     except RecordError as error:
         sys.exit(f"datasheet: {error}")
