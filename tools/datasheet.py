@@ -394,6 +394,10 @@ def plot_ready(curves, out):
         band_lines(axes)
         axes.axvline(RAMP_END_US + READY_MAX_US, **LIMIT, label=f"{READY_MAX_US} us after the ramp, ready limit")
         axes.axvspan(0, RAMP_END_US, color="0.9", zorder=0, label="supply ramp from 0 V")
+
+        # Leave room above the traces for the legend, because they fill the middle of the panel
+        low, high = axes.get_ylim()
+        axes.set_ylim(low, high + 0.9 * (high - low))
         axes.set_title(GAIN_TITLES[gain], fontsize=9)
     save(figure, list(panels.values()), ("Time (us)", "Differential output (mV)"), out / "ready.png",
          "Power-up with 100 uA of light (solid) and none (dashed), extracted core")
