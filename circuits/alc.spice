@@ -55,7 +55,7 @@ XRS source vss vss rppd w=2u l=6u b=0 $ 780 ohm, holds 300 uA of light at ss_hot
 * between the quiet node and the sink. With no light the quiet node rests near the sink's own voltage, and XCQ keeps the
 * noise of XMQ and XMQL off the sink above 2.7 MHz, so that only XRQ's own noise reaches the input. Once the quiet node
 * reaches ground, XRQ sinks about 21 uA and the wide sink takes over.
-XMQ quiet gate vss vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u $ long L has a low threshold, so the gate rests at 0.19 V at tt with no light, where the wide sink draws 0.3 uA
+XMQ quiet gate vss vss sg13_lv_nmos w=20u l=1u ng=2 as=4.55p ad=3.8p ps=25.91u pd=20.76u $ gate rests at 0.24 V at tt with no light (wide sink 1.4 uA) and 0.15 V on hot fast devices, where the OTA output keeps its gain
 XRQF psrc qbias vss rhigh w=0.5u l=73.5u b=0 $ 200 kohm with XCQF, pole near 0.8 MHz
 XCQF qbias vdd cap_cmim w=25.82u l=25.82u $ 1 pF to vdd, so the source gate follows supply ripple
 XMQL quiet qbias vdd vdd sg13_lv_pmos w=120u l=4u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u $ twelve XM3 fingers, 15.3 uA at tt (12.3 to 20.0 uA), 5.8 uA in the high gain

@@ -136,3 +136,6 @@ The loop can only sink, so a standing current into the sink node must cover ever
 
 ## The quiet driver pulled the integrator below the OTA's output range
 The quiet driver XMQ rests the integrator at 0.12 to 0.28 V with no light, so that the wide sink stays off. There the output mirror XM8 (1 um by 20 um) left saturation at the hot corners, and the OTA's gain fell: the offset with no light read -12.8 mV at ss_hot and -14.7 mV at ss_hot_lowres without mismatch. A mirror of 4 um by 20 um reads -3.0 and -3.2 mV. A mirror of 8 um by 20 um read -1.3 mV but its gate capacitance cost 8 degrees of the high gain's loop margin at ff_cold, and 8 um by 10 um kept the margin but lost gain at the top of the range (11.7 mV at 300 uA at ss_hot).
+
+## The quiet driver starved the integrator at hot fast crossings
+`make crossings` on commit 54b9cdc found the no-light offset at -23.3 to -24.7 mV (3 sigma) at the four ff crossings at 105 C in the specified gain and -31.7 to -34.7 mV in the high gain, against -7.9 mV before the quiet sink, and -18.2 and -23.3 mV at fs_hot. The quiet driver XMQ (80 um by 1 um) drew 20 uA at 105 C with its gate at only 96 mV (51 mV in the high gain), so the integrator sat below the output mirror's saturation and the OTA lost its gain (a probe deck of the sink currents, ff_hot_high_wcs). XMQ is now 20 um wide. In weak inversion its transconductance at the same current is unchanged, and its gate rests about 55 mV higher: 0.15 V at ff_hot_high_wcs and 0.24 V at tt. The offset at ff_hot_high_wcs, ff_hot_low_wcs and fs_hot then reads at worst -10.3 mV with no light and -13.4 mV in the high gain at 3 sigma (`signoff sim signoff/crossings.toml offset` on a copy). The wide sink then carries 1.4 uA with no light at tt, and the noise at ss_hot_lowres rises from 184.9 to 186.4 nA (limit 190). A 10 um driver read -2.1 mV without mismatch at ff_hot_high_wcs but rests the gate at 0.27 V at tt, where the wide sink's current adds more noise.
