@@ -10,7 +10,7 @@ Vgain gain_drive 0 pwl(0 0 10u {gain*vdd})
 Iph 0 junction dc {ambient}
 
 * output and the boost's two output currents
-.save v(outp) v(outn) @n.xdut.xopen.xalc.xmbuo1.nsg13_lv_pmos[ids] @n.xdut.xopen.xalc.xmbdo.nsg13_lv_nmos[ids]
+.save v(outp) v(outn) @n.xdut.xopen.xalc.xmbuo1.nsg13_lv_pmos[ids] @n.xdut.xopen.xalc.xmbuo2.nsg13_lv_pmos[ids] @n.xdut.xopen.xalc.xmbuo3.nsg13_lv_pmos[ids] @n.xdut.xopen.xalc.xmbuo4.nsg13_lv_pmos[ids] @n.xdut.xopen.xalc.xmbdo.nsg13_lv_nmos[ids]
 
 .control
 set missed = 0
@@ -37,7 +37,8 @@ foreach run light dark
   let ready_run_us = abs(vecmax(outside * (time - 10u))) * 1e6
 
   * boost output current once settled, both sides added
-  let boost = 5 * abs(@n.xdut.xopen.xalc.xmbuo1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xopen.xalc.xmbdo.nsg13_lv_nmos[ids])
+  let boost_up = @n.xdut.xopen.xalc.xmbuo1.nsg13_lv_pmos[ids] + @n.xdut.xopen.xalc.xmbuo2.nsg13_lv_pmos[ids] + @n.xdut.xopen.xalc.xmbuo3.nsg13_lv_pmos[ids] + @n.xdut.xopen.xalc.xmbuo4.nsg13_lv_pmos[ids]
+  let boost = abs(boost_up) + abs(@n.xdut.xopen.xalc.xmbdo.nsg13_lv_nmos[ids])
   meas tran boost_settled avg boost from=17u to=18u
   let boost_na = boost_settled * 1e9
   echo "ready: $run run, settled at $&level V, boost $&boost_na nA, ready $&ready_run_us us after the ramp"

@@ -83,50 +83,57 @@ XMH2 ctop high ctop_high vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.
 * off, and is off near balance. Its own 60 ns low-pass keeps a 10 ns overload from triggering it. It reads the
 * outputs rather than the sense nodes, because its filter capacitance would double the sense low-pass there.
 * Its units mirror ib, so in the high gain the boost falls threefold with the rest of the loop.
-XRBP senp boostp vss rhigh w=0.5u l=44.2u b=0 $ 120 kohm with 0.5 pF, 60 ns
-XRBN senn boostn vss rhigh w=0.5u l=44.2u b=0 $ matches XRBP
+* The filter also divides the outputs to three quarters, so the pair's tail sits low enough that the pair drain
+* stays in saturation while its diode conducts. With the outputs undivided the conducting side ran in triode
+* and the boost reached only half its current at 200 mV.
+XRBP senp boostp vss rhigh w=0.5u l=58.9u b=0 $ 160 kohm, with XRBP2 60 ns on 0.5 pF
+XRBP2 boostp vss vss rhigh w=0.5u l=176.8u b=0 $ 480 kohm, detector common mode 0.75 V at tt
+XRBN senn boostn vss rhigh w=0.5u l=58.9u b=0 $ matches XRBP
+XRBN2 boostn vss vss rhigh w=0.5u l=176.8u b=0 $ matches XRBP2
 XCBP boostp vss cap_cmim w=18.26u l=18.26u $ 0.5 pF
 XCBN boostn vss cap_cmim w=18.26u l=18.26u $ 0.5 pF
 
 * boost bias and tail
 XMBB0 bsrc ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same unit as the tail
 XMBB1 bsrc bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ one source unit, so the thresholds carry the unit current
-XMBT1 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 7.6 uA at tt
-XMBT2 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 7.6 uA at tt
-XMBT3 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 7.6 uA at tt
-XMBT4 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 7.6 uA at tt
-XMBT5 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 7.6 uA at tt
-XMBT6 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ six units, 7.6 uA at tt
+XMBT1 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight units, 10.1 uA at tt
+XMBT2 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight units, 10.1 uA at tt
+XMBT3 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight units, 10.1 uA at tt
+XMBT4 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight units, 10.1 uA at tt
+XMBT5 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight units, 10.1 uA at tt
+XMBT6 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight units, 10.1 uA at tt
+XMBT7 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight units, 10.1 uA at tt
+XMBT8 btail ib vss vss sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ eight units, 10.1 uA at tt
 
 * detector pair
-XMBP bup boostp btail vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ deep in weak inversion, so two thirds of the tail is near 25 mV
-XMBN bdown boostn btail vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ matches XMBP
+XMBP bup boostp btail vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ weak inversion at 5 uA, 0.16 V across it at tt with its diode conducting
+XMBN bdown boostn btail vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ matches XMBP
 
 * up side
-* Four source units feed each pair drain. Only the drain current above them flows through the diode, so the
-* outputs stay off near balance.
-XMBUS1 bup bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four units, the threshold
-XMBUS2 bup bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four units, the threshold
-XMBUS3 bup bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four units, the threshold
-XMBUS4 bup bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four units, the threshold
-XMBUD bup bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ up to two units when far off, low VGS keeps the pair drain above its tail at ss_cold
-XMBUO1 gate bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBUD into the integrator
-XMBUO2 gate bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBUD into the integrator
-XMBUO3 gate bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBUD into the integrator
-XMBUO4 gate bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBUD into the integrator
-XMBUO5 gate bup vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBUD into the integrator
+* Four and a half source units feed each pair drain, against four units of the tail at balance. Only the drain
+* current above them flows through the diode, so the outputs stay off near balance.
+XMBUS1 bup bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four and a half units, the threshold
+XMBUS2 bup bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four and a half units, the threshold
+XMBUS3 bup bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four and a half units, the threshold
+XMBUS4 bup bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four and a half units, the threshold
+XMBUS5 bup bsrc vdd vdd sg13_lv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ half a unit, so the threshold sits between four and five units
+XMBUD bup bup vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ up to three and a half units when far off, wide for a low VGS
+XMBUO1 gate bup vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBUD, up to 16 uA into the integrator at tt
+XMBUO2 gate bup vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBUD, up to 16 uA into the integrator at tt
+XMBUO3 gate bup vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBUD, up to 16 uA into the integrator at tt
+XMBUO4 gate bup vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBUD, up to 16 uA into the integrator at tt
 
 * down side
-XMBDS1 bdown bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four units, the threshold
-XMBDS2 bdown bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four units, the threshold
-XMBDS3 bdown bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four units, the threshold
-XMBDS4 bdown bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four units, the threshold
-XMBDD bdown bdown vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ equal to XMBUD
-XMBDM1 bturn bdown vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBDD
-XMBDM2 bturn bdown vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBDD
-XMBDM3 bturn bdown vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBDD
-XMBDM4 bturn bdown vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBDD
-XMBDM5 bturn bdown vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five copies of XMBDD
+XMBDS1 bdown bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four and a half units, the threshold
+XMBDS2 bdown bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four and a half units, the threshold
+XMBDS3 bdown bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four and a half units, the threshold
+XMBDS4 bdown bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four and a half units, the threshold
+XMBDS5 bdown bsrc vdd vdd sg13_lv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ half a unit, so the threshold sits between four and five units
+XMBDD bdown bdown vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ equal to XMBUD
+XMBDM1 bturn bdown vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBDD
+XMBDM2 bturn bdown vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBDD
+XMBDM3 bturn bdown vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBDD
+XMBDM4 bturn bdown vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBDD
 XMBDT bturn bturn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries the whole boost current, so the turn is quick
 XMBDO gate bturn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to XMBDT, out of the integrator, shortest L for the highest threshold and least leakage when off
 
