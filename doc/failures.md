@@ -129,10 +129,13 @@ In the high gain the open load branch took its 0.55 mA away from the input devic
 At ss_cold the TIA gate and output rest at 0.677 V against 0.7 to 0.8 V, and the first post-amplifier tail at 0.131 V against 0.15 V. Both targets assumed the input device at gm/ID near 9, while at -40 C it runs at gm/ID 10.4, so its VGS is lower for the same transconductance. What the gate level must give is room for the first tail, and the tail's saturation voltage is 0.115 V there (@n...[vdss] on the schematic core), so 0.131 V leaves it 17 mV into saturation, as much as the 15 mV that tt leaves (0.165 V against 0.150 V), with gds/ID of 0.83 per volt against 0.71. The load drop holds at 0.403 V against 0.28 V, and the extracted transimpedance at ss_cold is 67.74 dBohm. The targets now read 0.65 to 0.8 V for the TIA gate and output, and at least 0.125 V and 10 mV above its saturation voltage for the first tail (`make headroom`, doc/records/headroom.csv), which every node meets in both gains.
 
 ## The attack boost slowed down with the quiet sink
-The attack boost was sized against the degenerated sink with its standing current, and recovered from a 100 uA step in 0.45 to 0.94 us and 0.96 to 1.65 us in the two gains. With the quiet sink and its 780 ohm wide sink in the same loop, the same boost recovers in 0.53 to 1.63 us and 1.50 to 2.21 us (signoff run on commit 753bab0), missing at ss_hot and ss_cold. The cause was not run down. A likely one is that the quiet driver rests the integrator near 0.2 V, so the boost must first carry it up to the wide sink's turn-on. The boost is not resized yet, and both rows are listed with their figures.
+The attack boost was sized against the degenerated sink with its standing current, and recovered from a 100 uA step in 0.45 to 0.94 us and 0.96 to 1.65 us in the two gains. With the quiet sink and its 780 ohm wide sink in the same loop, the same boost recovers in 0.53 to 1.63 us and 1.50 to 2.21 us (signoff run on commit 753bab0), missing at ss_hot and ss_cold. The step was run with the integrator, the quiet node, the sink currents and the boost current saved (the ambient_step deck at ss_hot and ss_cold in both gains). In the specified gain the step down was the slow one. The wide sink turns off once the integrator falls to about 0.3 V (0.4 V at ss_cold), but the quiet node stays at ground until the integrator is within about 0.05 V of its no-light level, so XRQ keeps sinking about 21 uA. That current holds the output 50 to 80 mV off, where the boost gave only 0.9 to 1.5 uA, and the integrator crossed the 0.1 V between the two sinks on the OTA and this remnant. The boost was weak everywhere, 2.6 to 4.6 uA at ss_cold and ss_hot even when far off, because the conducting side of its pair ran in triode with 10 mV across it at tt. Its tail sat a VGS under the 1.0 V outputs and its drain a diode's VSG under vdd. In the high gain a third of that current carried the integrator 0.31 to 0.37 V up and back, which took 1.7 to 2.2 us at ss_hot and ss_cold. The boost now reads the outputs through a divider to three quarters, so the pair keeps 0.16 V at tt, and its threshold is four and a half source units against a tail of eight, so it acts from about 25 mV at every corner. Four copies of a wider diode feed the integrator, up to 16 uA at tt. The step now takes 0.50 to 0.75 us in the specified gain and 0.72 to 1.56 us in the high gain (`signoff sim signoff/berlux.toml ambient_step --corner tt,ss_hot,ss_hot_lowres,ss_cold,ff_cold --at gain=0,1` on commit c8717eb). The slowest cases are now steps up, where the boost carries the output past its level and the opposite side pulls it back.
 
 ## A standing current of a few uA does not cover the offset
 The loop can only sink, so a standing current into the sink node must cover every offset that needs current sourced into the photodiode node. Over 30 mismatch samples of the extracted receiver with no light, the current that the sink must carry beyond the standing current spread from -5.3 to +11.3 uA, with a sigma of 2.9 to 3.7 uA over the five corners (a probe deck printing the sink and standing currents, run through signoff sim with --samples 30). A quiet sink of a few uA on the same gate as the wide sink did not help either, because a heavily degenerated sink needs its gate 0.3 V or more above the wide sink's turn-on to swing over that offset. The standing current is replaced by a quiet resistor from an inverted copy of the integrator, which carries the offset current of either sign with no standing current.
 
 ## The quiet driver pulled the integrator below the OTA's output range
 The quiet driver XMQ rests the integrator at 0.12 to 0.28 V with no light, so that the wide sink stays off. There the output mirror XM8 (1 um by 20 um) left saturation at the hot corners, and the OTA's gain fell: the offset with no light read -12.8 mV at ss_hot and -14.7 mV at ss_hot_lowres without mismatch. A mirror of 4 um by 20 um reads -3.0 and -3.2 mV. A mirror of 8 um by 20 um read -1.3 mV but its gate capacitance cost 8 degrees of the high gain's loop margin at ff_cold, and 8 um by 10 um kept the margin but lost gain at the top of the range (11.7 mV at 300 uA at ss_hot).
+
+## A threshold close to balance leaves the boost leaking at rest
+With four and a half source units against four units of the tail at balance, the source units sit only about 0.1 V from vdd at ss_hot, so the boost's diodes and their copies conduct a little. The ready bench reads 14.0 and 16.3 nA summed over both sides once settled with light at ss_hot and ss_hot_lowres (10.2 and 12.5 nA with no light), against 0.04 to 1.2 nA at the other corners. The two sides leak in opposite directions, so about 4 nA or less reaches the integrator. Narrower copies leaked less but lost the margin on the step. A diode and copies of w=4u l=2u read about half the leakage and 0.86 us at tt, and w=2u l=2u about a quarter and 0.83 us and 1.69 us at ss_hot in the two gains (the ambient_step deck, specified and high gain). The copies stay at w=4u l=1u.
