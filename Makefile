@@ -254,7 +254,7 @@ build/model/berlux.osdi: model/berlux.va
 
 # Fit the model at every corner in both gains and keep each card, for example make model-cards MODEL_FLAGS=--schematic
 MODEL_FLAGS ?=
-MODEL_COMMAND = signoff sim $(CONFIG) model --corner $(CORNER_LIST) --at gain=0,1 -j 2 --out build/signoff/model-cards $(MODEL_FLAGS)
+MODEL_COMMAND = signoff sim $(CONFIG) model --corner $(CORNER_LIST) --at gain=0,1 -j $(JOBS) --out build/signoff/model-cards $(MODEL_FLAGS)
 
 model-cards:
 	-$(MODEL_COMMAND)
@@ -273,8 +273,8 @@ model-cards:
 # second command repeats receiver_curves without --at beside coil_comparison.
 CURVE_BENCHES := receiver_curves return_small overload_curve ambient_step_curve ready_curve gain_switch_curve
 CURVE_GAINS := 0,1
-CURVE_COMMAND := signoff sim signoff/curves.toml $(CURVE_BENCHES) --corner $(CORNER_LIST) --at gain=$(CURVE_GAINS) -j 2 --out build/signoff/datasheet-curves
-CURVE_COIL_COMMAND := signoff sim signoff/curves.toml receiver_curves coil_comparison --corner $(CORNER_LIST) -j 2 --out build/signoff/datasheet-coil
+CURVE_COMMAND := signoff sim signoff/curves.toml $(CURVE_BENCHES) --corner $(CORNER_LIST) --at gain=$(CURVE_GAINS) -j $(JOBS) --out build/signoff/datasheet-curves
+CURVE_COIL_COMMAND := signoff sim signoff/curves.toml receiver_curves coil_comparison --corner $(CORNER_LIST) -j $(JOBS) --out build/signoff/datasheet-coil
 
 curves:
 	mkdir -p build doc/records/curves

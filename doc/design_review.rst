@@ -202,7 +202,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
    * - R25
      - After power-up in the high gain the output reaches its settled level only 19 to 34 us after the supply ramp starts, and no row saw it.
      - medium
-     - The attack boost of the cancellation loop (a window detector on the outputs behind its own 50 ns low-pass, which adds up to about 11 uA into the integrator while the output is off by more than about 25 mV) also acts after power-up.
+     - The attack boost of the cancellation loop (a window detector on the outputs behind its own 60 ns low-pass, which adds up to about 16 uA at tt into the integrator while the output is off by more than about 25 mV) also acts after power-up.
      - ready_time and high_gain_ready_time at every corner (benches/ready.sp, with and without 100 uA of light).
      - Met at every corner (signoff run on commit 753bab0): 0 us in the specified gain and at most 1.22 us (ss_cold) in the high gain. A figure of 0 means that the output is within 20 mV of its settled level when the ramp ends.
    * - R26
@@ -244,7 +244,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
    * - Q4
      - A fast attack breaks the overload row, or limit-cycles behind a slow detector filter.
      - high
-     - The boost's detector reads the outputs behind its own 50 ns low-pass, starts at about 25 mV off and adds at most about 11 uA. It is quiet near balance (0.14 to 0.29 nA at tt in the ready runs).
+     - The boost's detector reads the outputs behind its own 60 ns low-pass, starts at about 25 mV off and adds at most about 16 uA at tt. It is quiet near balance (0.14 to 0.29 nA at tt in the ready runs).
      - ambient_recovery, high_gain_ambient_recovery and overload_recovery in both gains at every corner. The planted fault alc_boost_left_on.
      - The boost met both recovery rows with the earlier sink (0.45 to 0.94 us and 0.96 to 1.65 us). With the quiet sink merged the recovery reads 0.53 to 1.63 us and 1.50 to 2.21 us, missing at ss_hot and ss_cold, which signoff/pending lists with the planted fault alc_boost_left_on that cannot be judged until the row holds. Overload recovery stays under the stretch row's 10 ns (at most 1.84 ns, and 7.44 ns at ss_hot_lowres in the high gain, up from 2.45 ns).
    * - Q5

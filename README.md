@@ -16,7 +16,7 @@ berlux is a low-noise optical receiver front end for automotive and industrial l
  gain --> decoder --> high (quiet supply) --> switches of both TIAs, bias scaling of alc
 ```
 
-A positive photocurrent flows into pd, pulls the main TIA output down and makes v(outp) - v(outn) positive. The cancellation loop then raises its sink current until the differential output is back at zero. With little light the loop works through a quiet 30 kohm resistor from an inverted copy of its integrator, which carries an offset current of either sign, and at high light a degenerated wide sink takes over. A window detector on the outputs adds up to about 11 uA into the integrator while the output is more than about 25 mV off its baseline, so the loop follows an ambient step and settles after power-up within about a microsecond, and stays off near balance.
+A positive photocurrent flows into pd, pulls the main TIA output down and makes v(outp) - v(outn) positive. The cancellation loop then raises its sink current until the differential output is back at zero. With little light the loop works through a quiet 30 kohm resistor from an inverted copy of its integrator, which carries an offset current of either sign, and at high light a degenerated wide sink takes over. A window detector on the outputs adds up to about 16 uA at tt into the integrator while the output is more than about 25 mV off its baseline, so the loop follows an ambient step and settles after power-up within about a microsecond, and stays off near balance.
 
 With the gain pin at vdd, a PMOS switch in each TIA opens and puts a second section in series with Rf, and a second switch opens part of the load, which raises the TIA's own loop gain for the longer Rf. The same line switches a share of the bleed's bias mirror on, so the PMOS bleed takes over the open branch's current and the input device keeps 3.49 of its 3.53 mA at tt. The replica switches identically. The decoder drives the switch gates from a quiet supply (100 kohm and 2 pF). The feedback switch's well sits on the TIA output, while the load switch's source and well sit on vdd. The cancellation loop's bias falls threefold in the high gain, so its corner stays where it was. A weak pull-down holds a floating pin at the specified gain.
 
