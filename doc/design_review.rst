@@ -118,9 +118,9 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
    * - R16
      - The OTA's 1.14 uA tail slews its 10 pF at 0.11 V/us, so a 100 uA ambient step in 200 ps keeps the output more than 20 mV from its baseline for 5.0 us (up) and 4.6 us (down) at tt, and 11.3 and 7.2 us at ss, -40 C with high-resistance poly.
      - medium
-     - None yet. A faster attack is later work.
-     - make ambient-step (benches/ambient_step.sp), recorded in doc/records/ambient_step.txt, and its figure in the datasheet
-     - Recorded on the extracted core: 1.6 to 3.0 us up and 1.7 to 3.2 us down at the five corners, 4.0 us both ways at ss_cold_wcs. Listed in signoff/pending until a faster attack is built.
+     - The quiet receiver's attack boost (Q4) adds up to about 16 uA at tt into the integrator while the output is more than about 25 mV off.
+     - ambient_recovery and high_gain_ambient_recovery at every corner (benches/ambient_step.sp). make ambient-step, recorded in doc/records/ambient_step.txt, also at ss_cold_wcs.
+     - Met at every corner (signoff run on commit 7cb3c2c): 0.41 to 0.84 us in the specified gain and 0.90 to 1.35 us in the high gain, against 1.6 to 3.2 us and 4.6 to 7.9 us before. At ss_cold_wcs 1.09 us in the specified gain, over the row's 1 us, and 1.73 us in the high gain (make ambient-step on commit a74ec5b), which signoff/pending lists.
    * - R17
      - The replica reference is low-passed at 2 MHz, so supply ripple reaches the TIA output and not the reference: -16 dB at 1 MHz, -9.3 dB at 100 MHz and +4.0 dB at 1.26 GHz from supply to differential output at tt.
      - medium
@@ -179,8 +179,8 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - Scaling the cancellation loop through the OTA breaks its offset or its speed. Cutting only the tail drops the OTA's DC gain about fivefold and leaves about 22 mV of offset at 3 sigma at ff_cold, while scaling every current together slews about three times slower.
      - high
      - In the high gain two more diode units join the bias input through an NMOS switch on the decoded line, so the tail, folding sources, cascodes, mirror and standing current all fall about threefold together. Four more units draw through the cascode gate resistor in the high gain only, so each current source keeps its headroom. The integrating capacitor is never switched.
-     - high_gain_offset and high_gain_dark_offset. high_gain_alc_corner and high_gain_alc_phase_margin. make ambient-step in both gains. The planted fault alc_scaling_left_out removes the scaling and must fail high_gain_alc_corner. The ambient_recovery rows of the quiet receiver are not built yet.
-     - Met at every corner: high-gain offsets within -3.59 to 6.22 mV at 100 uA and -5.04 to 4.81 mV with no light at 3 sigma, corner 319 to 682 kHz, margin 71.3 deg or more. The ambient step takes 4.6 to 7.9 us in the high gain at the five corners and 10.7 us at ss_cold_wcs, against 1.6 to 3.2 us and 4.0 us in the specified gain (make ambient-step, both gains), and stays listed in signoff/pending. The fault is caught (1514.5 kHz at ff_cold). The quiet receiver's attack is not built yet, which signoff/pending lists.
+     - high_gain_offset and high_gain_dark_offset. high_gain_alc_corner and high_gain_alc_phase_margin. make ambient-step in both gains. The planted fault alc_scaling_left_out removes the scaling and must fail high_gain_alc_corner. high_gain_ambient_recovery at every corner.
+     - Met at every corner (signoff run on commit 7cb3c2c): high-gain offsets within -2.73 to 8.22 mV at 100 uA and -5.64 to 4.56 mV with no light at 3 sigma, corner 390 to 754 kHz, margin 60.9 deg or more, ambient step 0.90 to 1.35 us. The fault is caught in the same run.
    * - M4
      - CI passes 30 minutes, because the high gain adds about 110 core-minutes of pulse, toggle, mismatch and overload runs.
      - medium
@@ -191,8 +191,8 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - Supply ripple reaches the TIA input through the off switch, whose gate and well at vdd put 50 to 115 fF from vdd onto the branch node behind Rf.
      - medium
      - The switches sit at the TIA output end, their wells on their sources, and their gates on the decoder's line, which comes from a quiet supply (100 kohm and 2 pF) in the high gain. The replica's switches are identical.
-     - make supply-rejection in both gains. The high_gain_supply_rejection_band row of the quiet receiver is not built yet.
-     - Recorded on the extracted core. In the high gain the rejection at 100 MHz is 4.1 to 9.9 dB over the five corners and ff_hot_high, 2 to 3 dB under the specified gain's, and the same ripple is 0.042 to 0.055 uA at the input per mV, about half the specified gain's (make supply-rejection, both gains). The quiet receiver's row is not built yet, which signoff/pending lists.
+     - high_gain_supply_rejection_band and high_gain_supply_rejection_high at every corner. make supply-rejection in both gains.
+     - In band met at every corner: 14.4 to 21.2 dB from 1 to 100 MHz in the high gain (signoff run on commit 7cb3c2c), against 4.1 to 9.9 dB at 100 MHz before. Above 100 MHz -1.05 to 3.79 dB against 6, open in signoff/pending after three recorded attempts (Q1).
    * - R24
      - In the high gain the open load branch takes its 0.55 mA away from the input device (3.53 to 3.00 mA at tt with 100 uA of light, gm 30.2 to 27.2 mS) while the bleed stays at 2.67 mA, and the comments beside the devices described a transfer that the circuit did not make.
      - medium
@@ -204,13 +204,13 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - medium
      - The attack boost of the cancellation loop (a window detector on the outputs behind its own 60 ns low-pass, which adds up to about 16 uA at tt into the integrator while the output is off by more than about 25 mV) also acts after power-up.
      - ready_time and high_gain_ready_time at every corner (benches/ready.sp, with and without 100 uA of light).
-     - Met at every corner (signoff run on commit 753bab0): 0 us in the specified gain and at most 1.22 us (ss_cold) in the high gain. A figure of 0 means that the output is within 20 mV of its settled level when the ramp ends.
+     - Met at every corner (signoff run on commit 7cb3c2c): 0 us in the specified gain and at most 1.10 us (ss_cold) in the high gain. A figure of 0 means that the output is within 20 mV of its settled level when the ramp ends.
    * - R26
      - The gain_switch bench passed when the gain never changed, because both gains regulate to about 0 V, and the glitch after each edge was not bounded.
      - medium
      - The toggle run puts a 2 uA, 20 ns return near the end of each segment and prints step_db, the high gain's transimpedance less the specified gain's after each edge, and the glitch's peak after each edge.
      - gain_switch_step at every corner. The planted fault decoder_latches_high, whose pin inverter's pull-up takes its gate from the decoded line, so the line stays high once it has risen. It must fail gain_switch_step.
-     - step_db reads 9.77 dB at tt, and 0.00 dB with the pin driven only to 0.45 V (the review's case, run on a copy). The suggested fault, the quiet supply's resistor a hundred times larger, was run on a copy and is not seen (9.77 dB, settling 0.82 us), because the 2 pF on the quiet supply holds the switching charge of the gate lines, so a latching decoder is planted instead. On a copy with it at tt, step_db reads -0.001 dB while the settling row still passes (0.04 us), and ac and offset in both gains read as without it (71.62 and 81.49 dBohm, offsets within -4.15 to 5.36 mV over 30 samples).
+     - step_db reads 8.89 to 9.99 dB at the five corners (signoff run on commit 7cb3c2c), where the fault is caught, and 0.00 dB with the pin driven only to 0.45 V (the review's case, run on a copy). The suggested fault, the quiet supply's resistor a hundred times larger, was run on a copy and is not seen (9.77 dB, settling 0.82 us), because the 2 pF on the quiet supply holds the switching charge of the gate lines, so a latching decoder is planted instead. On a copy with it at tt, step_db reads -0.001 dB while the settling row still passes (0.04 us), and ac and offset in both gains read as without it (71.62 and 81.49 dBohm, offsets within -4.15 to 5.36 mV over 30 samples).
    * - R27
      - The extraction carries no n-well capacitance, so each gain switch's well (22.7 um2 on its TIA output) loads a node that no run sees.
      - medium
@@ -228,28 +228,28 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - high
      - The replica's low-pass capacitor is split: 2 pF to vss, 1 pF to vdd and 7 pF to vss through 160 ohm, so that the reference follows the TIA output's ripple in band and rises with it above 100 MHz. The bleed gate is held on 2 pF to vdd. The cancellation loop has no standing current any more.
      - supply_rejection_band, high_gain_supply_rejection_band and both supply_rejection_high rows at every corner. make supply-paths records each block's path at tt in both gains.
-     - In band met at every corner: 17.1 to 27.3 dB in the specified gain and 14.2 to 20.5 dB in the high gain. Above 100 MHz missed after three recorded attempts: 1.9 to 5.2 dB and -0.9 to 3.9 dB, because the main TIA's own supply gain peaks near 1.1 GHz with the T-coil and the replica has no coil to follow it. Both rows are in signoff/pending with their best figures.
+     - In band met at every corner (signoff run on commit 7cb3c2c): 20.3 to 26.7 dB in the specified gain and 14.4 to 21.2 dB in the high gain, against the trial's 16.0 and 10.4 dB. Above 100 MHz missed after three recorded attempts: 1.49 to 5.04 dB and -1.05 to 3.79 dB, because the main TIA's own supply gain peaks near 1.1 GHz with the T-coil and the replica has no coil to follow it. Both rows are in signoff/pending with their best figures.
    * - Q2
      - A series resistor in the TIA supply costs bandwidth at ss_hot before it costs headroom.
      - high
      - No series resistance in the TIA supply. The rejection comes from the split low-pass instead.
      - bandwidth at every corner on the extracted core.
-     - Met: 993.2 MHz at ss_hot in the specified gain, up from 944.8 MHz.
+     - Met: 1002 MHz at ss_hot in the specified gain (signoff run on commit 7cb3c2c), up from 944.8 MHz.
    * - Q3
      - 40 nA of loop noise conflicts with the 300 uA range, since one degenerated sink cannot give both.
      - high
      - The standing current is gone. A quiet resistor (30 kohm) from an inverted copy of the integrator carries the offset current of either sign with no light, behind a 2.7 MHz filter, and the wide sink (780 ohm of degeneration) takes over at high light.
      - quiet_noise at every corner. make noise-contributions. make cancellation-range in both gains.
-     - quiet_noise met at every corner: 140.7 to 184.9 nA, against 158.4 to 200.0 nA before (signoff run on commit 753bab0). The range is recorded in doc/records/cancellation_range.txt (make cancellation-range in both gains).
+     - quiet_noise met at every corner: 141.4 to 186.3 nA (signoff run on commit 7cb3c2c), against 159.7 to 201.4 nA before. The loop's own share with no light at tt is 30.1 nA, against the trial's 48.2 nA and the target's 40 nA (make noise-contributions on commit a74ec5b, schematic core). The range is at least 400 uA at every corner in both gains, the last step tried (make cancellation-range on commit 2dcd150), against 200 uA at ss_hot before. The quiet driver was narrowed after that record, because it starved the integrator at the hot fast crossings (doc/failures.md).
    * - Q4
      - A fast attack breaks the overload row, or limit-cycles behind a slow detector filter.
      - high
      - The boost's detector reads the outputs behind its own 60 ns low-pass, starts at about 25 mV off and adds at most about 16 uA at tt. It is quiet near balance (0.14 to 0.29 nA at tt in the ready runs).
      - ambient_recovery, high_gain_ambient_recovery and overload_recovery in both gains at every corner. The planted fault alc_boost_left_on.
-     - The boost met both recovery rows with the earlier sink (0.45 to 0.94 us and 0.96 to 1.65 us). With the quiet sink merged the recovery reads 0.53 to 1.63 us and 1.50 to 2.21 us, missing at ss_hot and ss_cold, which signoff/pending lists with the planted fault alc_boost_left_on that cannot be judged until the row holds. Overload recovery stays under the stretch row's 10 ns (at most 1.84 ns, and 7.44 ns at ss_hot_lowres in the high gain, up from 2.45 ns).
+     - Met at every corner (signoff run on commit 7cb3c2c): 0.41 to 0.84 us in the specified gain and 0.90 to 1.35 us in the high gain, against the trial's 0.8 to 1.2 us in the high gain. The boost was retuned for the quiet sink, whose first combination read 0.53 to 1.63 us and 1.50 to 2.21 us. The fault alc_boost_left_on is caught. Overload recovery stays under the stretch row's 10 ns (at most 1.84 ns, and 8.50 ns at ss_hot_lowres in the high gain, up from 2.45 ns, against the trial's 1.33 and 2.38 ns at tt, where it reads 1.37 and 2.63 ns).
    * - Q5
      - The range moves the corner, which the plan froze.
      - medium
      - The corner may move and is held under 1 MHz at every corner.
      - alc_corner and high_gain_alc_corner at every corner.
-     - Met: 340 to 651 kHz in the specified gain and 369 to 716 kHz in the high gain, margins at least 62.0 deg. The crossings were not rerun on this design.
+     - Met (signoff run on commit 7cb3c2c): 364 to 690 kHz in the specified gain and 390 to 754 kHz in the high gain, margins at least 69.9 and 60.9 deg. At the twelve crossings the highest corner is 955 kHz at ff_hot_high in the high gain (make crossings on commit a74ec5b).
