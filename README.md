@@ -164,7 +164,7 @@ Both commands set themselves up on a fresh clone. They make the virtual environm
 | `make curves`, `make headroom`, `make noise-contributions`, `make tool-versions` | the datasheet's curves and tables |
 | `make signoff-values` | the figures of the last `signoff run signoff/berlux.toml` |
 
-`make datasheet` then draws every plot of the datasheet into doc/plots from those records. CI runs `.ci/run`, which installs what it needs, runs `make test` (the tables, the layout, the unit tests and `signoff run` on signoff/berlux.toml and signoff/core.toml, each whole) and ends with a count of passed and failed steps. signoff/crossings.toml, signoff/records.toml, signoff/curves.toml and signoff/lidar.toml are configurations for `signoff sim` only, which add corners or recorded testbenches to signoff/berlux.toml, and CI does not sign them off.
+`make datasheet` then draws every plot of the datasheet into doc/plots from those records. CI runs `.ci/run`, which installs what it needs, runs `make test` with two jobs (the tables, the layout, the unit tests beside `signoff run` on signoff/berlux.toml and signoff/core.toml, each whole) and ends with a count of passed and failed steps. signoff/crossings.toml, signoff/records.toml, signoff/curves.toml and signoff/lidar.toml are configurations for `signoff sim` only, which add corners or recorded testbenches to signoff/berlux.toml, and CI does not sign them off.
 
 ## Tools
 
