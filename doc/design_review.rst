@@ -186,7 +186,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - medium
      - Each bench's time was measured first. The offset bench reads both gains in each mismatch sample with alterparam. The gain_switch bench starts from a settled operating point and toggles both ways in one run. The pulse bench takes steps of up to 20 ns outside the returns, held short across them by time marks, and the overload bench steps at 100 ps. The mode's fault is aimed at the short ambient bench.
      - the wall time of .ci/run and each bench's time
-     - Measured on commit adb8738, where `make signoff` ran both configurations whole in 11 min 16 s of wall time on eight cores, against 25 min 48 s for the sign-off of the specified gain alone before these changes on the same machine under load. In CPU time the heaviest benches were offset (300 runs, 1249 s), the startup faults (516 and 508 s), gain_switch (5 runs, 341 s), overload (10 runs, 248 s), startup (228 s) and pulse (10 runs, 220 s). Before, pulse took 3300 s for 5 runs and overload 1256 s. .ci/run prints its own wall time.
+     - Measured on commit adb8738, where `make signoff` ran both configurations whole in 11 min 16 s of wall time on eight cores, against 25 min 48 s for the sign-off of the specified gain alone before these changes on the same machine under load. In CPU time the heaviest benches were offset (300 runs, 1249 s), the startup faults (516 and 508 s), gain_switch (5 runs, 341 s), overload (10 runs, 248 s), startup (228 s) and pulse (10 runs, 220 s). Before, pulse took 3300 s for 5 runs and overload 1256 s. .ci/run prints its own wall time. The quiet receiver added the supply rejection, ambient step, ready and toggle rows and three faults, and took .ci/run to 1323 s of make test on commit d09f24c. The offset bench now drives the pin high on the loaded circuit instead of reparsing the kit (5.0 to 3.3 s a run at tt), the pulse returns sit at 20 us instead of 55 us, the overload starts at 20 ns, start-up takes 40 ns steps at a 0.1% tolerance (the start-up fault that rings at ff_cold took 6 min 5 s alone and now 2 min 22 s), the faults are listed longest first, and CI runs the unit tests beside the sign-off. .ci/run on a clean clone of commit 6479913 with an empty HOME then took 845 s of wall time, 820 s of it in make test (spec 540 s and faults 259 s of the receiver's sign-off), and passed.
    * - M5
      - Supply ripple reaches the TIA input through the off switch, whose gate and well at vdd put 50 to 115 fF from vdd onto the branch node behind Rf.
      - medium
