@@ -4,9 +4,10 @@
 .include photodiode.spice
 .param vdd=1.2
 .param gain=0
+.param ambient=100e-6
 Vsupply vdd 0 {vdd}
 Vgain gain_drive 0 {gain*vdd}
-Iph 0 junction dc 100u
+Iph 0 junction dc {ambient}
 
 * receiver with the cancellation loop cut at its sink, and its load
 Xpd junction pd photodiode

@@ -22,10 +22,10 @@ XMP3 pcas pcas ctop vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMP4 pcas pcas ctop vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode unit
 
 * sense low-pass
-XRSP senp inp vss rhigh w=1u l=14u b=0 $ 20 kohm with 0.5 pF, pole near 14 MHz
-XRSN senn inn vss rhigh w=1u l=14u b=0 $ 20 kohm with 0.5 pF, pole near 14 MHz
-XCSP inp vss cap_cmim w=18.26u l=18.26u $ 0.5 pF
-XCSN inn vss cap_cmim w=18.26u l=18.26u $ 0.5 pF
+XRSP senp inp vss rhigh w=1u l=14u b=0 $ 21 kohm with 0.05 pF, pole near 150 MHz, light on the output above it
+XRSN senn inn vss rhigh w=1u l=14u b=0 $ matches XRSP
+XCSP inp vss cap_cmim w=5.77u l=5.77u $ 0.05 pF, so that the pole takes about 1 deg at the loop's crossover
+XCSN inn vss cap_cmim w=5.77u l=5.77u $ matches XCSP
 
 * input pair
 XM1 folda inp tail vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion, gm 17 uS at 0.57 uA, 20 um2 for 1.2 mV pair sigma
@@ -117,11 +117,11 @@ XMBUS2 bup bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u p
 XMBUS3 bup bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four and a half units, the threshold
 XMBUS4 bup bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four and a half units, the threshold
 XMBUS5 bup bsrc vdd vdd sg13_lv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ half a unit, so the threshold sits between four and five units
-XMBUD bup bup vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ up to three and a half units when far off, wide for a low VGS
-XMBUO1 gate bup vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBUD, up to 16 uA into the integrator at tt
-XMBUO2 gate bup vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBUD, up to 16 uA into the integrator at tt
-XMBUO3 gate bup vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBUD, up to 16 uA into the integrator at tt
-XMBUO4 gate bup vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBUD, up to 16 uA into the integrator at tt
+XMBUD bup bup vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ up to three and a half units when far off, wide for a low VGS, and long, which halves its leakage at rest at 105 C
+XMBUO1 gate bup vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBUD, up to 16 uA into the integrator at tt
+XMBUO2 gate bup vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBUD, up to 16 uA into the integrator at tt
+XMBUO3 gate bup vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBUD, up to 16 uA into the integrator at tt
+XMBUO4 gate bup vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBUD, up to 16 uA into the integrator at tt
 
 * down side
 XMBDS1 bdown bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four and a half units, the threshold
@@ -129,11 +129,11 @@ XMBDS2 bdown bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u
 XMBDS3 bdown bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four and a half units, the threshold
 XMBDS4 bdown bsrc vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four and a half units, the threshold
 XMBDS5 bdown bsrc vdd vdd sg13_lv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ half a unit, so the threshold sits between four and five units
-XMBDD bdown bdown vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ equal to XMBUD
-XMBDM1 bturn bdown vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBDD
-XMBDM2 bturn bdown vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBDD
-XMBDM3 bturn bdown vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBDD
-XMBDM4 bturn bdown vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBDD
+XMBDD bdown bdown vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ equal to XMBUD
+XMBDM1 bturn bdown vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBDD
+XMBDM2 bturn bdown vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBDD
+XMBDM3 bturn bdown vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBDD
+XMBDM4 bturn bdown vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four copies of XMBDD
 XMBDT bturn bturn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries the whole boost current, so the turn is quick
 XMBDO gate bturn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to XMBDT, out of the integrator, shortest L for the highest threshold and least leakage when off
 
