@@ -22,7 +22,7 @@ XMP3 pcas pcas ctop vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMP4 pcas pcas ctop vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode unit
 
 * sense low-pass
-XRSP senp inp vss rhigh w=1u l=14u b=0 $ 21 kohm with 0.05 pF, pole near 150 MHz, light on the output above it
+XRSP senp inp vss rhigh w=1u l=14u b=0 $ 21 kohm with 0.05 pF, pole near 150 MHz, and a light load on the output above it
 XRSN senn inn vss rhigh w=1u l=14u b=0 $ matches XRSP
 XCSP inp vss cap_cmim w=5.77u l=5.77u $ 0.05 pF, so that the pole takes about 1 deg at the loop's crossover
 XCSN inn vss cap_cmim w=5.77u l=5.77u $ matches XCSP
