@@ -120,7 +120,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - medium
      - The quiet receiver's attack boost (Q4) adds up to about 16 uA at tt into the integrator while the output is more than about 25 mV off.
      - ambient_recovery and high_gain_ambient_recovery at every corner (benches/ambient_step.sp). make ambient-step, recorded in doc/records/ambient_step.txt, also at ss_cold_wcs.
-     - Met at every corner (signoff run on commit 7cb3c2c): 0.41 to 0.84 us in the specified gain and 0.90 to 1.35 us in the high gain, against 1.6 to 3.2 us and 4.6 to 7.9 us before. At ss_cold_wcs 1.09 us in the specified gain, over the row's 1 us, and 1.73 us in the high gain (make ambient-step on commit a74ec5b), which signoff/pending lists.
+     - Met at every corner (signoff run on commit 55f3584): 0.45 to 0.88 us in the specified gain and 1.04 to 1.46 us in the high gain, against 1.6 to 3.2 us and 4.6 to 7.9 us before. At ss_cold_wcs 1.14 us in the specified gain, over the row's 1 us, and 1.77 us in the high gain (make ambient-step on commit 03f2b21), which signoff/pending lists.
    * - R17
      - The replica reference is low-passed at 2 MHz, so supply ripple reaches the TIA output and not the reference: -16 dB at 1 MHz, -9.3 dB at 100 MHz and +4.0 dB at 1.26 GHz from supply to differential output at tt.
      - medium
@@ -162,7 +162,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - low
      - The curve benches write the group delay and print its spread from 10 MHz to 1 GHz and within the band. The datasheet plots it at each corner in both gains.
      - make curves
-     - Done (make curves, recorded in doc/records/curves/group_delay.csv). From 10 MHz to 1 GHz the group delay spreads by 28.9 to 222.9 ps in the specified gain (ff_cold the widest) and by 338.8 to 531.6 ps in the high gain (ss_hot the widest), whose band ends near 300 MHz. The low end of the window sits on the cancellation loop's high-pass tail.
+     - Done (make curves on commit 02504d2, recorded in doc/records/curves/group_delay.csv). From 10 MHz to 1 GHz the group delay spreads by 58.8 to 205.4 ps in the specified gain (ff_cold the widest) and by 299.4 to 507.0 ps in the high gain (ss_hot the widest), whose band ends near 300 MHz. The low end of the window sits on the cancellation loop's high-pass tail.
    * - M1
      - No value of Rf alone met both the gain and the bandwidth row of the high gain. Bandwidth went as Rf to the power -1.08 and gain as Rf to the power 1.04, so 250 MHz at ss_hot needed Rf at most 2.81 times the specified gain's and 76 dBohm at ss_cold at least 2.81 times.
      - high
@@ -180,7 +180,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - high
      - In the high gain two more diode units join the bias input through an NMOS switch on the decoded line, so the tail, folding sources, cascodes, mirror and standing current all fall about threefold together. Four more units draw through the cascode gate resistor in the high gain only, so each current source keeps its headroom. The integrating capacitor is never switched.
      - high_gain_offset and high_gain_dark_offset. high_gain_alc_corner and high_gain_alc_phase_margin. make ambient-step in both gains. The planted fault alc_scaling_left_out removes the scaling and must fail high_gain_alc_corner. high_gain_ambient_recovery at every corner.
-     - Met at every corner (signoff run on commit 7cb3c2c): high-gain offsets within -2.73 to 8.22 mV at 100 uA and -5.64 to 4.56 mV with no light at 3 sigma, corner 390 to 754 kHz, margin 60.9 deg or more, ambient step 0.90 to 1.35 us. The fault is caught in the same run.
+     - Met at every corner (signoff run on commit 55f3584): high-gain offsets within -2.73 to 8.00 mV at 100 uA and -5.56 to 4.56 mV with no light at 3 sigma, corner 392 to 764 kHz, margin 63.6 deg or more at 100 uA and 59.9 deg at 400 uA, ambient step 1.04 to 1.46 us. The fault is caught in the same run.
    * - M4
      - CI passes 30 minutes, because the high gain adds about 110 core-minutes of pulse, toggle, mismatch and overload runs.
      - medium
@@ -192,7 +192,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - medium
      - The switches sit at the TIA output end, their wells on their sources, and their gates on the decoder's line, which comes from a quiet supply (100 kohm and 2 pF) in the high gain. The replica's switches are identical.
      - high_gain_supply_rejection_band and high_gain_supply_rejection_high at every corner. make supply-rejection in both gains.
-     - In band met at every corner: 14.4 to 21.2 dB from 1 to 100 MHz in the high gain (signoff run on commit 7cb3c2c), against 4.1 to 9.9 dB at 100 MHz before. Above 100 MHz -1.05 to 3.79 dB against 6, open in signoff/pending after three recorded attempts (Q1).
+     - In band met at every corner: 14.4 to 21.2 dB from 1 to 100 MHz in the high gain (signoff run on commit 55f3584), against 4.1 to 9.9 dB at 100 MHz before. Above 100 MHz -1.05 to 3.79 dB against 6, open in signoff/pending after three recorded attempts (Q1).
    * - R24
      - In the high gain the open load branch takes its 0.55 mA away from the input device (3.53 to 3.00 mA at tt with 100 uA of light, gm 30.2 to 27.2 mS) while the bleed stays at 2.67 mA, and the comments beside the devices described a transfer that the circuit did not make.
      - medium
@@ -204,13 +204,13 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - medium
      - The attack boost of the cancellation loop (a window detector on the outputs behind its own 60 ns low-pass, which adds up to about 16 uA at tt into the integrator while the output is off by more than about 25 mV) also acts after power-up.
      - ready_time and high_gain_ready_time at every corner (benches/ready.sp, with and without 100 uA of light).
-     - Met at every corner (signoff run on commit 7cb3c2c): 0 us in the specified gain and at most 1.10 us (ss_cold) in the high gain. A figure of 0 means that the output is within 20 mV of its settled level when the ramp ends.
+     - Met at every corner (signoff run on commit 55f3584): 0 us in both gains. A figure of 0 means that the output is within 20 mV of its settled level when the ramp ends. At ss_cold_wcs the high gain's run with no light has not settled 6 us after the ramp, which signoff/pending lists.
    * - R26
      - The gain_switch bench passed when the gain never changed, because both gains regulate to about 0 V, and the glitch after each edge was not bounded.
      - medium
      - The toggle run puts a 2 uA, 20 ns return near the end of each segment and prints step_db, the high gain's transimpedance less the specified gain's after each edge, and the glitch's peak after each edge.
      - gain_switch_step at every corner. The planted fault decoder_latches_high, whose pin inverter's pull-up takes its gate from the decoded line, so the line stays high once it has risen. It must fail gain_switch_step.
-     - step_db reads 8.89 to 9.99 dB at the five corners (signoff run on commit 7cb3c2c), where the fault is caught, and 0.00 dB with the pin driven only to 0.45 V (the review's case, run on a copy). The suggested fault, the quiet supply's resistor a hundred times larger, was run on a copy and is not seen (9.77 dB, settling 0.82 us), because the 2 pF on the quiet supply holds the switching charge of the gate lines, so a latching decoder is planted instead. On a copy with it at tt, step_db reads -0.001 dB while the settling row still passes (0.04 us), and ac and offset in both gains read as without it (71.62 and 81.49 dBohm, offsets within -4.15 to 5.36 mV over 30 samples).
+     - step_db reads 8.88 to 9.97 dB at the five corners (signoff run on commit 55f3584), where the fault is caught, and 0.00 dB with the pin driven only to 0.45 V (the review's case, run on a copy). The suggested fault, the quiet supply's resistor a hundred times larger, was run on a copy and is not seen (9.77 dB, settling 0.82 us), because the 2 pF on the quiet supply holds the switching charge of the gate lines, so a latching decoder is planted instead. On a copy with it at tt, step_db reads -0.001 dB while the settling row still passes (0.04 us), and ac and offset in both gains read as without it (71.62 and 81.49 dBohm, offsets within -4.15 to 5.36 mV over 30 samples).
    * - R27
      - The extraction carries no n-well capacitance, so each gain switch's well (22.7 um2 on its TIA output) loads a node that no run sees.
      - medium
@@ -228,28 +228,34 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - high
      - The replica's low-pass capacitor is split: 2 pF to vss, 1 pF to vdd and 7 pF to vss through 160 ohm, so that the reference follows the TIA output's ripple in band and rises with it above 100 MHz. The bleed gate is held on 2 pF to vdd. The cancellation loop has no standing current any more.
      - supply_rejection_band, high_gain_supply_rejection_band and both supply_rejection_high rows at every corner. make supply-paths records each block's path at tt in both gains.
-     - In band met at every corner (signoff run on commit 7cb3c2c): 20.3 to 26.7 dB in the specified gain and 14.4 to 21.2 dB in the high gain, against the trial's 16.0 and 10.4 dB. Above 100 MHz missed after three recorded attempts: 1.49 to 5.04 dB and -1.05 to 3.79 dB, because the main TIA's own supply gain peaks near 1.1 GHz with the T-coil and the replica has no coil to follow it. Both rows are in signoff/pending with their best figures.
+     - In band met at every corner (signoff run on commit 55f3584): 20.3 to 26.8 dB in the specified gain and 14.4 to 21.2 dB in the high gain, against the trial's 16.0 and 10.4 dB. Above 100 MHz missed after three recorded attempts: 1.49 to 5.04 dB and -1.05 to 3.79 dB, because the main TIA's own supply gain peaks near 1.1 GHz with the T-coil and the replica has no coil to follow it. Both rows are in signoff/pending with their best figures.
    * - Q2
      - A series resistor in the TIA supply costs bandwidth at ss_hot before it costs headroom.
      - high
      - No series resistance in the TIA supply. The rejection comes from the split low-pass instead.
      - bandwidth at every corner on the extracted core.
-     - Met: 1002 MHz at ss_hot in the specified gain (signoff run on commit 7cb3c2c), up from 944.8 MHz.
+     - Met: 1001 MHz at ss_hot in the specified gain (signoff run on commit 55f3584), up from 944.8 MHz.
    * - Q3
      - 40 nA of loop noise conflicts with the 300 uA range, since one degenerated sink cannot give both.
      - high
      - The standing current is gone. A quiet resistor (30 kohm) from an inverted copy of the integrator carries the offset current of either sign with no light, behind a 2.7 MHz filter, and the wide sink (780 ohm of degeneration) takes over at high light.
      - quiet_noise at every corner. make noise-contributions. make cancellation-range in both gains.
-     - quiet_noise met at every corner: 141.4 to 186.3 nA (signoff run on commit 7cb3c2c), against 159.7 to 201.4 nA before. The loop's own share with no light at tt is 30.1 nA, against the trial's 48.2 nA and the target's 40 nA (make noise-contributions on commit a74ec5b, schematic core). The range is at least 400 uA at every corner in both gains, the last step tried (make cancellation-range on commit 2dcd150), against 200 uA at ss_hot before. The quiet driver was narrowed after that record, because it starved the integrator at the hot fast crossings (doc/failures.md).
+     - quiet_noise met at every corner: 141.4 to 186.3 nA (signoff run on commit 55f3584), against 159.7 to 201.4 nA before. The loop's own share with no light at tt is 30.1 nA, against the trial's 48.2 nA and the target's 40 nA (make noise-contributions on commit a74ec5b, schematic core). The range is at least 400 uA at every corner in both gains, the last step tried (make cancellation-range on commit 2dcd150), against 200 uA at ss_hot before. The quiet driver was narrowed after that record, because it starved the integrator at the hot fast crossings (doc/failures.md).
    * - Q4
      - A fast attack breaks the overload row, or limit-cycles behind a slow detector filter.
      - high
      - The boost's detector reads the outputs behind its own 60 ns low-pass, starts at about 25 mV off and adds at most about 16 uA at tt. It is quiet near balance (0.14 to 0.29 nA at tt in the ready runs).
      - ambient_recovery, high_gain_ambient_recovery and overload_recovery in both gains at every corner. The planted fault alc_boost_left_on.
-     - Met at every corner (signoff run on commit 7cb3c2c): 0.41 to 0.84 us in the specified gain and 0.90 to 1.35 us in the high gain, against the trial's 0.8 to 1.2 us in the high gain. The boost was retuned for the quiet sink, whose first combination read 0.53 to 1.63 us and 1.50 to 2.21 us. The fault alc_boost_left_on is caught. Overload recovery stays under the stretch row's 10 ns (at most 1.84 ns, and 8.50 ns at ss_hot_lowres in the high gain, up from 2.45 ns, against the trial's 1.33 and 2.38 ns at tt, where it reads 1.37 and 2.63 ns).
+     - Met at every corner (signoff run on commit 55f3584): 0.45 to 0.88 us in the specified gain and 1.04 to 1.46 us in the high gain, against the trial's 0.8 to 1.2 us in the high gain. The boost was retuned for the quiet sink, whose first combination read 0.53 to 1.63 us and 1.50 to 2.21 us. The fault alc_boost_left_on is caught. Overload recovery stays under the stretch row's 10 ns (at most 1.83 ns, and 7.32 ns at ss_hot_lowres in the high gain, up from 2.45 ns, against the trial's 1.33 and 2.38 ns at tt, where it reads 1.37 and 2.61 ns).
    * - Q5
      - The range moves the corner, which the plan froze.
      - medium
      - The corner may move and is held under 1 MHz at every corner.
      - alc_corner and high_gain_alc_corner at every corner.
-     - Met (signoff run on commit 7cb3c2c): 364 to 690 kHz in the specified gain and 390 to 754 kHz in the high gain, margins at least 69.9 and 60.9 deg. At the twelve crossings the highest corner is 955 kHz at ff_hot_high in the high gain (make crossings on commit a74ec5b).
+     - Met (signoff run on commit 55f3584): 365 to 700 kHz in the specified gain and 392 to 764 kHz in the high gain, margins at least 72.2 and 63.6 deg at 100 uA and 67.7 and 59.9 deg at 400 uA. At the twelve crossings the highest corner is 865 kHz at ff_hot_high in the high gain (make crossings on commit 55f3584).
+   * - R29
+     - Cancellation margin 47.5 deg at 400 uA, high gain, ff_hot_high.
+     - medium
+     - Boost diodes at l=2u, sense low-pass near 150 MHz.
+     - alc_phase_margin_400ua rows, make alc-margin.
+     - Met: at least 59.9 deg (signoff run on commit 55f3584), 50.1 at the crossings (make alc-margin).

@@ -1,6 +1,6 @@
 # berlux datasheet
 
-berlux is a low-noise optical receiver front end for lidar on IHP SG13G2. It turns the current of a 0.5 pF photodiode into a differential voltage across a 100 ohm load. A gain pin selects one of two gains. The specified gain gives 71.6 dBohm of transimpedance, 1.30 GHz of bandwidth and 156 nA of input-referred noise from 1 MHz to 1 GHz at the typical corner. The high gain, for long range, gives 81.5 dBohm, 317 MHz and 36.5 nA from 1 MHz to 225 MHz (`signoff run signoff/berlux.toml` on commit 7cb3c2c). A shunt-feedback TIA takes the photocurrent through a bridged T-coil, which keeps the photodiode capacitance off the gate of the input device. A matched replica TIA gives the DC reference, a two-stage post-amplifier adds gain, and a 50 ohm back-terminated buffer drives the output. An ambient-light cancellation loop integrates the output and sinks the DC photocurrent at the photodiode, and a self-biased reference feeds every block. Everything runs on 1.2 V sg13_lv devices from one supply.
+berlux is a low-noise optical receiver front end for lidar on IHP SG13G2. It turns the current of a 0.5 pF photodiode into a differential voltage across a 100 ohm load. A gain pin selects one of two gains. The specified gain gives 71.6 dBohm of transimpedance, 1.30 GHz of bandwidth and 156 nA of input-referred noise from 1 MHz to 1 GHz at the typical corner. The high gain, for long range, gives 81.5 dBohm, 316 MHz and 36.5 nA from 1 MHz to 225 MHz (`signoff run signoff/berlux.toml` on commit 55f3584). A shunt-feedback TIA takes the photocurrent through a bridged T-coil, which keeps the photodiode capacitance off the gate of the input device. A matched replica TIA gives the DC reference, a two-stage post-amplifier adds gain, and a 50 ohm back-terminated buffer drives the output. An ambient-light cancellation loop integrates the output and sinks the DC photocurrent at the photodiode, and a self-biased reference feeds every block. Everything runs on 1.2 V sg13_lv devices from one supply.
 
 The figures in this datasheet come from the runs that each section names. Unless a section says otherwise, the receiver is simulated with its drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop, gain decoder and bias as schematics. signoff names the netlist of such a run "schematic", because some of its blocks are schematics, so this datasheet names the netlist of each figure itself.
 
@@ -47,77 +47,79 @@ In the high gain a PMOS switch in each TIA opens and puts a second section in se
 
 ## Using berlux
 
-Connect the photodiode so that its current flows into pd, and take the output differentially into 100 ohm. The output is DC coupled. The cancellation loop holds the differential output at zero for any steady photocurrent within its range, so returns appear as positive pulses on a zero baseline. Note that the loop is a high-pass for the signal, with its corner between 364 and 690 kHz at 100 uA of ambient light in the specified gain and between 390 and 754 kHz in the high gain, so a return of a few ns passes without droop.
+Connect the photodiode so that its current flows into pd, and take the output differentially into 100 ohm. The output is DC coupled. The cancellation loop holds the differential output at zero for any steady photocurrent within its range, so returns appear as positive pulses on a zero baseline. Note that the loop is a high-pass for the signal, with its corner between 365 and 700 kHz at 100 uA of ambient light in the specified gain and between 392 and 764 kHz in the high gain, so a return of a few ns passes without droop.
 
-berlux needs no enable, trim or reference. The self-biased reference starts by itself, every bias line settles within 0.24 us of a 10 us supply ramp at every corner, and the differential output is within 20 mV of its settled level at most 1.10 us after the ramp ends (ss_cold in the high gain, ready rows). The receiver draws 22.57 mW at tt in the specified gain and 22.50 mW in the high gain (startup and power rows of the electrical characteristics, and section Power).
+berlux needs no enable, trim or reference. The self-biased reference starts by itself, every bias line settles within 0.24 us of a 10 us supply ramp at every corner, and the differential output is already within 20 mV of its settled level when the ramp ends, at every corner in both gains (ready rows). The receiver draws 22.57 mW at tt in the specified gain and 22.50 mW in the high gain (startup and power rows of the electrical characteristics, and section Power).
 
-Select the gain with the gain pin. The specified gain suits short range and large returns. The high gain has about 10 dB more transimpedance and a quarter of the input noise in its narrower band, which lowers the smallest return that can be detected (section Lidar returns). You can switch the gain while ambient light is on. After each edge of the pin the output stays within 20 mV of its new baseline after at most 0.22 us, with a glitch of up to 196 mV just after the edge, and the input device sees at most 0.69 V while it settles (gain switching rows). The cancellation loop runs on a third of its current in the high gain, so it follows an ambient step 1.4 to 2.3 times more slowly there (section Ambient light).
+Select the gain with the gain pin. The specified gain suits short range and large returns. The high gain has about 10 dB more transimpedance and a quarter of the input noise in its narrower band, which lowers the smallest return that can be detected (section Lidar returns). You can switch the gain while ambient light is on. After each edge of the pin the output stays within 20 mV of its new baseline after at most 0.29 us, with a glitch of up to 196 mV just after the edge, and the input device sees at most 0.69 V while it settles (gain switching rows). The cancellation loop runs on a third of its current in the high gain, so it follows an ambient step 1.6 to 2.3 times more slowly there (section Ambient light).
 
-The buffer's tail current limits the differential output to about 0.2 V (0.14 V at ss_cold, peaks of the 1 mA overload in `make curves`, commit 0d3995f), so returns above about 50 uA are compressed in the specified gain and above about 15 uA in the high gain. A 1 mA, 10 ns overload recovers within 1.9 ns in the specified gain and 8.5 ns in the high gain (3.3 ns but at ss_hot_lowres), and a diode across the feedback resistor keeps the input device within the kit's 1.6 V limit (overload rows of the electrical characteristics).
+The buffer's tail current limits the differential output to about 0.2 V (0.14 V at ss_cold, peaks of the 1 mA overload in `make curves`, commit 0d3995f), so returns above about 50 uA are compressed in the specified gain and above about 15 uA in the high gain. A 1 mA, 10 ns overload recovers within 1.9 ns in the specified gain and 7.4 ns in the high gain (3.2 ns but at ss_hot_lowres), and a diode across the feedback resistor keeps the input device within the kit's 1.6 V limit (overload rows of the electrical characteristics).
 
 ## Electrical characteristics
 
-Every row holds at the five sign-off corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, high-resistance poly), ss_hot_lowres (1.08 V, 105 C, low-resistance poly), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), except the two rows marked open. Minimum and maximum are taken over those corners, and typical is tt. The figures come from `make signoff` on commit 7cb3c2c (`signoff run signoff/berlux.toml`, which ended in SIGNOFF OPEN with only the rows of supply rejection above 100 MHz open, recorded in doc/records/signoff_values.csv by `make signoff-values`), with the core extracted and the other blocks as schematics. Offsets are the mean less and plus 3 sigma of 30 fixed-seed mismatch samples. Rows marked "own" are the project's own, beyond the specification's, and every high-gain row is the project's own. The two open rows missed after three recorded design attempts and are listed in signoff/pending with their best figures.
+Every row holds at the five sign-off corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, high-resistance poly), ss_hot_lowres (1.08 V, 105 C, low-resistance poly), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), except the two rows marked open. Minimum and maximum are taken over those corners, and typical is tt. The figures come from `make signoff` on commit 55f3584 (`signoff run signoff/berlux.toml`, which ended in SIGNOFF OPEN with only the rows of supply rejection above 100 MHz open, recorded in doc/records/signoff_values.csv by `make signoff-values`), with the core extracted and the other blocks as schematics. Offsets are the mean less and plus 3 sigma of 30 fixed-seed mismatch samples. Rows marked "own" are the project's own, beyond the specification's, and every high-gain row is the project's own. The two open rows missed after three recorded design attempts and are listed in signoff/pending with their best figures.
 
 ### Specified gain (gain pin at vss)
 
 | Row | Limit | Min | Typ | Max | Run |
 |---|---|---|---|---|---|
-| Transimpedance at 10 MHz (dBohm) | at least 66 | 67.65 | 71.62 | 72.15 | ac |
-| Transimpedance margin, own (dBohm) | at least 67.5 | 67.65 | 71.62 | 72.15 | ac |
-| Bandwidth, -3 dB (MHz) | at least 900 | 1002.4 | 1298.1 | 1433.3 | ac |
+| Transimpedance at 10 MHz (dBohm) | at least 66 | 67.66 | 71.63 | 72.16 | ac |
+| Transimpedance margin, own (dBohm) | at least 67.5 | 67.66 | 71.63 | 72.16 | ac |
+| Bandwidth, -3 dB (MHz) | at least 900 | 1001.0 | 1297.2 | 1432.4 | ac |
 | Input-referred noise, 1 MHz to 1 GHz (nA) | at most 250 | 141.4 | 156.0 | 186.3 | noise |
 | Input-referred noise, quiet receiver, own (nA) | at most 190 | 141.4 | 156.0 | 186.3 | noise |
-| TIA loop phase margin (deg) | at least 50 | 81.1 | 85.8 | 90.7 | tia_loop |
-| Cancellation loop phase margin (deg) | at least 50 | 69.9 | 72.3 | 77.7 | alc_loop |
-| Cancellation corner at 100 uA (kHz) | at most 1000 | 364.2 | 488.8 | 689.9 | ambient |
-| Gain loss at 100 uA (dB) | at most 1 | -0.134 | -0.070 | -0.016 | ambient |
-| Offset at 100 uA, 3 sigma (mV) | within 20 | -3.36 | -3.01 to 5.71 | 6.41 | offset |
+| TIA loop phase margin (deg) | at least 50 | 82.3 | 86.7 | 91.0 | tia_loop |
+| Cancellation loop phase margin at 100 uA (deg) | at least 50 | 72.2 | 74.4 | 79.2 | alc_loop |
+| Cancellation loop phase margin at 400 uA, own (deg) | at least 50 | 67.7 | 70.3 | 75.7 | alc_loop |
+| Cancellation corner at 100 uA (kHz) | at most 1000 | 364.7 | 496.5 | 699.8 | ambient |
+| Gain loss at 100 uA (dB) | at most 1 | -0.057 | -0.023 | 0.020 | ambient |
+| Offset at 100 uA, 3 sigma (mV) | within 20 | -3.34 | -3.01 to 5.70 | 6.26 | offset |
 | Supply power (mW) | at most 24 at tt, 22.7 own | | 22.57 | | power |
-| Start-up settling (us) | at most 10 | 0.098 | 0.136 | 0.236 | startup |
-| Pulse transimpedance at tt (dBohm) | at least 64 | | 71.51 | | pulse |
-| Pulse transimpedance (dBohm) | at least 64 | 67.63 | 71.51 | 72.03 | pulse |
-| Model bandwidth error (%) | within 10 | -0.432 | 0.260 | 0.600 | model (model against the receiver) |
-| Overload recovery, stretch (ns) | at most 10 | 1.10 | 1.37 | 1.84 | overload |
+| Start-up settling (us) | at most 10 | 0.098 | 0.138 | 0.235 | startup |
+| Pulse transimpedance at tt (dBohm) | at least 64 |  | 71.51 |  | pulse |
+| Pulse transimpedance (dBohm) | at least 64 | 67.64 | 71.51 | 72.03 | pulse |
+| Model bandwidth error (%) | within 10 | -0.483 | 0.218 | 0.552 | model (model against the receiver) |
+| Overload recovery, stretch (ns) | at most 10 | 1.10 | 1.37 | 1.83 | overload |
 | Overload stress, own (V) | at most 1.6 | 0.884 | 0.901 | 0.950 | overload |
-| Offset with no light, own, 3 sigma (mV) | within 20 | -5.41 | -4.95 to 3.86 | 4.17 | offset |
-| Model bandwidth, own (MHz) | at least 900 | 998.0 | 1301.5 | 1434.5 | model (model alone) |
-| Supply rejection, 1 to 100 MHz, own (dB) | at least 15 | 20.3 | 23.2 | 26.7 | supply_rejection |
+| Offset with no light, own, 3 sigma (mV) | within 20 | -5.36 | -4.95 to 3.86 | 4.17 | offset |
+| Model bandwidth, own (MHz) | at least 900 | 996.2 | 1300.0 | 1433.2 | model (model alone) |
+| Supply rejection, 1 to 100 MHz, own (dB) | at least 15 | 20.3 | 23.2 | 26.8 | supply_rejection |
 | Supply rejection, 100 MHz to 3 GHz, own, open (dB) | at least 6 | 1.49 | 2.50 | 5.04 | supply_rejection |
-| Ambient step recovery, own (us) | at most 1 | 0.41 | 0.84 | 0.84 | ambient_step |
+| Ambient step recovery, own (us) | at most 1 | 0.45 | 0.88 | 0.88 | ambient_step |
 | Ready after power-up, own (us) | at most 5 | 0.00 | 0.00 | 0.00 | ready |
 
 ### High gain (gain pin at vdd)
 
 | Row | Limit | Min | Typ | Max | Run |
 |---|---|---|---|---|---|
-| Transimpedance at 10 MHz (dBohm) | at least 75 | 76.70 | 81.49 | 81.81 | ac |
-| Bandwidth, -3 dB (MHz) | at least 225 | 254.7 | 316.7 | 371.9 | ac |
+| Transimpedance at 10 MHz (dBohm) | at least 75 | 76.70 | 81.50 | 81.82 | ac |
+| Bandwidth, -3 dB (MHz) | at least 225 | 254.3 | 316.1 | 370.9 | ac |
 | Input-referred noise, 1 MHz to 225 MHz (nA) | at most 70 | 34.5 | 36.5 | 44.7 | noise |
-| TIA loop phase margin (deg) | at least 50 | 78.8 | 83.9 | 89.2 | tia_loop |
-| Cancellation loop phase margin (deg) | at least 50 | 60.9 | 63.5 | 70.5 | alc_loop |
-| Cancellation corner at 100 uA (kHz) | at most 1000 | 390.2 | 529.2 | 754.0 | ambient |
-| Gain loss at 100 uA (dB) | at most 1 | -0.139 | -0.021 | 0.081 | ambient |
-| Offset at 100 uA, 3 sigma (mV) | within 20 | -2.73 | -2.29 to 6.99 | 8.22 | offset |
-| Offset with no light, 3 sigma (mV) | within 20 | -5.64 | -5.14 to 4.25 | 4.56 | offset |
+| TIA loop phase margin (deg) | at least 50 | 79.6 | 84.6 | 89.5 | tia_loop |
+| Cancellation loop phase margin at 100 uA (deg) | at least 50 | 63.6 | 65.9 | 72.2 | alc_loop |
+| Cancellation loop phase margin at 400 uA (deg) | at least 50 | 59.9 | 62.1 | 67.8 | alc_loop |
+| Cancellation corner at 100 uA (kHz) | at most 1000 | 391.6 | 537.3 | 763.6 | ambient |
+| Gain loss at 100 uA (dB) | at most 1 | -0.045 | 0.028 | 0.104 | ambient |
+| Offset at 100 uA, 3 sigma (mV) | within 20 | -2.73 | -2.29 to 6.98 | 8.00 | offset |
+| Offset with no light, 3 sigma (mV) | within 20 | -5.56 | -5.14 to 4.24 | 4.56 | offset |
 | Supply power (mW) | at most 24 at tt, 22.7 own | | 22.50 | | power |
 | Pulse transimpedance from power-up (dBohm) | at least 73 | 75.80 | 80.37 | 80.60 | pulse |
-| Overload recovery, stretch (ns) | at most 10 | 2.49 | 2.63 | 8.50 | overload |
+| Overload recovery, stretch (ns) | at most 10 | 2.48 | 2.61 | 7.32 | overload |
 | Overload stress (V) | at most 1.6 | 0.885 | 0.906 | 0.953 | overload |
-| Model bandwidth error (%) | within 10 | -1.039 | -0.661 | -0.385 | model (model against the receiver) |
-| Model bandwidth (MHz) | at least 225 | 253.7 | 314.6 | 368.0 | model (model alone) |
+| Model bandwidth error (%) | within 10 | -1.244 | -0.792 | -0.429 | model (model against the receiver) |
+| Model bandwidth (MHz) | at least 225 | 253.1 | 313.6 | 366.3 | model (model alone) |
 | Supply rejection, 1 to 100 MHz (dB) | at least 10 | 14.4 | 17.9 | 21.2 | supply_rejection |
 | Supply rejection, 100 MHz to 3 GHz, open (dB) | at least 6 | -1.05 | 0.49 | 3.79 | supply_rejection |
-| Ambient step recovery (us) | at most 2 | 0.90 | 1.16 | 1.35 | ambient_step |
-| Ready after power-up (us) | at most 5 | 0.00 | 0.00 | 1.10 | ready |
+| Ambient step recovery (us) | at most 2 | 1.04 | 1.43 | 1.46 | ambient_step |
+| Ready after power-up (us) | at most 5 | 0.00 | 0.00 | 0.00 | ready |
 
 ### Gain switching
 
 | Row | Limit | Min | Typ | Max | Run |
 |---|---|---|---|---|---|
 | Settling after the edge to the high gain (us) | at most 5 | 0.02 | 0.04 | 0.04 | gain_switch |
-| Settling after the edge back to the specified gain (us) | at most 5 | 0.01 | 0.12 | 0.22 | gain_switch |
-| Transimpedance step, high gain less specified, own (dB) | at least 6 | 8.89 | 9.71 | 9.98 | gain_switch |
+| Settling after the edge back to the specified gain (us) | at most 5 | 0.01 | 0.29 | 0.29 | gain_switch |
+| Transimpedance step, high gain less specified, own (dB) | at least 6 | 8.88 | 9.71 | 9.97 | gain_switch |
 | Glitch after the edge to the high gain (mV) | none | 112 | 182 | 196 | gain_switch |
 | Glitch after the edge back to the specified gain (mV) | none | 100 | 159 | 175 | gain_switch |
 | Stress while switching (V) | at most 1.6 | 0.642 | 0.648 | 0.688 | gain_switch |
@@ -131,26 +133,26 @@ Each plot has one trace per corner, and its limit as a dotted line. Where a plot
 
 ![transimpedance](plots/transimpedance.png)
 
-Transimpedance against frequency with the 0.5 pF photodiode (`make curves` on commit a74ec5b, extracted core).
+Transimpedance against frequency with the 0.5 pF photodiode (`make curves` on commit 02504d2, extracted core).
 
 ![T-coil against conventional TIA](plots/coil_comparison.png)
 
-The TIA with its T-coil against the conventional TIA, the same TIA with the photodiode on its gate, at each corner in the specified gain (`make curves` on commit a74ec5b, schematic TIA with the schematic bias block).
+The TIA with its T-coil against the conventional TIA, the same TIA with the photodiode on its gate, at each corner in the specified gain (`make curves` on commit 02504d2, schematic TIA with the schematic bias block).
 
 ![noise density](plots/noise_density.png)
 
-Input-referred noise density with no light (`make curves` on commit a74ec5b, extracted core).
+Input-referred noise density with no light (`make curves` on commit 02504d2, extracted core).
 
 ![group delay](plots/group_delay.png)
 
-Group delay of the receiver (`make curves` on commit a74ec5b, extracted core, recorded in doc/records/curves/group_delay.csv). The table gives its spread, the highest less the lowest delay, from 10 MHz to 1 GHz and from 10 MHz to the -3 dB point. At 10 MHz the delay still carries the cancellation loop's high-pass, whose phase lead takes it down to 280 ps against about 365 ps in mid-band at tt in the specified gain, so the low end of the window sets much of the spread, and the top end adds the rise near the band edge (459 ps at 1 GHz).
+Group delay of the receiver (`make curves` on commit 02504d2, extracted core, recorded in doc/records/curves/group_delay.csv). The table gives its spread, the highest less the lowest delay, from 10 MHz to 1 GHz and from 10 MHz to the -3 dB point. At 10 MHz the delay still carries the cancellation loop's high-pass, whose phase lead takes it down to 315 ps against about 365 ps in mid-band at tt in the specified gain, so the low end of the window sets much of the spread, and the top end adds the rise near the band edge (459 ps at 1 GHz).
 
 | Spread (ps) | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Specified gain, 10 MHz to 1 GHz | 179.1 | 82.0 | 142.1 | 181.1 | 264.4 |
-| Specified gain, 10 MHz to the -3 dB point | 220.8 | 82.0 | 174.3 | 207.3 | 330.5 |
-| High gain, 10 MHz to 1 GHz | 376.9 | 504.4 | 413.7 | 308.0 | 297.8 |
-| High gain, 10 MHz to the -3 dB point | 238.1 | 286.3 | 243.6 | 206.3 | 201.1 |
+| Specified gain, 10 MHz to 1 GHz | 144.1 | 58.8 | 121.9 | 158.8 | 205.4 |
+| Specified gain, 10 MHz to the -3 dB point | 185.8 | 58.8 | 154.1 | 185.0 | 271.5 |
+| High gain, 10 MHz to 1 GHz | 379.0 | 507.0 | 416.7 | 309.7 | 299.4 |
+| High gain, 10 MHz to the -3 dB point | 228.8 | 289.1 | 246.8 | 198.4 | 202.8 |
 
 Before the quiet receiver the specified gain's spread from 10 MHz to 1 GHz was 28.9 to 222.9 ps (commit 0d3995f), with the delay at 10 MHz above mid-band (440 ps at tt).
 
@@ -158,11 +160,11 @@ A spread in the band moves the timing of a return with its shape, which adds to 
 
 ![small return](plots/return_small.png)
 
-Output step for a 10 uA, 5 ns return on 100 uA of ambient light, from the settled operating point (`make curves` on commit a74ec5b, extracted core).
+Output step for a 10 uA, 5 ns return on 100 uA of ambient light, from the settled operating point (`make curves` on commit 02504d2, extracted core).
 
 ![overload](plots/overload.png)
 
-Differential output during and after a 1 mA, 10 ns overload (`make curves` on commit a74ec5b, extracted core).
+Differential output during and after a 1 mA, 10 ns overload (`make curves` on commit 02504d2, extracted core).
 
 ![supply rejection](plots/supply_rejection.png)
 
@@ -170,11 +172,11 @@ Rejection from the supply to the differential output, with the project's own lim
 
 ![power-up](plots/ready.png)
 
-The differential output from the start of a 10 us supply ramp from 0 V, with the gain pin ramped with it, with 100 uA of light and with none, at each corner in both gains (`make curves` on commit a74ec5b, extracted core). The legend marks the slowest corner, ss_cold in the high gain with light, which is within 20 mV of its settled level 1.10 us after the ramp ends.
+The differential output from the start of a 10 us supply ramp from 0 V, with the gain pin ramped with it, with 100 uA of light and with none, at each corner in both gains (`make curves` on commit 02504d2, extracted core). The legend marks the slowest corner, ss_hot in the high gain with light, which is within 20 mV of its settled level from 8.89 us, before the ramp ends.
 
 ![gain switching](plots/gain_switch.png)
 
-The differential output of the toggle run, with 100 uA of light, the pin moved to the high gain at 1 us and back at 8 us, and a 2 uA, 20 ns return near the end of each segment (`make curves` on commit a74ec5b, extracted core). The glitch just after each edge reaches 100 to 196 mV and is gone within 0.22 us.
+The differential output of the toggle run, with 100 uA of light, the pin moved to the high gain at 1 us and back at 8 us, and a 2 uA, 20 ns return near the end of each segment (`make curves` on commit 02504d2, extracted core). The glitch just after each edge reaches 100 to 196 mV and is gone within 0.29 us.
 
 ## Headroom
 
@@ -243,23 +245,33 @@ With no light the cancellation loop gives 30.1 nA in the specified gain and 12.1
 
 ## Ambient light
 
-With 100 uA of ambient light the input-referred noise rises to 187.2 nA at tt and 216.8 nA at ss_hot_lowres, the noisiest corner, in the specified gain, and to 61.2 nA and 69.3 nA in the high gain (`make noise-ambient` on commit a74ec5b, extracted core, recorded in doc/records/noise_ambient.txt). With no light the same corners read 156.0 and 186.3 nA, and 36.5 and 44.7 nA, because the quiet resistor then carries the loop's current and the wide sink is nearly off. This does not count the shot noise of the ambient photocurrent itself, which the testbench's ideal source lacks. With 100 uA that shot noise alone is about 85 nA from 1 MHz to 225 MHz, so in the high gain it is larger than the receiver's own noise.
+With 100 uA of ambient light the input-referred noise rises to 187.2 nA at tt and 216.8 nA at ss_hot_lowres, the noisiest corner, in the specified gain, and to 61.2 nA and 69.3 nA in the high gain (`make noise-ambient` on commit 03f2b21, extracted core, recorded in doc/records/noise_ambient.txt). With no light the same corners read 156.0 and 186.3 nA, and 36.5 and 44.7 nA, because the quiet resistor then carries the loop's current and the wide sink is nearly off. This does not count the shot noise of the ambient photocurrent itself, which the testbench's ideal source lacks. With 100 uA that shot noise alone is about 85 nA from 1 MHz to 225 MHz, so in the high gain it is larger than the receiver's own noise.
 
-The cancellation range is the highest ambient current at which the offset and gain-loss rows still hold, in each gain (`make cancellation-range`, extracted core, steps of 100, 200, 300, 350 and 400 uA, recorded in doc/records/cancellation_range.txt). That record is from commit 2dcd150, with the quiet sink but before the attack boost was retuned and the quiet driver narrowed. The recovery time is how long the output stays more than 20 mV from its level before the step after 100 uA of ambient light steps on or off in 200 ps (`make ambient-step` on commit a74ec5b, extracted core, recorded in doc/records/ambient_step.txt).
+The cancellation range is the highest ambient current at which the offset and gain-loss rows still hold, in each gain (`make cancellation-range`, extracted core, steps of 100, 200, 300, 350 and 400 uA, recorded in doc/records/cancellation_range.txt, commit 0996533). The recovery time is how long the output stays more than 20 mV from its level before the step after 100 uA of ambient light steps on or off in 200 ps (`make ambient-step` on commit 03f2b21, extracted core, recorded in doc/records/ambient_step.txt).
 
 | | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold | ss_cold_wcs |
 |---|---|---|---|---|---|---|
 | Cancellation range, both gains (uA) | at least 400 | at least 400 | at least 400 | at least 400 | at least 400 | not run |
-| Recovery after a step up, specified gain (us) | 0.69 | 0.58 | 0.41 | 0.71 | 0.59 | 1.09 |
-| Recovery after a step down, specified gain (us) | 0.84 | 0.38 | 0.23 | 0.45 | 0.67 | 0.79 |
-| Recovery after a step up, high gain (us) | 1.03 | 1.35 | 0.90 | 1.19 | 1.00 | 1.73 |
-| Recovery after a step down, high gain (us) | 1.16 | 0.87 | 0.55 | 0.94 | 1.11 | 1.49 |
+| Recovery after a step up, specified gain (us) | 0.80 | 0.63 | 0.45 | 0.77 | 0.60 | 1.14 |
+| Recovery after a step down, specified gain (us) | 0.88 | 0.41 | 0.25 | 0.47 | 0.71 | 0.82 |
+| Recovery after a step up, high gain (us) | 1.43 | 1.38 | 1.04 | 1.20 | 1.46 | 1.77 |
+| Recovery after a step down, high gain (us) | 1.33 | 0.91 | 0.58 | 0.97 | 1.17 | 1.53 |
 
 ![ambient step](plots/ambient_step.png)
 
-The differential output through a 100 uA ambient step on at 1 us and off at 6 us, at each corner in both gains, with the 20 mV band (`make curves`, extracted core, commit a74ec5b).
+The differential output through a 100 uA ambient step on at 1 us and off at 6 us, at each corner in both gains, with the 20 mV band (`make curves`, extracted core, commit 02504d2).
 
-The slowest case, ss_cold_wcs, is ss at 1.08 V and -40 C with high-resistance poly. There the specified gain takes 1.09 us after the step up, over the 1 us that the ambient_recovery row sets at the sign-off corners, and signoff/pending lists it. The boost's detector reads the outputs behind its own 60 ns low-pass, so a 10 ns overload does not trigger it, and near balance it is off. Once settled, its two outputs together carry 0.04 to 1.2 nA at tt, ss_cold and ff_cold, and 6 to 16 nA at ss_hot and ss_hot_lowres, where the two sides leak in opposite directions (the ready testbench of the sign-off run).
+The slowest case, ss_cold_wcs, is ss at 1.08 V and -40 C with high-resistance poly. There the specified gain takes 1.14 us after the step up, over the 1 us that the ambient_recovery row sets at the sign-off corners, and signoff/pending lists it. The boost's detector reads the outputs behind its own 60 ns low-pass, so a 10 ns overload does not trigger it, and near balance it is off. Once settled, its two outputs together carry 0.04 to 0.71 nA at tt, ss_cold and ff_cold, and 3.6 to 9.6 nA at ss_hot and ss_hot_lowres, where the two sides leak in opposite directions (the ready testbench of the sign-off run). On fast devices at 105 C they carry more (27 nA on the up side and 41 nA on the down side at ff_hot_high in the high gain with 400 uA, a probe deck beside alc_loop), which adds about a quarter to the loop's gain there.
+
+The cancellation loop's phase margin falls as the light rises, because the wide sink's transconductance grows with its current, and it is lowest on fast devices at 105 C, where the boost's rest current adds to the loop's gain. The table gives the least margin over the five sign-off corners and over the four ff crossings at 105 C (both supplies, both poly corners), with the corner where it falls, in degrees (`make alc-margin` on commit 03f2b21, extracted core, recorded in doc/records/alc_loop.txt).
+
+| Light (uA) | Specified gain, five corners | Specified gain, ff at 105 C | High gain, five corners | High gain, ff at 105 C |
+|---|---|---|---|---|
+| 0 | 75.1 (ff_cold) | 73.9 (ff_hot_high) | 74.6 (ff_cold) | 74.6 (ff_hot_high) |
+| 100 | 72.2 (ff_cold) | 64.7 (ff_hot_high_wcs) | 63.6 (ff_cold) | 56.0 (ff_hot_high_wcs) |
+| 200 | 69.6 (ff_cold) | 61.3 (ff_hot_high_wcs) | 61.5 (ff_cold) | 53.0 (ff_hot_high_wcs) |
+| 300 | 68.4 (ff_cold) | 59.7 (ff_hot_high_wcs) | 60.5 (ff_cold) | 51.3 (ff_hot_high_wcs) |
+| 400 | 67.7 (ff_cold) | 58.8 (ff_hot_high_wcs) | 59.9 (ff_cold) | 50.1 (ff_hot_high_wcs) |
 
 ## Supply rejection
 
@@ -326,15 +338,15 @@ ss_cold_wcs draws the least in both gains and ff_hot_high the most. The current 
 
 ## T-coil against the conventional TIA
 
-The conventional TIA is the same TIA, at the same current, with the photodiode on its gate and no coil (`make curves` on commit a74ec5b, schematic TIA and bias, 177 fF on the output, recorded in doc/records/conventional.csv). The T-coil raises the bandwidth of the TIA by a factor of 1.49 to 1.71, and lowers its noise, because the photodiode's capacitance no longer sits on the gate. The comparison is made in the specified gain only.
+The conventional TIA is the same TIA, at the same current, with the photodiode on its gate and no coil (`make curves` on commit 02504d2, schematic TIA and bias, 177 fF on the output, recorded in doc/records/conventional.csv). The T-coil raises the bandwidth of the TIA by a factor of 1.49 to 1.71, and lowers its noise, because the photodiode's capacitance no longer sits on the gate. The comparison is made in the specified gain only.
 
 | Corner | Conventional bandwidth (MHz) | With T-coil (MHz) | Conventional noise (nA) | With T-coil (nA) | berlux receiver bandwidth (MHz) |
 |---|---|---|---|---|---|
-| tt | 902 | 1468 | 152.7 | 137.4 | 1298 |
-| ss_hot | 743 | 1244 | 172.0 | 156.0 | 1002 |
+| tt | 902 | 1468 | 152.7 | 137.4 | 1297 |
+| ss_hot | 743 | 1244 | 172.0 | 156.0 | 1001 |
 | ss_hot_lowres | 829 | 1415 | 180.5 | 162.3 | 1241 |
-| ss_cold | 884 | 1403 | 140.8 | 126.6 | 1255 |
-| ff_cold | 1052 | 1569 | 137.7 | 122.9 | 1433 |
+| ss_cold | 884 | 1403 | 140.8 | 126.6 | 1254 |
+| ff_cold | 1052 | 1569 | 137.7 | 122.9 | 1432 |
 
 The transimpedance of the TIA is the same with and without the coil (60.8 to 63.0 dBohm over the corners). The derivation of the coil and its tuning at every corner are in the T-coil input network note, sections Derivation, Results and Gain switches.
 
@@ -373,7 +385,7 @@ Each card is fitted from block simulations at its corner and gain by model/fit.p
 
 The receiver's noise in the high gain from 1 MHz to 1 GHz comes from `signoff sim signoff/berlux.toml noise --at gain=1` on the same commit. The model's noise is 2 to 8% under the receiver's, because it holds the TIA's noise alone and leaves out the post-amplifier and buffer. The cancellation corner is 1 to 6% high, because one pole beyond the integrator stands for a loop that has more.
 
-The table is from commit adb8738, before the quiet receiver, and was not redrawn for it. In the sign-off run on commit 7cb3c2c the model's bandwidth error against the receiver is -0.43 to 0.60% in the specified gain and -1.04 to -0.39% in the high gain (model rows of the electrical characteristics), and `make model-cards` on commit a74ec5b refitted the cards in model/cards.
+The table is from commit adb8738, before the quiet receiver, and was not redrawn for it. In the sign-off run on commit 55f3584 the model's bandwidth error against the receiver is -0.48 to 0.55% in the specified gain and -1.24 to -0.43% in the high gain (model rows of the electrical characteristics), and `make model-cards` on commit 544ed51 refitted the cards in model/cards.
 
 ## Lidar returns
 

@@ -141,4 +141,15 @@ The quiet driver XMQ rests the integrator at 0.12 to 0.28 V with no light, so th
 `make crossings` on commit 54b9cdc found the no-light offset at -23.3 to -24.7 mV (3 sigma) at the four ff crossings at 105 C in the specified gain and -31.7 to -34.7 mV in the high gain, against -7.9 mV before the quiet sink, and -18.2 and -23.3 mV at fs_hot. The quiet driver XMQ (80 um by 1 um) drew 20 uA at 105 C with its gate at only 96 mV (51 mV in the high gain), so the integrator sat below the output mirror's saturation and the OTA lost its gain (a probe deck of the sink currents, ff_hot_high_wcs). XMQ is now 20 um wide. In weak inversion its transconductance at the same current is unchanged, and its gate rests about 55 mV higher: 0.15 V at ff_hot_high_wcs and 0.24 V at tt. The offset at ff_hot_high_wcs, ff_hot_low_wcs and fs_hot then reads at worst -10.3 mV with no light and -13.4 mV in the high gain at 3 sigma (`signoff sim signoff/crossings.toml offset` on a copy). The wide sink then carries 1.4 uA with no light at tt, and the noise at ss_hot_lowres rises from 184.9 to 186.4 nA (limit 190). A 10 um driver read -2.1 mV without mismatch at ff_hot_high_wcs but rests the gate at 0.27 V at tt, where the wide sink's current adds more noise.
 
 ## A threshold close to balance leaves the boost leaking at rest
-With four and a half source units against four units of the tail at balance, the source units sit only about 0.1 V from vdd at ss_hot, so the boost's diodes and their copies conduct a little. The ready bench reads 14.0 and 16.3 nA summed over both sides once settled with light at ss_hot and ss_hot_lowres (10.2 and 12.5 nA with no light), against 0.04 to 1.2 nA at the other corners. The two sides leak in opposite directions, so about 4 nA or less reaches the integrator. Narrower copies leaked less but lost the margin on the step. A diode and copies of w=4u l=2u read about half the leakage and 0.86 us at tt, and w=2u l=2u about a quarter and 0.83 us and 1.69 us at ss_hot in the two gains (the ambient_step deck, specified and high gain). The copies stay at w=4u l=1u.
+With four and a half source units against four units of the tail at balance, the source units sit only about 0.1 V from vdd at ss_hot, so the boost's diodes and their copies conduct a little. The ready bench reads 14.0 and 16.3 nA summed over both sides once settled with light at ss_hot and ss_hot_lowres (10.2 and 12.5 nA with no light), against 0.04 to 1.2 nA at the other corners. The two sides leak in opposite directions, so about 4 nA or less reaches the integrator. Narrower copies leaked less but lost the margin on the step. A diode and copies of w=4u l=2u read about half the leakage and 0.86 us at tt, and w=2u l=2u about a quarter and 0.83 us and 1.69 us at ss_hot in the two gains (the ambient_step deck, specified and high gain). The copies stayed at w=4u l=1u until the loop's margin at 105 C needed the lower leakage (next section).
+
+## The attack boost and the sense low-pass cost the cancellation loop its margin at 105 C
+The alc_loop testbench held the photocurrent at 100 uA, while the loop's unity-gain frequency rises with the light, because the wide sink's transconductance grows with its current. At 400 uA in the high gain it crossed at 1.83 MHz with 47.5 deg at ff_hot_high, 43.7 deg at ff_hot_high_wcs and 47.7 deg at ff_hot_low_wcs (the same testbench with Iph at 400 uA, commit 9262ad8). A probe deck that splits the current into the integrator by device (ff_hot_high, high gain, 400 uA) found two contributions beside the OTA's own lag. The boost's diodes conduct about 12 nA each at rest at 105 C, so the boost adds a linear path worth about half the OTA's transconductance behind its 60 ns filter, 68 deg later than the OTA at the crossover. With the boost's outputs removed the same loop read 57.8 deg. The sense low-pass near 16 MHz took another 4 deg. Five changes were tried on the receiver with the extracted core (`signoff sim signoff/crossings.toml alc_loop ambient ambient_step ready` at the five corners, the four ff crossings at 105 C and ss_cold_wcs, on copies of the project):
+
+- An output mirror of 1 um by 5 um (also 2 by 10, 1 by 10 and 2 by 5) gave 58.7 deg, but the loop gain near 1 MHz rose with the mirror's speed. The high gain's corner read 1216 kHz at ff_cold (1033 kHz with 2 by 10), and the high gain's ready time at ss_cold failed, because its output with no light drifted by 2.4 mV between 16 and 18 us.
+- A boost threshold of five source units gave 52.7 deg, but the ambient step at ss_cold_wcs rose from 1.09 to 1.52 us.
+- Boost diodes and copies of l=2u alone gave 49.8 deg, and l=3u gave 50.7 deg with the high gain's ambient step at ff_cold at 2.31 us.
+- A sense low-pass of 5.3 kohm and 0.25 pF alone gave 49.8 deg. With the boost at l=2u it held every margin, but the 5.3 kohm loaded the outputs above its pole and the bandwidth at ss_hot fell from 1002 to 996 MHz.
+- The sense low-pass at 21 kohm and 0.05 pF, with the boost at l=2u, is built.
+
+The boost's rest current at ff_hot_high falls from 48 to 27 nA on the up side and from 67 to 41 nA on the down side, and its share of the loop from 0.48 to 0.27 of the OTA's. The sense low-pass, now near 150 MHz, takes 0.9 deg at the crossover (the probe deck), and the bandwidth at ss_hot reads 1001 MHz (signoff run on commit 55f3584). The margin at 400 uA is then at least 50.1 deg at every corner and crossing tried (`make alc-margin` on commit 03f2b21), and the ambient step at ss_cold_wcs reads 1.14 us in the specified gain (`make ambient-step` on the same commit).
