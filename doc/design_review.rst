@@ -246,7 +246,7 @@ The receiver plan was reviewed before design by reviewers who had no part in it,
      - high
      - The boost's detector reads the outputs behind its own 60 ns low-pass, starts at about 25 mV off and adds at most about 16 uA at tt. It is quiet near balance (0.14 to 0.29 nA at tt in the ready runs).
      - ambient_recovery, high_gain_ambient_recovery and overload_recovery in both gains at every corner. The planted fault alc_boost_left_on.
-     - Met at every corner (signoff run on commit 55f3584): 0.45 to 0.88 us in the specified gain and 1.04 to 1.46 us in the high gain, against the trial's 0.8 to 1.2 us in the high gain. The boost was retuned for the quiet sink, whose first combination read 0.53 to 1.63 us and 1.50 to 2.21 us. The fault alc_boost_left_on is caught. Overload recovery stays under the stretch row's 10 ns (at most 1.83 ns, and 7.32 ns at ss_hot_lowres in the high gain, up from 2.45 ns, against the trial's 1.33 and 2.38 ns at tt, where it reads 1.37 and 2.61 ns).
+     - Met at every corner (signoff run on commit 55f3584): 0.45 to 0.88 us in the specified gain and 1.04 to 1.46 us in the high gain, against the trial's 0.8 to 1.2 us in the high gain. The boost was retuned for the quiet sink, whose first combination read 0.53 to 1.63 us and 1.50 to 2.21 us. The fault alc_boost_left_on is caught. Overload recovery stays under the stretch row's 10 ns at the five corners; it fails at ff and 105 C in the high gain with no light (at most 1.83 ns, and 7.32 ns at ss_hot_lowres in the high gain, up from 2.45 ns, against the trial's 1.33 and 2.38 ns at tt, where it reads 1.37 and 2.61 ns).
    * - Q5
      - The range moves the corner, which the plan froze.
      - medium

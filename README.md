@@ -110,7 +110,7 @@ The datasheet (doc/datasheet.md) is the user guide: pins, operating conditions, 
 
 The no-light offset, overload stress, model bandwidth and every high-gain row belong to this project's own configuration. The model bandwidth rows hold the fitted model to the receiver's bandwidth limit in each gain, so that a circuit slip that narrows the receiver also fails the model. Eight planted faults, each a patch that the sign-off applies to a copy, must each fail the row named beside it in signoff/berlux.toml, and all were caught in the run above: the T-coil's coupling with the wrong sign (model_meets_bandwidth), the cancellation loop's scaling left out (high_gain_alc_corner), its sense inputs swapped (function_typical), the start-up branch left on or missing (startup), the quiet resistor shorted (quiet_noise), the attack boost left on (ambient_recovery), and a decoder whose pull-up takes its gate from its own output, so that the gain stays high after the pin falls (gain_switch_step). Only the toggle run sees the last one, because every testbench that holds the pin still settles in the right gain. The no-light offset rows hold the differential output with no light within 20 mV at 3 sigma of 30 samples. The overload stress rows hold the highest voltage at the TIA gate, across its gate and drain and at the photodiode node during a 1 mA, 10 ns overload to the kit's 1.6 V limit for lv devices. Overload recovery counts from the end of the overload until the output stays within 10% of its peak excursion from the settled level. The startup row also fails unless the start-up branch drives at least 10% of the working reference current into the reference while the testbench holds both mirror gates off, so a missing start-up branch cannot pass.
 
-Each block's shortest testbench (ac, noise, tia_loop, alc_loop, ambient, offset with both light levels, startup) was also run at twelve crossings of the ranges: ss at -40 C with 1.08 and 1.32 V and both poly corners, ff at 105 C with both supplies and both poly corners, fs and sf at -40 and 105 C, and tt at 105 C (`make crossings` on commit 55f3584, extracted core, recorded in doc/records/crossings.txt). The high gain's rows of ac, noise, tia_loop, alc_loop, ambient and offset were run there too. Every row holds at every crossing in both gains. In the specified gain the narrowest is ss_cold_wcs (ss, 1.08 V, -40 C, high-resistance poly) at 999.7 MHz, the lowest transimpedance is 68.88 dBohm there, and the largest no-light offset is -10.9 mV at 3 sigma at ff_hot_high_wcs. In the high gain the narrowest is ff_hot_low_wcs at 249.1 MHz, the lowest transimpedance is 78.0 dBohm at ss_cold_wcs, the highest cancellation corner is 865 kHz at ff_hot_high, the largest no-light offset is -14.0 mV at ff_hot_low_wcs, and the noise reaches at most 45.8 nA. The cancellation loop keeps at least 58.8 deg with 400 uA of light in the specified gain and 50.1 deg in the high gain, both at ff_hot_high_wcs, and `make alc-margin` (doc/records/alc_loop.txt) steps the light from 0 to 400 uA at the five corners and the four ff crossings at 105 C in both gains. The first run of the quiet receiver there (commit 54b9cdc) found the no-light offset at up to -24.7 mV and -34.7 mV at the hot fast crossings, which the narrower quiet driver repaired (doc/failures.md). The pulse, overload, power, ambient step, ready and gain-switching testbenches were not run at the crossings, except the ambient step and ready testbenches at ss_cold_wcs and the power at every crossing (section Power of the datasheet). At ss_cold_wcs the high gain's ready run with no light has not settled 6 us after the supply ramp (`signoff sim signoff/crossings.toml ready --corner ss_cold_wcs --at gain=1` on commit 55f3584, and the same on commit 9262ad8), and signoff/pending lists it.
+Each block's shortest testbench (ac, noise, tia_loop, alc_loop, ambient, offset with both light levels, startup) was also run at twelve crossings of the ranges: ss at -40 C with 1.08 and 1.32 V and both poly corners, ff at 105 C with both supplies and both poly corners, fs and sf at -40 and 105 C, and tt at 105 C (`make crossings` on commit 55f3584, extracted core, recorded in doc/records/crossings.txt). The high gain's rows of ac, noise, tia_loop, alc_loop, ambient and offset were run there too. Every row holds at every crossing in both gains. In the specified gain the narrowest is ss_cold_wcs (ss, 1.08 V, -40 C, high-resistance poly) at 999.7 MHz, the lowest transimpedance is 68.88 dBohm there, and the largest no-light offset is -10.9 mV at 3 sigma at ff_hot_high_wcs. In the high gain the narrowest is ff_hot_low_wcs at 249.1 MHz, the lowest transimpedance is 78.0 dBohm at ss_cold_wcs, the highest cancellation corner is 865 kHz at ff_hot_high, the largest no-light offset is -14.0 mV at ff_hot_low_wcs, and the noise reaches at most 45.8 nA. The cancellation loop keeps at least 58.8 deg with 400 uA of light in the specified gain and 50.1 deg in the high gain, both at ff_hot_high_wcs, and `make alc-margin` (doc/records/alc_loop.txt) steps the light from 0 to 400 uA at the five corners and the four ff crossings at 105 C in both gains. The first run of the quiet receiver there (commit 54b9cdc) found the no-light offset at up to -24.7 mV and -34.7 mV at the hot fast crossings, which the narrower quiet driver repaired (doc/failures.md). The pulse, power, ambient step, ready and gain-switching testbenches were not run at the crossings, except the ambient step and ready testbenches at ss_cold_wcs and the power at every crossing (section Power of the datasheet). At ss_cold_wcs the high gain's ready run with no light has not settled 6 us after the supply ramp (`signoff sim signoff/crossings.toml ready --corner ss_cold_wcs --at gain=1` on commit 55f3584, and the same on commit 9262ad8), and signoff/pending lists it. The overload's stretch row fails at ff and 105 C with low-resistance poly in the high gain with no light, at both supplies.
 
 The cancellation loop holds the offset and gain-loss rows up to at least 400 uA of ambient light at every corner in both gains, the last step tried (`make cancellation-range`, extracted core, steps of 100, 200, 300, 350 and 400 uA, commit 0996533, recorded in doc/records/cancellation_range.txt). Before the quiet sink it was 200 uA at ss_hot in the specified gain.
 

@@ -53,7 +53,7 @@ berlux needs no enable, trim or reference. The self-biased reference starts by i
 
 Select the gain with the gain pin. The specified gain suits short range and large returns. The high gain has about 10 dB more transimpedance and a quarter of the input noise in its narrower band, which lowers the smallest return that can be detected (section Lidar returns). You can switch the gain while ambient light is on. After each edge of the pin the output stays within 20 mV of its new baseline after at most 0.29 us, with a glitch of up to 196 mV just after the edge, and the input device sees at most 0.69 V while it settles (gain switching rows). The cancellation loop runs on a third of its current in the high gain, so it follows an ambient step 1.6 to 2.3 times more slowly there (section Ambient light).
 
-The buffer's tail current limits the differential output to about 0.2 V (0.14 V at ss_cold, peaks of the 1 mA overload in `make curves`, commit 0d3995f), so returns above about 50 uA are compressed in the specified gain and above about 15 uA in the high gain. A 1 mA, 10 ns overload recovers within 1.9 ns in the specified gain and 7.4 ns in the high gain (3.2 ns but at ss_hot_lowres), and a diode across the feedback resistor keeps the input device within the kit's 1.6 V limit (overload rows of the electrical characteristics).
+The buffer's tail current limits the differential output to about 0.2 V (0.14 V at ss_cold, peaks of the 1 mA overload in `make curves`, commit 0d3995f), so returns above about 50 uA are compressed in the specified gain and above about 15 uA in the high gain. A 1 mA, 10 ns overload recovers within 1.9 ns in the specified gain and 7.4 ns in the high gain (3.2 ns but at ss_hot_lowres) at the five sign-off corners. In the high gain with no light it fails the stretch row's 10 ns at ff and 105 C with low-resistance poly, at 1.08 V and at 1.32 V. A diode across the feedback resistor keeps the input device within the kit's 1.6 V limit (overload rows of the electrical characteristics).
 
 ## Electrical characteristics
 

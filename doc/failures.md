@@ -153,3 +153,6 @@ The alc_loop testbench held the photocurrent at 100 uA, while the loop's unity-g
 - The sense low-pass at 21 kohm and 0.05 pF, with the boost at l=2u, is built.
 
 The boost's rest current at ff_hot_high falls from 48 to 27 nA on the up side and from 67 to 41 nA on the down side, and its share of the loop from 0.48 to 0.27 of the OTA's. The sense low-pass, now near 150 MHz, takes 0.9 deg at the crossover (the probe deck), and the bandwidth at ss_hot reads 1001 MHz (signoff run on commit 55f3584). The margin at 400 uA is then at least 50.1 deg at every corner and crossing tried (`make alc-margin` on commit 03f2b21), and the ambient step at ss_cold_wcs reads 1.14 us in the specified gain (`make ambient-step` on the same commit).
+
+## Overload recovery misses its stretch row at ff and 105 C in the high gain
+With no light in the high gain, the 1 mA, 10 ns overload recovers in 24.2 ns at ff_hot_high and 17.3 ns at ff_hot_low, against the stretch row's 10 ns (`signoff sim signoff/crossings.toml overload --corner ff_hot_high,ff_hot_low --at gain=0,1` on commit 55f3584). The specified gain recovers there in 1.8 and 1.6 ns, and the row holds at the five sign-off corners. The cause was not traced by a run of this project. The report of the miss names the quiet path (XRQ with XCQ), which charges while the overload lifts pd by about 0.2 V and feeds that charge back into the input for about 60 ns afterwards. The row gates nothing, so it is not mended, and signoff/pending lists it.
