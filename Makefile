@@ -20,7 +20,7 @@ space := $(empty) $(empty)
 CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
 RECORDS := signoff/records.toml
 
-.PHONY: all venv sim test unit signoff configs tables layout layout-png bench noise-ambient crossings crossings-specified crossings-high crossings-noise crossings-record cancellation-range alc-margin ambient-step supply-rejection supply-paths power-table well-bandwidth model model-cards lidar clean
+.PHONY: all venv sim test unit signoff configs tables layout layout-png latchup bench noise-ambient crossings crossings-specified crossings-high crossings-noise crossings-record cancellation-range alc-margin ambient-step supply-rejection supply-paths power-table well-bandwidth model model-cards lidar clean
 .PHONY: curves headroom noise-contributions tool-versions signoff-values datasheet
 
 all: tables sim
@@ -43,6 +43,11 @@ build/sizing/sg13_lv_nmos.csv: sizing/gmid.py sizing/kit.py | $(PYTHON)
 layout: | $(PYTHON)
 	$(KLAYOUT_PYTHON) layout/core.py --pcells
 	$(PYTHON) layout/core.py
+
+# the kit's latch-up reach (LU.b) from every part of the core's NMOS diffusion; the kit's DRC deck flags a diffusion
+# shape only when no part of it lies within the reach
+latchup: layout
+	$(PYTHON) layout/latchup.py build/gds/core.gds
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
@@ -70,7 +75,7 @@ signoff: layout
 configs:
 	@echo $(CONFIGS)
 
-test: tables layout unit signoff
+test: tables layout latchup unit signoff
 
 # Record .noise with 100 uA of ambient light at every corner, met or not
 noise-ambient:

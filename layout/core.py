@@ -39,8 +39,12 @@ SIZES = {
     "pa_load2": {"w": 4, "l": 2.96},                   # XR2p, XR2n, rppd
 }
 
-# Rows of the tail array, and the largest MIM plate that the rules allow
+# Rows of the tail array, each cut into parts with a substrate tie between them, since the kit's rules allow
+# no part of an NMOS's diffusion more than 20 um from a tie; and the largest MIM plate that the rules allow
 TAIL_ROWS = 10
+TAIL_PARTS = 3
+# A tie between two parts: 0.6 um of contacted diffusion, 0.6 um from each part's diffusion (pSD 0.2 um past it)
+TIE, TIE_GAP = 0.6, 0.6
 MIM_MAX_AREA = 5625
 
 # Gaps between the TIA resistor columns, and between the two bodies in one column.
@@ -114,6 +118,8 @@ def pcells():
     assert math.isclose(mirror_finger, SIZES["ib_diode"]["w"] / SIZES["ib_diode"]["ng"]), "XM4 must have XM5's finger"
     assert math.isclose(tail_finger, bias_finger), "the tails must have the bias diode's finger"
     tail_row = tail_count * 2 // TAIL_ROWS
+    tail_part = tail_row // TAIL_PARTS
+    assert tail_part * TAIL_PARTS == tail_row and tail_part % 2 == 0, "each part of a row must end on a source strip"
     assert all(capacitor_units(SIZES[name])[0] == 1 for name in ("lowpass_cap", "supply_cap", "damped_cap")), "one plate each"
 
     def mos(kind, finger, count, length):
@@ -134,7 +140,7 @@ def pcells():
         "load_switch": mos("pmos", load_switch_finger, 2 * load_switch_count, SIZES["load_switch"]["l"]),
         "pair1": mos("nmos", pair1_finger, 2 * pair1_count, SIZES["pa_pair1"]["l"]),
         "pair2": mos("nmos", pair2_finger, 2 * pair2_count, SIZES["pa_pair2"]["l"]),
-        "tail": mos("nmos", tail_finger, tail_row, SIZES["pa_tail"]["l"]),
+        "tail": mos("nmos", tail_finger, tail_part, SIZES["pa_tail"]["l"]),
         "bias": mos("nmos", bias_finger, bias_count, SIZES["pa_bias"]["l"]),
         "bleed_unit": mos("nmos", SIZES["bleed_unit"]["w"], 1, SIZES["bleed_unit"]["l"]),
         "unit_switch": mos("nmos", SIZES["unit_switch"]["w"], 1, SIZES["unit_switch"]["l"]),
@@ -819,25 +825,56 @@ def postamp(block, devices, axis, floor):
     return {"first": first, "second": second, "supply": supply, "ring": ring}
 
 
+class Row:
+    """The parts of one tail row, with their Metal2 buses and gate line joined across the ties between them."""
+
+    def __init__(self, block, parts):
+        self.parts = parts
+        self.bottom, self.top = parts[0].bottom, parts[0].top
+        self.left, self.right = parts[0].left, parts[-1].right
+        self.buses = {net: [block.rect("m2", parts[0].buses[net][0][0], box[1], parts[-1].buses[net][0][2], box[3])]
+                      for net, (box, *_) in parts[0].buses.items()}
+        self.lines = {net: block.rect("m2", box[0], box[1], parts[-1].lines[net][2], box[3])
+                      for net, box in parts[0].lines.items()}
+
+
 def tails(block, devices, axis, floor, pairs):
-    """The post-amplifier's tails and their bias diode, in rows under the low-pass capacitor."""
+    """The post-amplifier's tails and their bias diode, in rows under the low-pass capacitor.
+
+    Each row is three parts with a substrate tie between them, joined to the row's source bus; units of tail1 and
+    tail2 alternate along the row across the ties, and the order flips from row to row.
+    """
     device, diode = devices["tail"], devices["bias"]
     width = device.active[2] - device.active[0]
     height = device.active[3] - device.active[1]
     count = len(device.strips) - 1
     band = (height - 1.8) / 3
-    left = axis - width / 2
+    pitch = width + TIE + 2 * TIE_GAP
+    span = TAIL_PARTS * width + (TAIL_PARTS - 1) * (TIE + 2 * TIE_GAP)
+    left = axis - span / 2
     ib_x = axis - 6.0
     tail2_x = (pairs["second"].left + pairs["second"].right) / 2
     rows = []
     for r in range(TAIL_ROWS):
         kinds = ["tail1", "tail2"] if r % 2 == 0 else ["tail2", "tail1"]
-        strips = ["vss"]
-        for unit in range(count // 2):
-            strips += [kinds[unit % 2], "vss"]
         y = floor + 1.6 + r * (height + 2.0)
-        rows.append(Mos(block, device, left - device.active[0], y - device.active[1], strips, [("ib_pa", "top")] * count,
-                        [("tail1", 0.3, 0.3 + band), ("vss", 0.6 + band + 0.3, 0.6 + 2 * band + 0.3), ("tail2", 1.5 + 2 * band, 1.5 + 3 * band)]))
+        parts = []
+        for p in range(TAIL_PARTS):
+            strips = ["vss"]
+            for unit in range(count // 2):
+                strips += [kinds[(p * count // 2 + unit) % 2], "vss"]
+            parts.append(Mos(block, device, left + p * pitch - device.active[0], y - device.active[1], strips,
+                             [("ib_pa", "top")] * count,
+                             [("tail1", 0.3, 0.3 + band), ("vss", 0.6 + band + 0.3, 0.6 + 2 * band + 0.3),
+                              ("tail2", 1.5 + 2 * band, 1.5 + 3 * band)]))
+        row = Row(block, parts)
+        source = row.buses["vss"][0]
+        for before in parts[:-1]:
+            x0 = before.right + TIE_GAP
+            block.tap(x0, row.bottom, x0 + TIE, row.top)
+            block.rect("psd", x0 - 0.2, row.bottom - 0.2, x0 + TIE + 0.2, row.top + 0.2)
+            block.via("m1", "m2", x0, source[1], x0 + TIE, source[3])
+        rows.append(row)
 
     # bias diode above the last row
     diode_count = len(diode.strips) - 1
@@ -846,7 +883,7 @@ def tails(block, devices, axis, floor, pairs):
     bias = Mos(block, diode, ib_x - diode_width / 2 - diode.active[0], y - diode.active[1],
                ["ib_pa" if i % 2 == 0 else "vss" for i in range(diode_count + 1)], [("ib_pa", "tie")] * diode_count,
                [("ib_pa", 0.3, 0.3 + band), ("vss", 0.9 + band, 0.9 + 2 * band)])
-    ring = (left - 2.0, floor, left + width + 2.0, bias.top + 1.6)
+    ring = (left - 2.0, floor, left + span + 2.0, bias.top + 1.6)
     block.ring(*ring, "p")
 
     # vss buses to the ring, ib lines to one Metal3 line
