@@ -28,8 +28,9 @@ Rhold_nmos hold_nmos xdut.xopen.xbias.nmos_gate 1e15
 + v(xdut.xopen.xbias.kick)={zero*vdd}
 
 * A relative tolerance of 0.1% reads settling within 3 ns of 0.01% at tt and ss_cold, with longer steps
-* wherever the signal path is still moving.
-.options method=gear reltol=1e-3
+* wherever the signal path is still moving. trtol=1 holds each step's truncation error to its estimate, not to
+* seven times it, so that the step control keeps a usable step while the reference kicks on in a powered start.
+.options method=gear reltol=1e-3 trtol=1
 .save @n.xdut.xopen.xbias.xm5.nsg13_lv_pmos[ids] @n.xdut.xopen.xbias.xm6.nsg13_lv_pmos[ids]
 + @n.xdut.xopen.xbias.xm7.nsg13_lv_pmos[ids] @n.xdut.xopen.xbias.xm8.nsg13_lv_pmos[ids]
 + @n.xdut.xopen.xbias.xm9.nsg13_lv_pmos[ids] @n.xdut.xopen.xbias.xm1.nsg13_lv_nmos[ids]

@@ -156,3 +156,9 @@ The boost's rest current at ff_hot_high falls from 48 to 27 nA on the up side an
 
 ## Overload recovery misses its stretch row at ff and 105 C in the high gain
 With no light in the high gain, the 1 mA, 10 ns overload recovers in 24.2 ns at ff_hot_high and 17.3 ns at ff_hot_low, against the stretch row's 10 ns (`signoff sim signoff/crossings.toml overload --corner ff_hot_high,ff_hot_low --at gain=0,1` on commit 55f3584). The specified gain recovers there in 1.8 and 1.6 ns, and the row holds at the five sign-off corners. The cause was not traced by a run of this project. The report of the miss names the quiet path (XRQ with XCQ), which charges while the overload lifts pd by about 0.2 V and feeds that charge back into the input for about 60 ns afterwards. The row gates nothing, so it is not mended, and signoff/pending lists it.
+
+## Tail rows out of reach of a substrate tie
+The post-amplifier's tails were drawn as ten rows of one 30-finger device each, 71.7 um wide inside a substrate ring 2 um away, so the middle of each row lay up to 37.25 um from a tie, against the 20 um of the kit's latch-up rule LU.b. The kit's DRC deck flags a diffusion shape only when no part of it lies within the reach, so `signoff run signoff/core.toml` passed it. Each row is now three 10-finger parts with a substrate tie between them, and the farthest N+ diffusion lies 13.05 um from a tie (`make latchup` on commit 4768342), which make test now runs.
+
+## The powered start stalled at ss_cold
+With the core's tail rows cut into parts, the start-up bench's powered start at ss_cold stopped at 150 ns, as the reference kicked on, with "Timestep too small" on the photodiode's junction node, and gave no value. Nothing in the circuit jumps there: the same run passes with a maximum step of 10, 20 or 30 ns instead of 40 ns, and with trtol=1, but not with ten times the Newton iterations or a smaller gmin. The bench now takes trtol=1, which holds each step's truncation error to its estimate, and the five corners read start-up settling within 0.235 us (`signoff sim signoff/berlux.toml startup` at the five corners, with the core of commit 4768342).
