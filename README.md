@@ -22,32 +22,32 @@ With the gain pin at vdd, a PMOS switch in each TIA opens and puts a second sect
 
 ## Results
 
-The tables below are the sign-off of the receiver with the drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop, decoder and bias as schematics. They come from `make signoff` on commit 55f3584 (`signoff run signoff/berlux.toml`, which ended in SIGNOFF OPEN with only the two rows of supply rejection above 100 MHz open, and `signoff run signoff/core.toml`, which ended in SIGNOFF PASS), recorded in doc/records/signoff_values.csv by `make signoff-values` on the same commit. signoff names the netlist of these runs "schematic", because the other blocks are schematics. The offsets are mean minus and plus 3 sigma over 30 fixed-seed mismatch samples, mismatch of the extracted core included. Limits are the specification's for the specified gain and the project's own for the high gain, for the cancellation loop's margin at 400 uA and for the quiet receiver's rows (gain_margin, quiet_noise, supply rejection, ambient recovery, ready time, the gain step), and power is judged at tt only. A row marked open is in signoff/pending. All eight planted faults were caught in the same run. You can repeat one figure with `make bench BENCH=... CORNER=...`, which runs each row in its own gain.
+The tables below are the sign-off of the receiver with the drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop, decoder and bias as schematics. They come from `make signoff` on commit 29d749e (`signoff run signoff/berlux.toml`, which ended in SIGNOFF OPEN with only the two rows of supply rejection above 100 MHz open, and `signoff run signoff/core.toml`, which ended in SIGNOFF PASS), recorded in doc/records/signoff_values.csv by `make signoff-values` on the same commit. signoff names the netlist of these runs "schematic", because the other blocks are schematics. The offsets are mean minus and plus 3 sigma over 30 fixed-seed mismatch samples, mismatch of the extracted core included. Limits are the specification's for the specified gain and the project's own for the high gain, for the cancellation loop's margin at 400 uA and for the quiet receiver's rows (gain_margin, quiet_noise, supply rejection, ambient recovery, ready time, the gain step), and power is judged at tt only. A row marked open is in signoff/pending. All eight planted faults were caught in the same run. You can repeat one figure with `make bench BENCH=... CORNER=...`, which runs each row in its own gain.
 
 ### Specified gain (gain pin at vss)
 
 | Row | Bench | Limit | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
 | transimpedance and gain_margin (dBohm) | ac | at least 66 and 67.5 | 71.63 | 72.16 | 70.58 | 67.66 | 70.86 |
-| bandwidth (MHz) | ac | at least 900 | 1297 | 1001 | 1241 | 1254 | 1432 |
+| bandwidth (MHz) | ac | at least 900 | 1297 | 1001 | 1240 | 1254 | 1432 |
 | noise and quiet_noise, 1 MHz to 1 GHz (nA) | noise | at most 250 and 190 | 156.0 | 175.9 | 186.3 | 145.6 | 141.4 |
 | TIA loop phase margin (deg) | tia_loop | at least 50 | 86.7 | 90.5 | 91.0 | 90.7 | 82.3 |
 | cancellation loop phase margin at 100 uA (deg) | alc_loop | at least 50 | 74.4 | 75.4 | 76.0 | 79.2 | 72.2 |
 | cancellation loop phase margin at 400 uA, own (deg) | alc_loop | at least 50 | 70.3 | 73.0 | 71.7 | 75.7 | 67.7 |
 | cancellation corner at 100 uA (kHz) | ambient | at most 1000 | 497 | 365 | 409 | 373 | 700 |
 | gain loss at 100 uA (dB) | ambient | at most 1 | -0.023 | 0.011 | 0.020 | -0.012 | -0.057 |
-| offset at 100 uA, 3 sigma (mV) | offset | within 20 | -3.01 to 5.70 | -2.82 to 6.26 | -3.34 to 5.62 | -2.80 to 5.74 | -3.15 to 5.32 |
-| offset with no light, 3 sigma (mV) | offset | within 20 | -4.95 to 3.86 | -5.36 to 3.86 | -5.35 to 3.73 | -4.43 to 4.17 | -4.70 to 3.83 |
+| offset at 100 uA, 3 sigma (mV) | offset | within 20 | -2.98 to 5.67 | -2.79 to 6.22 | -3.31 to 5.58 | -2.78 to 5.72 | -3.12 to 5.29 |
+| offset with no light, 3 sigma (mV) | offset | within 20 | -4.85 to 3.75 | -5.21 to 3.69 | -5.22 to 3.57 | -4.33 to 4.08 | -4.62 to 3.75 |
 | power (mW) | power | at most 24 at tt, 22.7 own | 22.57 |  |  |  |  |
-| start-up settling after the ramp (us) | startup | at most 10 | 0.138 | 0.148 | 0.140 | 0.235 | 0.098 |
+| start-up settling after the ramp (us) | startup | at most 10 | 0.140 | 0.149 | 0.141 | 0.235 | 0.100 |
 | pulse transimpedance from power-up (dBohm) | pulse | at least 64 | 71.51, 71.52 | 72.03 | 70.47 | 67.64 | 70.72 |
 | overload recovery, stretch (ns) | overload | at most 10 | 1.37 | 1.14 | 1.10 | 1.34 | 1.83 |
 | overload stress (V) | overload | at most 1.6 | 0.901 | 0.922 | 0.940 | 0.950 | 0.884 |
 | supply_rejection_band, 1 to 100 MHz (dB) | supply_rejection | at least 15 | 23.2 | 23.8 | 20.3 | 26.8 | 22.1 |
-| supply_rejection_high, 100 MHz to 3 GHz (dB), open | supply_rejection | at least 6 | 2.50 | 2.82 | 1.49 | 5.04 | 1.80 |
+| supply_rejection_high, 100 MHz to 3 GHz (dB), open | supply_rejection | at least 6 | 2.49 | 2.82 | 1.49 | 5.03 | 1.80 |
 | ambient_recovery after a 100 uA step (us) | ambient_step | at most 1 | 0.88 | 0.63 | 0.45 | 0.77 | 0.71 |
 | ready_time after a 10 us supply ramp (us) | ready | at most 5 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| model bandwidth error against the extracted receiver (%) | model | within 10 | 0.218 | -0.483 | 0.552 | 0.150 | 0.053 |
+| model bandwidth error against the extracted receiver (%) | model | within 10 | 0.222 | -0.484 | 0.554 | 0.153 | 0.056 |
 | model bandwidth (MHz) | model | at least 900 | 1300 | 996 | 1247 | 1256 | 1433 |
 
 ### High gain (gain pin at vdd)
@@ -55,28 +55,28 @@ The tables below are the sign-off of the receiver with the drawn core extracted 
 | Row | Bench | Limit | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
 | transimpedance (dBohm) | ac | at least 75 | 81.50 | 81.82 | 80.04 | 76.70 | 80.98 |
-| bandwidth (MHz) | ac | at least 225 | 316.1 | 254.3 | 292.0 | 363.0 | 370.9 |
+| bandwidth (MHz) | ac | at least 225 | 316.1 | 254.3 | 292.0 | 363.1 | 370.9 |
 | noise, 1 MHz to 225 MHz (nA) | noise | at most 70 | 36.5 | 39.1 | 44.7 | 34.7 | 34.5 |
 | TIA loop phase margin (deg) | tia_loop | at least 50 | 84.6 | 88.7 | 89.5 | 89.5 | 79.6 |
 | cancellation loop phase margin at 100 uA (deg) | alc_loop | at least 50 | 65.9 | 67.1 | 67.9 | 72.2 | 63.6 |
 | cancellation loop phase margin at 400 uA (deg) | alc_loop | at least 50 | 62.1 | 63.5 | 63.5 | 67.8 | 59.9 |
 | cancellation corner at 100 uA (kHz) | ambient | at most 1000 | 537 | 392 | 433 | 395 | 764 |
 | gain loss at 100 uA (dB) | ambient | at most 1 | 0.028 | 0.104 | 0.101 | 0.057 | -0.045 |
-| offset at 100 uA, 3 sigma (mV) | offset | within 20 | -2.29 to 6.98 | -1.68 to 8.00 | -2.34 to 7.14 | -2.37 to 6.74 | -2.73 to 6.33 |
-| offset with no light, 3 sigma (mV) | offset | within 20 | -5.14 to 4.24 | -5.56 to 4.27 | -5.47 to 4.13 | -4.61 to 4.56 | -4.93 to 4.20 |
+| offset at 100 uA, 3 sigma (mV) | offset | within 20 | -2.28 to 6.96 | -1.66 to 7.98 | -2.32 to 7.12 | -2.36 to 6.73 | -2.71 to 6.31 |
+| offset with no light, 3 sigma (mV) | offset | within 20 | -5.05 to 4.15 | -5.40 to 4.09 | -5.34 to 3.98 | -4.51 to 4.48 | -4.86 to 4.12 |
 | power (mW) | power | at most 24 at tt, 22.7 own | 22.50 |  |  |  |  |
-| pulse transimpedance from power-up (dBohm) | pulse | at least 73 | 80.37 | 80.59, 80.60 | 79.28 | 75.80, 75.81 | 79.98 |
-| overload recovery, stretch (ns) | overload | at most 10 | 2.61 | 3.19 | 7.32 | 2.48 | 3.12 |
+| pulse transimpedance from power-up (dBohm) | pulse | at least 73 | 80.36, 80.37 | 80.59, 80.60 | 79.27, 79.28 | 75.80, 75.81 | 79.98 |
+| overload recovery, stretch (ns) | overload | at most 10 | 2.61 | 3.19 | 7.31 | 2.48 | 3.12 |
 | overload stress (V) | overload | at most 1.6 | 0.906 | 0.933 | 0.953 | 0.952 | 0.885 |
 | supply rejection, 1 to 100 MHz (dB) | supply_rejection | at least 10 | 17.9 | 16.2 | 14.4 | 21.2 | 17.3 |
 | supply rejection, 100 MHz to 3 GHz (dB), open | supply_rejection | at least 6 | 0.49 | 0.83 | -1.05 | 3.79 | -0.44 |
 | ambient recovery after a 100 uA step (us) | ambient_step | at most 2 | 1.43 | 1.38 | 1.04 | 1.20 | 1.46 |
 | ready time after a 10 us supply ramp (us) | ready | at most 5 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | gain switching, to the high gain and back (us) | gain_switch | at most 5 | 0.04, 0.29 | 0.03, 0.03 | 0.02, 0.01 | 0.03, 0.02 | 0.04, 0.27 |
-| gain_switch_step, high gain less specified (dB) | gain_switch | at least 6 | 9.71 | 9.51 | 9.31 | 8.88 | 9.97 |
+| gain_switch_step, high gain less specified (dB) | gain_switch | at least 6 | 9.71 | 9.49 | 9.32 | 8.88 | 9.96 |
 | glitch after the edge to the high gain and back (mV) | gain_switch | none | 182, 159 | 157, 134 | 156, 122 | 112, 100 | 196, 175 |
 | gain switching stress (V) | gain_switch | at most 1.6 | 0.648 | 0.657 | 0.683 | 0.688 | 0.642 |
-| model bandwidth error against the extracted receiver (%) | model | within 10 | -0.792 | -0.467 | -0.594 | -0.429 | -1.244 |
+| model bandwidth error against the extracted receiver (%) | model | within 10 | -0.790 | -0.463 | -0.592 | -0.425 | -1.244 |
 | model bandwidth (MHz) | model | at least 225 | 313.6 | 253.1 | 290.3 | 361.5 | 366.3 |
 
 
@@ -120,9 +120,9 @@ After a 100 uA ambient step in 200 ps, the output stays more than 20 mV from its
 
 ## Drawn core
 
-The core is drawn by layout/core.py from the kit's PCells, each made through the klayout Python module and placed and wired by hand with gdstk. `make layout` writes build/gds/core.gds, and `make layout-png` draws doc/core_layout.png. The main and replica input devices share one interdigitated, common-centroid row with shorted dummies at both ends. Above it, the feedback and load resistors of both TIAs form two common-centroid groups. Each resistor is drawn as two parallel halves of half its width, placed A B B A with the main TIA's halves outside, and the LVS check merges the halves back into the schematic's device. The gain switches of both TIAs lie between the two groups. Each XMS sits in its own n-well, tied by an n-tap to its TIA's output and kept 2 um from the vdd wells, and both XMLS share one common-centroid row in a vdd well. Each post-amplifier pair is common-centroid, and every device group sits in its own substrate or well guard ring. Every port, `high` included, is labelled on metal in the top cell.
+The core is drawn by layout/core.py from the kit's PCells, each made through the klayout Python module and placed and wired by hand with gdstk. `make layout` writes build/gds/core.gds, and `make layout-png` draws doc/core_layout.png. The main and replica input devices share one interdigitated, common-centroid row with shorted dummies at both ends. Above it, the feedback and load resistors of both TIAs form two common-centroid groups. Each resistor is drawn as two parallel halves of half its width, placed A B B A with the main TIA's halves outside, and the LVS check merges the halves back into the schematic's device. The gain switches of both TIAs lie between the two groups. Each XMS sits in its own n-well, tied by an n-tap to its TIA's output and kept 2 um from the vdd wells, and both XMLS share one common-centroid row in a vdd well. Each post-amplifier pair is common-centroid, and every device group sits in its own substrate or well guard ring. The post-amplifier's tails lie in ten rows under the capacitors, and each row is three parts with a substrate tie between them, joined to the row's source bus, so that no NMOS diffusion lies more than 13.05 um from a substrate tie, against the kit's 20 um (latch-up rule LU.b). The kit's DRC deck flags a diffusion shape only when no part of it lies within that reach, so `make latchup` (layout/latchup.py) measures from every part of the diffusion, and make test runs it (13.05 um on commit 4768342). Every port, `high` included, is labelled on metal in the top cell.
 
-`signoff run signoff/core.toml` ends in SIGNOFF PASS on commit 55f3584 (through `make signoff`): zero errors in the kit's KLayout DRC deck, an LVS match of 49 devices and 12 ports, and the receiver with the extracted core at 1001 MHz or more at every corner in the specified gain (the core's own bandwidth row, which signoff labels with the netlist "layout"). The core covers 24967 um2 and carries 1956 fF of wiring capacitance (the same run's extraction). The replica's output rises outside the span of the main gate line, so gate couples only 0.11 fF to replica_out, against 0.14 fF from rgate to tia_out. The note on estimated wire loads compares the wiring on each fast net with its estimate and with the extraction from before the gain switches were drawn, and gives the loads of the wires outside the core. A planted layout fault, a via left out of the replica's feedback resistor, must fail the LVS check, and does.
+`signoff run signoff/core.toml` ends in SIGNOFF PASS on commit 29d749e (through `make signoff`): zero errors in the kit's KLayout DRC deck, an LVS match of 49 devices and 12 ports, and the receiver with the extracted core at 1001 MHz or more at every corner in the specified gain (the core's own bandwidth row, which signoff labels with the netlist "layout"). The core covers 24967 um2 and carries 2008 fF of wiring capacitance (the same run's extraction). The replica's output rises outside the span of the main gate line, so gate couples only 0.11 fF to replica_out, against 0.14 fF from rgate to tia_out. The note on estimated wire loads compares the wiring on each fast net with its estimate and with the extraction from before the gain switches were drawn, and gives the loads of the wires outside the core. A planted layout fault, a via left out of the replica's feedback resistor, must fail the LVS check, and does.
 
 ![core layout](doc/core_layout.png)
 
@@ -167,7 +167,7 @@ Both commands set themselves up on a fresh clone. They make the virtual environm
 | `make curves`, `make headroom`, `make noise-contributions`, `make tool-versions` | the datasheet's curves and tables |
 | `make signoff-values` | the figures of the last `signoff run signoff/berlux.toml` |
 
-`make datasheet` then draws every plot of the datasheet into doc/plots from those records. CI runs `.ci/run`, which installs what it needs, runs `make test` with two jobs (the tables, the layout, the unit tests beside `signoff run` on signoff/berlux.toml and signoff/core.toml, each whole) and ends with a count of passed and failed steps. signoff/crossings.toml, signoff/records.toml, signoff/curves.toml and signoff/lidar.toml are configurations for `signoff sim` only, which add corners or recorded testbenches to signoff/berlux.toml, and CI does not sign them off.
+`make datasheet` then draws every plot of the datasheet into doc/plots from those records. CI runs `.ci/run`, which installs what it needs, runs `make test` with two jobs (the tables, the layout and its latch-up reach, the unit tests beside `signoff run` on signoff/berlux.toml and signoff/core.toml, each whole) and ends with a count of passed and failed steps. signoff/crossings.toml, signoff/records.toml, signoff/curves.toml and signoff/lidar.toml are configurations for `signoff sim` only, which add corners or recorded testbenches to signoff/berlux.toml, and CI does not sign them off.
 
 ## Tools
 

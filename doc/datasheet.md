@@ -1,6 +1,6 @@
 # berlux datasheet
 
-berlux is a low-noise optical receiver front end for lidar on IHP SG13G2. It turns the current of a 0.5 pF photodiode into a differential voltage across a 100 ohm load. A gain pin selects one of two gains. The specified gain gives 71.6 dBohm of transimpedance, 1.30 GHz of bandwidth and 156 nA of input-referred noise from 1 MHz to 1 GHz at the typical corner. The high gain, for long range, gives 81.5 dBohm, 316 MHz and 36.5 nA from 1 MHz to 225 MHz (`signoff run signoff/berlux.toml` on commit 55f3584). A shunt-feedback TIA takes the photocurrent through a bridged T-coil, which keeps the photodiode capacitance off the gate of the input device. A matched replica TIA gives the DC reference, a two-stage post-amplifier adds gain, and a 50 ohm back-terminated buffer drives the output. An ambient-light cancellation loop integrates the output and sinks the DC photocurrent at the photodiode, and a self-biased reference feeds every block. Everything runs on 1.2 V sg13_lv devices from one supply.
+berlux is a low-noise optical receiver front end for lidar on IHP SG13G2. It turns the current of a 0.5 pF photodiode into a differential voltage across a 100 ohm load. A gain pin selects one of two gains. The specified gain gives 71.6 dBohm of transimpedance, 1.30 GHz of bandwidth and 156 nA of input-referred noise from 1 MHz to 1 GHz at the typical corner. The high gain, for long range, gives 81.5 dBohm, 316 MHz and 36.5 nA from 1 MHz to 225 MHz (`signoff run signoff/berlux.toml` on commit 29d749e). A shunt-feedback TIA takes the photocurrent through a bridged T-coil, which keeps the photodiode capacitance off the gate of the input device. A matched replica TIA gives the DC reference, a two-stage post-amplifier adds gain, and a 50 ohm back-terminated buffer drives the output. An ambient-light cancellation loop integrates the output and sinks the DC photocurrent at the photodiode, and a self-biased reference feeds every block. Everything runs on 1.2 V sg13_lv devices from one supply.
 
 The figures in this datasheet come from the runs that each section names. Unless a section says otherwise, the receiver is simulated with its drawn core extracted (capacitance only) and the T-coil, buffer, cancellation loop, gain decoder and bias as schematics. signoff names the netlist of such a run "schematic", because some of its blocks are schematics, so this datasheet names the netlist of each figure itself.
 
@@ -57,7 +57,7 @@ The buffer's tail current limits the differential output to about 0.2 V (0.14 V 
 
 ## Electrical characteristics
 
-Every row holds at the five sign-off corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, high-resistance poly), ss_hot_lowres (1.08 V, 105 C, low-resistance poly), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), except the two rows marked open. Minimum and maximum are taken over those corners, and typical is tt. The figures come from `make signoff` on commit 55f3584 (`signoff run signoff/berlux.toml`, which ended in SIGNOFF OPEN with only the rows of supply rejection above 100 MHz open, recorded in doc/records/signoff_values.csv by `make signoff-values`), with the core extracted and the other blocks as schematics. Offsets are the mean less and plus 3 sigma of 30 fixed-seed mismatch samples. Rows marked "own" are the project's own, beyond the specification's, and every high-gain row is the project's own. The two open rows missed after three recorded design attempts and are listed in signoff/pending with their best figures.
+Every row holds at the five sign-off corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, high-resistance poly), ss_hot_lowres (1.08 V, 105 C, low-resistance poly), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), except the two rows marked open. Minimum and maximum are taken over those corners, and typical is tt. The figures come from `make signoff` on commit 29d749e (`signoff run signoff/berlux.toml`, which ended in SIGNOFF OPEN with only the rows of supply rejection above 100 MHz open, recorded in doc/records/signoff_values.csv by `make signoff-values`), with the core extracted and the other blocks as schematics. Offsets are the mean less and plus 3 sigma of 30 fixed-seed mismatch samples. Rows marked "own" are the project's own, beyond the specification's, and every high-gain row is the project's own. The two open rows missed after three recorded design attempts and are listed in signoff/pending with their best figures.
 
 ### Specified gain (gain pin at vss)
 
@@ -65,7 +65,7 @@ Every row holds at the five sign-off corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 
 |---|---|---|---|---|---|
 | Transimpedance at 10 MHz (dBohm) | at least 66 | 67.66 | 71.63 | 72.16 | ac |
 | Transimpedance margin, own (dBohm) | at least 67.5 | 67.66 | 71.63 | 72.16 | ac |
-| Bandwidth, -3 dB (MHz) | at least 900 | 1001.0 | 1297.2 | 1432.4 | ac |
+| Bandwidth, -3 dB (MHz) | at least 900 | 1001.0 | 1297.1 | 1432.3 | ac |
 | Input-referred noise, 1 MHz to 1 GHz (nA) | at most 250 | 141.4 | 156.0 | 186.3 | noise |
 | Input-referred noise, quiet receiver, own (nA) | at most 190 | 141.4 | 156.0 | 186.3 | noise |
 | TIA loop phase margin (deg) | at least 50 | 82.3 | 86.7 | 91.0 | tia_loop |
@@ -73,18 +73,18 @@ Every row holds at the five sign-off corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 
 | Cancellation loop phase margin at 400 uA, own (deg) | at least 50 | 67.7 | 70.3 | 75.7 | alc_loop |
 | Cancellation corner at 100 uA (kHz) | at most 1000 | 364.7 | 496.5 | 699.8 | ambient |
 | Gain loss at 100 uA (dB) | at most 1 | -0.057 | -0.023 | 0.020 | ambient |
-| Offset at 100 uA, 3 sigma (mV) | within 20 | -3.34 | -3.01 to 5.70 | 6.26 | offset |
+| Offset at 100 uA, 3 sigma (mV) | within 20 | -3.31 | -2.98 to 5.67 | 6.22 | offset |
 | Supply power (mW) | at most 24 at tt, 22.7 own | | 22.57 | | power |
-| Start-up settling (us) | at most 10 | 0.098 | 0.138 | 0.235 | startup |
+| Start-up settling (us) | at most 10 | 0.100 | 0.140 | 0.235 | startup |
 | Pulse transimpedance at tt (dBohm) | at least 64 |  | 71.51 |  | pulse |
 | Pulse transimpedance (dBohm) | at least 64 | 67.64 | 71.51 | 72.03 | pulse |
-| Model bandwidth error (%) | within 10 | -0.483 | 0.218 | 0.552 | model (model against the receiver) |
+| Model bandwidth error (%) | within 10 | -0.484 | 0.222 | 0.554 | model (model against the receiver) |
 | Overload recovery, stretch (ns) | at most 10 | 1.10 | 1.37 | 1.83 | overload |
 | Overload stress, own (V) | at most 1.6 | 0.884 | 0.901 | 0.950 | overload |
-| Offset with no light, own, 3 sigma (mV) | within 20 | -5.36 | -4.95 to 3.86 | 4.17 | offset |
-| Model bandwidth, own (MHz) | at least 900 | 996.2 | 1300.0 | 1433.2 | model (model alone) |
+| Offset with no light, own, 3 sigma (mV) | within 20 | -5.22 | -4.85 to 3.75 | 4.08 | offset |
+| Model bandwidth, own (MHz) | at least 900 | 996.2 | 1300.0 | 1433.1 | model (model alone) |
 | Supply rejection, 1 to 100 MHz, own (dB) | at least 15 | 20.3 | 23.2 | 26.8 | supply_rejection |
-| Supply rejection, 100 MHz to 3 GHz, own, open (dB) | at least 6 | 1.49 | 2.50 | 5.04 | supply_rejection |
+| Supply rejection, 100 MHz to 3 GHz, own, open (dB) | at least 6 | 1.49 | 2.49 | 5.03 | supply_rejection |
 | Ambient step recovery, own (us) | at most 1 | 0.45 | 0.88 | 0.88 | ambient_step |
 | Ready after power-up, own (us) | at most 5 | 0.00 | 0.00 | 0.00 | ready |
 
@@ -100,13 +100,13 @@ Every row holds at the five sign-off corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 
 | Cancellation loop phase margin at 400 uA (deg) | at least 50 | 59.9 | 62.1 | 67.8 | alc_loop |
 | Cancellation corner at 100 uA (kHz) | at most 1000 | 391.6 | 537.3 | 763.6 | ambient |
 | Gain loss at 100 uA (dB) | at most 1 | -0.045 | 0.028 | 0.104 | ambient |
-| Offset at 100 uA, 3 sigma (mV) | within 20 | -2.73 | -2.29 to 6.98 | 8.00 | offset |
-| Offset with no light, 3 sigma (mV) | within 20 | -5.56 | -5.14 to 4.24 | 4.56 | offset |
+| Offset at 100 uA, 3 sigma (mV) | within 20 | -2.71 | -2.28 to 6.96 | 7.98 | offset |
+| Offset with no light, 3 sigma (mV) | within 20 | -5.40 | -5.05 to 4.15 | 4.48 | offset |
 | Supply power (mW) | at most 24 at tt, 22.7 own | | 22.50 | | power |
-| Pulse transimpedance from power-up (dBohm) | at least 73 | 75.80 | 80.37 | 80.60 | pulse |
-| Overload recovery, stretch (ns) | at most 10 | 2.48 | 2.61 | 7.32 | overload |
+| Pulse transimpedance from power-up (dBohm) | at least 73 | 75.80 | 80.36 | 80.60 | pulse |
+| Overload recovery, stretch (ns) | at most 10 | 2.48 | 2.61 | 7.31 | overload |
 | Overload stress (V) | at most 1.6 | 0.885 | 0.906 | 0.953 | overload |
-| Model bandwidth error (%) | within 10 | -1.244 | -0.792 | -0.429 | model (model against the receiver) |
+| Model bandwidth error (%) | within 10 | -1.244 | -0.790 | -0.425 | model (model against the receiver) |
 | Model bandwidth (MHz) | at least 225 | 253.1 | 313.6 | 366.3 | model (model alone) |
 | Supply rejection, 1 to 100 MHz (dB) | at least 10 | 14.4 | 17.9 | 21.2 | supply_rejection |
 | Supply rejection, 100 MHz to 3 GHz, open (dB) | at least 6 | -1.05 | 0.49 | 3.79 | supply_rejection |
@@ -119,7 +119,7 @@ Every row holds at the five sign-off corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 
 |---|---|---|---|---|---|
 | Settling after the edge to the high gain (us) | at most 5 | 0.02 | 0.04 | 0.04 | gain_switch |
 | Settling after the edge back to the specified gain (us) | at most 5 | 0.01 | 0.29 | 0.29 | gain_switch |
-| Transimpedance step, high gain less specified, own (dB) | at least 6 | 8.88 | 9.71 | 9.97 | gain_switch |
+| Transimpedance step, high gain less specified, own (dB) | at least 6 | 8.88 | 9.71 | 9.96 | gain_switch |
 | Glitch after the edge to the high gain (mV) | none | 112 | 182 | 196 | gain_switch |
 | Glitch after the edge back to the specified gain (mV) | none | 100 | 159 | 175 | gain_switch |
 | Stress while switching (V) | at most 1.6 | 0.642 | 0.648 | 0.688 | gain_switch |
@@ -443,7 +443,7 @@ At 1 uA the model's peak is 9 to 15% under the transistors', whose output also r
 
 ## Layout
 
-The core (both TIAs with their gain switches, the replica's dummy and low-pass, and the post-amplifier) is drawn by layout/core.py from the kit's PCells. It measures 84.1 um by 233.4 um (19622 um2) and carries 1856 fF of wiring capacitance. Each feedback and load resistor is drawn as two parallel halves placed A B B A, and the gain switches of the main and replica TIAs sit between the resistor groups as matched pairs. `signoff run signoff/core.toml` checks the core with the kit's DRC deck, LVS and the receiver's bandwidth with the core extracted (SIGNOFF PASS on commit adb8738 through `make signoff`).
+The core (both TIAs with their gain switches, the replica's dummy and low-pass, and the post-amplifier) is drawn by layout/core.py from the kit's PCells. It measures 105.1 um by 237.6 um (24967 um2) and carries 2008 fF of wiring capacitance. Each feedback and load resistor is drawn as two parallel halves placed A B B A, and the gain switches of the main and replica TIAs sit between the resistor groups as matched pairs. The post-amplifier's tails lie in ten rows, each of three parts with a substrate tie between them, so that no NMOS diffusion lies more than 13.05 um from a substrate tie, within the kit's 20 um for latch-up (`make latchup` on commit 4768342). `signoff run signoff/core.toml` checks the core with the kit's DRC deck, LVS and the receiver's bandwidth with the core extracted (SIGNOFF PASS on commit 29d749e through `make signoff`).
 
 ![core layout](core_layout.png)
 

@@ -43,9 +43,9 @@ The figures come from the ac testbench (`signoff sim signoff/crossings.toml ac -
 
 ## Estimates against the extraction
 
-The extracted wiring capacitance below is the sum of the capacitors on each net of the extracted core (`signoff extract signoff/core.toml core`, build/extracted/core.spice, capacitance only). The first column of extracted figures is the drawing before the gain switches, and the second is today's, with the switches and the split resistors. Today's core carries 1856 fF of wiring capacitance (1774 fF before the switches), most of it on vss, ib_pa and the two tails.
+The extracted wiring capacitance below is the sum of the capacitors on each net of the extracted core (`signoff extract signoff/core.toml core`, build/extracted/core.spice, capacitance only). The first column of extracted figures is the drawing before the gain switches, and the second is the drawing of commit adb8738, with the switches and the split resistors, which carried 1856 fF of wiring capacitance (1774 fF before the switches), most of it on vss, ib_pa and the two tails. The core as drawn now carries 2008 fF (`signoff run signoff/core.toml` on commit 29d749e). `signoff extract signoff/core.toml core` on the same commit puts 1407 fF of it on vss and 1133 fF on ib_pa, and reads gate, fb, tia_out, rgate, rfb, outp and outn within 0.2 fF of the second column; the other rows were not compared.
 
-| Net | Estimated (fF) | Extracted before the switches (fF) | Extracted today (fF) |
+| Net | Estimated (fF) | Extracted before the switches (fF) | Extracted on commit adb8738 (fF) |
 |---|---|---|---|
 | gate | 15 (10 in the core, 5 for the wire to the coil) | 8.4 | 7.0 |
 | fb | none | 6.3 | 5.3 |
